@@ -1,0 +1,49 @@
+# ==============================================================================
+# Makefile  Build, simulate and sign off prawakesigma
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/prawakesigma.toml
+CORES   ?= $(shell nproc)
+
+.PHONY: all build tables loop typ corners model signoff test pending clean
+
+all: build
+
+# ------------------------------------------------------------------ build
+build: tables build/wake_seq.spice
+
+tables: build/tables/inverter_delay.csv
+
+build/tables/inverter_delay.csv: scripts/device_tables.py
+	$(PYTHON) scripts/device_tables.py
+
+loop:
+	$(PYTHON) scripts/loop_design.py
+
+include make/seq.mk
+
+# ------------------------------------------------------------------ simulation
+typ: build
+	$(SIGNOFF) sim $(CONFIG) tone --corner tt --out build/typ
+	$(PYTHON) scripts/plot_tone.py build/typ build/typ/tone.png
+
+corners: build
+	$(SIGNOFF) run $(CONFIG) -j $(CORES)
+
+model:
+	$(PYTHON) scripts/model_run.py
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG) -j $(CORES)
+
+# ------------------------------------------------------------------ tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

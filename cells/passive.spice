@@ -1,0 +1,39 @@
+* ==============================================================================
+* passive.spice  Passive integrator R3, R4, C3 and reset
+* ==============================================================================
+* Values from scripts/loop_design.py (wp Ts = 0.05, time constants 5% slow).
+
+.subckt passive xp xn pp pn rst vdda vss
+
+* ------------------------------------------------------------------ R3
+XR3p   xp   pp   vss rppd w=2u l=308.35u
+XR3n   xn   pn   vss rppd w=2u l=308.35u
+
+* ------------------------------------------------------------------ R4 and floating C3
+* C3 = 4.34 pF is split in two MIMs of opposite sense, so that both sides carry
+* the same bottom-plate load.
+XR4p   pp   zp   vss rppd w=2u l=21.53u
+XR4n   pn   zn   vss rppd w=2u l=21.53u
+XC3a   zp   zn   cap_cmim w=38.02u l=38.02u
+XC3b   zn   zp   cap_cmim w=38.02u l=38.02u
+XCBzp  zp   vss  cparasitic c=220f
+XCBzn  zn   vss  cparasitic c=220f
+
+* ------------------------------------------------------------------ common-mode caps at p
+* Matched to the threshold tap decoupling in qref, so that comparator kickback
+* moves the common mode of p and of the taps alike.
+XCMp   pp   vss  cap_cmim w=14.14u l=14.14u
+XCMn   pn   vss  cap_cmim w=14.14u l=14.14u
+
+* ------------------------------------------------------------------ reset switch
+XMrstb rstb rst  vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrsta rstb rst  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMsn   pp   rst  pn   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsp   pp   rstb pn   vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ------------------------------------------------------------------ wire loads
+XCWp   pp   vss  cparasitic c=10f
+XCWn   pn   vss  cparasitic c=10f
+XCWr   rstb vss  cparasitic c=2f
+
+.ends passive

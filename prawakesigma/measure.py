@@ -1,0 +1,128 @@
+# ==============================================================================
+# measure.py  Code sampling, spectra and settling from bench waveforms
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------ waveform files
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = [name.lower() for name in lines[0].split()]
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def column(waves, name):
+    for key in (name.lower(), f"v({name.lower()})"):
+        if key in waves:
+            return waves[key]
+    raise MeasureError(f"no waveform {name} among {sorted(waves)}")
+
+
+# ------------------------------------------------------------------ codes
+def rising_edges(time, signal, level):
+    """Times at which signal rises through level, linearly interpolated."""
+    above = signal >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def sample_codes(waves, supply, start, count, delay):
+    """count codes d_hi + d_lo - 1, each read delay after a rising clock edge at or after start."""
+    time = column(waves, "time")
+    edges = rising_edges(time, column(waves, "clk"), supply / 2)
+    edges = edges[edges >= start][:count]
+    if len(edges) < count:
+        raise MeasureError(f"only {len(edges)} clock edges after {start:.4g} s, {count} needed")
+    if edges[-1] + delay > time[-1]:
+        raise MeasureError("the run ends before the last code is read")
+    codes = np.zeros(count, dtype=int)
+    for name in ("d_hi", "d_lo"):
+        level = np.interp(edges + delay, time, column(waves, name)) / supply
+        if np.any((level > 0.2) & (level < 0.8)):
+            raise MeasureError(f"{name} is between logic levels when read")
+        codes += (level > 0.5).astype(int)
+    return codes - 1
+
+
+def first_time(waves, name, level, after=0.0):
+    """First time after a given time that a waveform rises through level."""
+    time = column(waves, "time")
+    edges = rising_edges(time, column(waves, name), level)
+    edges = edges[edges >= after]
+    if not len(edges):
+        raise MeasureError(f"{name} never rises through {level:g} after {after:.4g} s")
+    return float(edges[0])
+
+
+# ------------------------------------------------------------------ spectrum
+def tone_figures(codes, tone_cycles, band_bins, start_phase=0.0):
+    """SNDR (dB) and tone level (dBFS) of a coherent tone in a record of codes of +-1 full scale.
+
+    The tone completes tone_cycles whole cycles in the record, and the input sine had the phase
+    start_phase (radians) at the first code. Noise and distortion are summed over bins 1 to
+    band_bins, less the tone bin.
+    """
+    codes = np.asarray(codes, dtype=float)
+    count = len(codes)
+    if count < 16 or not 0 < tone_cycles < band_bins < count // 2:
+        raise MeasureError("the record is too short for its tone and band")
+    spectrum = np.fft.rfft(codes) / count
+    tone = spectrum[tone_cycles]
+
+    # A sine at zero phase lands on -j in its bin, so a real part of -j * bin below zero is an inverted output
+    in_phase = (tone * 1j * np.exp(-1j * start_phase)).real
+    if in_phase <= 0:
+        raise MeasureError("the tone is inverted or more than 90 degrees away from the input")
+    signal = 2 * abs(tone) ** 2
+    noise = 2 * sum(abs(spectrum[bin]) ** 2 for bin in range(1, band_bins + 1) if bin != tone_cycles)
+    if noise <= 0:
+        raise MeasureError("no noise in band, the record is not a modulator output")
+    return 10 * math.log10(signal / noise), 20 * math.log10(2 * abs(tone))
+
+
+# ------------------------------------------------------------------ settling
+def settle_time(time, signal, tolerance, final_from):
+    """Last time that signal lies outside tolerance (a share) of its final value, the mean after final_from."""
+    time, signal = np.asarray(time), np.asarray(signal)
+    tail = time >= final_from
+    if tail.sum() < 2 or final_from <= time[0]:
+        raise MeasureError("no final window in the run")
+    final = signal[tail].mean()
+    if final == 0:
+        raise MeasureError("the final value is zero, so a relative band means nothing")
+    outside = np.nonzero(np.abs(signal - final) > tolerance * abs(final))[0]
+    if not len(outside):
+        return float(time[0])
+    last = outside[-1]
+    if time[last] >= final_from:
+        raise MeasureError("the signal leaves its band inside the final window")
+    return float(time[min(last + 1, len(time) - 1)])

@@ -1,0 +1,155 @@
+# ==============================================================================
+# test_measure.py  Known-answer tests of the measurement code
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from prawakesigma import measure
+
+N = 512
+BAND = 8
+
+
+def sine(amplitude, cycles, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * cycles * np.arange(N) / N + phase)
+
+
+# ------------------------------------------------------------------ spectrum
+def test_known_sndr_from_in_band_spur():
+    codes = sine(0.5, 1) + sine(0.5e-3, 3)
+    sndr, level = measure.tone_figures(codes, 1, BAND)
+    assert sndr == pytest.approx(60.0, abs=0.01)
+    assert level == pytest.approx(20 * math.log10(0.5), abs=0.01)
+
+
+def test_spur_out_of_band_is_ignored():
+    codes = sine(0.5, 1) + sine(0.5e-3, 3) + sine(0.1, 40)
+    sndr, _ = measure.tone_figures(codes, 1, BAND)
+    assert sndr == pytest.approx(60.0, abs=0.01)
+
+
+def test_factor_of_two_amplitude():
+    _, full = measure.tone_figures(sine(0.5, 1) + sine(1e-3, 5), 1, BAND)
+    _, half = measure.tone_figures(sine(0.25, 1) + sine(1e-3, 5), 1, BAND)
+    assert full - half == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert half == pytest.approx(-12.04, abs=0.01)
+
+
+def test_swapped_sign_bitstream_fails():
+    codes = sine(0.5, 1) + sine(1e-3, 3)
+    with pytest.raises(measure.MeasureError, match="inverted"):
+        measure.tone_figures(-codes, 1, BAND)
+
+
+def test_start_phase_is_taken_into_account():
+    codes = sine(0.5, 1, phase=2.0) + sine(1e-3, 3)
+    _, level = measure.tone_figures(codes, 1, BAND, start_phase=2.0)
+    assert level == pytest.approx(-6.02, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_figures(codes, 1, BAND, start_phase=2.0 + math.pi)
+
+
+def test_three_level_modulator_output():
+    """Error-feedback loop with NTF (1 - z^-1)^2 and a 3-level quantizer, -6 dBFS, OSR 32."""
+    previous = older = 0.0
+    codes = []
+    for value in sine(0.5, 1):
+        wanted = value - 2 * previous + older
+        code = 1 if wanted > 0.5 else (-1 if wanted < -0.5 else 0)
+        previous, older = code - wanted, previous
+        codes.append(code)
+    sndr, level = measure.tone_figures(np.array(codes), 1, BAND)
+    assert set(codes) == {-1, 0, 1}
+    assert 45 < sndr < 80
+    assert level == pytest.approx(-6.02, abs=0.3)
+
+
+def test_record_too_short_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.tone_figures(np.ones(8), 1, BAND)
+
+
+# ------------------------------------------------------------------ waveform files
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_wrdata(tmp_path):
+    data = measure.read_wrdata(write(tmp_path / "a.dat", " time v(clk)\n 0 0\n 1e-9 1.2\n 2e-9 0\n"))
+    assert list(data["v(clk)"]) == [0, 1.2, 0]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such"):
+        measure.read_wrdata(tmp_path / "absent.dat")
+
+
+@pytest.mark.parametrize("text", [
+    " time v(clk)\n 0 0\n 1e-9 x\n 2e-9 0\n",
+    " time v(clk)\n 0 0\n 1e-9\n 2e-9 0\n",
+    " time v(clk)\n 0 0\n 1e-9 nan\n 2e-9 0\n",
+    " time v(clk)\n 0 0\n 0 1\n 2e-9 0\n",
+    " time v(clk)\n",
+])
+def test_garbled_file_fails(tmp_path, text):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(write(tmp_path / "bad.dat", text))
+
+
+# ------------------------------------------------------------------ code sampling
+def logic_waves(codes, vdd=1.2, period=10e-9, step=0.1e-9, change=3e-9):
+    """Clock with rising edges at k period, and codes that change change after each edge."""
+    time = np.arange(0, (len(codes) + 1) * period, step)
+    clock = np.where((time % period) < period / 2, vdd, 0.0)
+    index = np.clip(((time - change) // period).astype(int), 0, len(codes) - 1)
+    code = np.array(codes)[index]
+    return {"time": time, "v(clk)": clock, "v(d_hi)": vdd * (code > 0), "v(d_lo)": vdd * (code >= 0)}
+
+
+def test_codes_are_read_after_rising_edges():
+    codes = [1, 0, -1, -1, 0, 1, 1, 0]
+    got = measure.sample_codes(logic_waves(codes), 1.2, 0.5e-9, 6, 8e-9)
+    assert list(got) == codes[1:7]
+
+
+def test_reading_too_early_gives_the_old_code():
+    codes = [1, -1, 1, -1, 1, -1, 1, -1]
+    got = measure.sample_codes(logic_waves(codes), 1.2, 0.5e-9, 6, 1e-9)
+    assert list(got) == codes[0:6]
+
+
+def test_too_few_edges_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sample_codes(logic_waves([1, 0, 1]), 1.2, 0.5e-9, 10, 8e-9)
+
+
+def test_code_between_levels_fails():
+    data = logic_waves([1, 0, 1, 0])
+    data["v(d_hi)"] = np.full_like(data["time"], 0.6)
+    with pytest.raises(measure.MeasureError, match="between"):
+        measure.sample_codes(data, 1.2, 0.5e-9, 2, 8e-9)
+
+
+# ------------------------------------------------------------------ settling
+def test_settle_time_of_exponential():
+    time = np.linspace(0, 10e-6, 20001)
+    signal = 1 - np.exp(-time / 1e-6)
+    got = measure.settle_time(time, signal, 0.02, 8e-6)
+    assert got == pytest.approx(1e-6 * math.log(1 / 0.02), rel=0.01)
+
+
+def test_settle_time_of_falling_exponential():
+    time = np.linspace(0, 10e-6, 20001)
+    signal = 1 + np.exp(-time / 0.5e-6)
+    got = measure.settle_time(time, signal, 0.02, 8e-6)
+    assert got == pytest.approx(0.5e-6 * math.log(1 / 0.02), rel=0.01)
+
+
+def test_unsettled_final_window_fails():
+    time = np.linspace(0, 10e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, 1 + 0.1 * np.sin(time / 1e-7), 0.02, 8e-6)
