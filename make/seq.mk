@@ -1,0 +1,19 @@
+# ==============================================================================
+# seq.mk  Make rules of the wake-up sequencer
+# ==============================================================================
+
+SEQ_PYTHON ?= python3
+
+.PHONY: seq-bench seq-flow
+
+# ---------------------------------------------------------------- transistor netlist
+build/wake_seq.spice: rtl/wake_seq.sv scripts/synth_seq.py
+	$(SEQ_PYTHON) scripts/synth_seq.py --out $@
+
+# ---------------------------------------------------------------- cocotb testbench and reset test
+seq-bench:
+	$(SEQ_PYTHON) tests/seq/run.py
+
+# ---------------------------------------------------------------- stock OpenROAD flow
+seq-flow:
+	$(SEQ_PYTHON) flow/seq/run.py

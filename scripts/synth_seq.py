@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# synth_seq.py  Synthesis of wake_seq to a kit-cell SPICE netlist
+# ==============================================================================
+"""Write build/wake_seq.spice, and beside it the gate-level wake_seq.v."""
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELL = PDK / "libs.ref" / "sg13g2_stdcell"
+LIBERTY = STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+CELL_SPICE = STDCELL / "spice" / "sg13g2_stdcell.spice"
+
+RTL = ROOT / "rtl" / "wake_seq.sv"
+TOP = "wake_seq"
+PORTS = ["clk", "pd", "rst", "valid"]
+SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
+MAX_CELLS = 30
+
+
+# ---------------------------------------------------------------- yosys
+
+def run_yosys(out: Path) -> Path:
+    netlist_json = out.with_suffix(".json")
+    netlist_v = out.with_suffix(".v")
+    script = (
+        f"read_liberty -lib {LIBERTY}; "
+        f"read_slang {RTL}; "
+        f"hierarchy -top {TOP}; "
+        f"synth -top {TOP} -flatten; "
+        f"dfflibmap -liberty {LIBERTY}; "
+        f"abc -liberty {LIBERTY}; "
+        "opt_merge -share_all; opt_clean -purge; "
+        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; "
+        "opt_clean -purge; "
+        f"tee -q -o {out.with_suffix('.stat')} stat -liberty {LIBERTY}; "
+        f"write_json {netlist_json}; "
+        f"write_verilog -noattr -noexpr {netlist_v}"
+    )
+    result = subprocess.run(["yosys", "-q", "-p", script],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.stderr.write(result.stdout + result.stderr)
+        raise SystemExit("synth_seq: yosys failed")
+    return netlist_json
+
+
+# ---------------------------------------------------------------- kit port order
+
+def cell_ports(names: set[str]) -> dict[str, list[str]]:
+    ports = {}
+    for line in CELL_SPICE.read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] in names:
+            ports[fields[1]] = fields[2:]
+    missing = names - ports.keys()
+    if missing:
+        raise SystemExit(f"synth_seq: no SPICE subcircuit for {sorted(missing)}")
+    return ports
+
+
+# ---------------------------------------------------------------- SPICE writer
+
+def spice_name(name: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
+
+
+def write_spice(netlist_json: Path, out: Path) -> int:
+    module = json.loads(netlist_json.read_text())["modules"][TOP]
+
+    if sorted(module["ports"]) != sorted(PORTS):
+        raise SystemExit(f"synth_seq: ports {sorted(module['ports'])}, expected {PORTS}")
+
+    # Net names, ports first, then readable names, then numbered ones
+    net_of_bit = {}
+    for name in PORTS:
+        bits = module["ports"][name]["bits"]
+        if len(bits) != 1:
+            raise SystemExit(f"synth_seq: port {name} is not one bit wide")
+        net_of_bit[bits[0]] = name
+    for name, info in sorted(module["netnames"].items()):
+        if info.get("hide_name"):
+            continue
+        bits = info["bits"]
+        for index, bit in enumerate(bits):
+            if isinstance(bit, int) and bit not in net_of_bit:
+                net_of_bit[bit] = spice_name(name if len(bits) == 1 else f"{name}_{index}")
+
+    def net(bit) -> str:
+        if not isinstance(bit, int):
+            raise SystemExit(f"synth_seq: constant {bit!r} left on a cell pin")
+        return net_of_bit.setdefault(bit, f"n{bit}")
+
+    cells = module["cells"]
+    if len(cells) > MAX_CELLS:
+        raise SystemExit(f"synth_seq: {len(cells)} cells, more than {MAX_CELLS}")
+    ports = cell_ports({cell["type"] for cell in cells.values()})
+
+    lines = []
+    for index, (name, cell) in enumerate(sorted(cells.items()), start=1):
+        instance = spice_name(name) if not name.startswith("$") and not name.startswith("_") else f"u{index:02d}"
+        nodes = []
+        for pin in ports[cell["type"]]:
+            if pin in SUPPLIES:
+                nodes.append(SUPPLIES[pin])
+            elif pin in cell["connections"]:
+                nodes.append(net(cell["connections"][pin][0]))
+            else:
+                raise SystemExit(f"synth_seq: pin {pin} of {name} is unconnected")
+        lines.append(f"X{instance:<12s} {' '.join(nodes):<40s} {cell['type']}")
+
+    text = [
+        f".include {CELL_SPICE}",
+        "* ==============================================================================",
+        "* wake_seq.spice  Wake-up sequencer on kit standard cells",
+        "* ==============================================================================",
+        "* Generated by scripts/synth_seq.py from rtl/wake_seq.sv with yosys. Do not edit.",
+        f"* {len(cells)} cells, mapped to {LIBERTY.name}",
+        "",
+        f".subckt {TOP} {' '.join(PORTS)} vddd vss",
+        *lines,
+        ".ends",
+        "",
+    ]
+    out.write_text("\n".join(text))
+    return len(cells)
+
+
+# ---------------------------------------------------------------- main
+
+def main() -> None:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "wake_seq.spice")
+    args = parser.parse_args()
+
+    if shutil.which("yosys") is None:
+        raise SystemExit("synth_seq: yosys not on PATH")
+    out = args.out.resolve()
+    out.parent.mkdir(parents=True, exist_ok=True)
+
+    count = write_spice(run_yosys(out), out)
+    print(f"{args.out}: {count} cells")
+
+
+if __name__ == "__main__":
+    main()
