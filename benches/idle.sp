@@ -14,7 +14,7 @@ Vpd     pd_src  0  {vddd}
 Vclk    clk_src 0  pulse(0 {vddd} 5n 100p 100p 7.7125n 15.625n 96)
 
 .tran 1n 2.5u
-.save v(clk) v(xdut.ibias) i(vvdda) i(vvddd) i(vbsup) i(vrefp) i(vrefn)
+.save v(clk) v(ibias) i(vvdda) i(vvddd) i(vbsup) i(vrefp) i(vrefn)
 
 * ------------------------------------------------------------------ clock running
 .meas tran idd_a    avg i(vvdda) from=0.5u to=1.5u
@@ -22,7 +22,7 @@ Vclk    clk_src 0  pulse(0 {vddd} 5n 100p 100p 7.7125n 15.625n 96)
 .meas tran idd_bias avg i(vbsup) from=0.5u to=1.5u
 .meas tran i_refp   avg i(vrefp) from=0.5u to=1.5u
 .meas tran i_refn   avg i(vrefn) from=0.5u to=1.5u
-.meas tran v_ibias  avg v(xdut.ibias) from=0.5u to=1.5u
+.meas tran v_ibias  avg v(ibias) from=0.5u to=1.5u
 
 * ------------------------------------------------------------------ clock stopped
 .meas tran idd_d_stopped avg i(vvddd) from=1.7u to=2.5u

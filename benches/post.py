@@ -104,14 +104,18 @@ def wake(args):
     reset_open = falling_time(data, "xdut.rst", vddd / 2)
     final = time[-1] - args.final_ns * 1e-9
 
-    # Analog state that must have settled before the integrators are released
-    grid, supply_current = period_mean(time, -measure.column(data, "i(vvdda)"))
-    settled = {
-        "vdda_current": measure.settle_time(grid, supply_current, 0.02, final),
-        "ota_cm": measure.settle_time(time, (measure.column(data, "xdut.xp") + measure.column(data, "xdut.xn")) / 2, 0.02, final),
-        "threshold": measure.settle_time(time, measure.column(data, "xdut.thp") - measure.column(data, "xdut.thn"), 0.02, final),
-        "vcm": measure.settle_time(time, measure.column(data, "xdut.vcm"), 0.02, final),
+    # Analog state that must have settled before the integrators are released, each averaged
+    # over a clock period because comparator kickback and clock feedthrough repeat every period
+    signals = {
+        "vdda_current": -measure.column(data, "i(vvdda)"),
+        "ota_cm": (measure.column(data, "xdut.xp") + measure.column(data, "xdut.xn")) / 2,
+        "threshold": measure.column(data, "xdut.thp") - measure.column(data, "xdut.thn"),
+        "vcm": measure.column(data, "xdut.vcm"),
     }
+    settled = {}
+    for name, signal in signals.items():
+        grid, mean = period_mean(time, signal)
+        settled[name] = measure.settle_time(grid, mean, 0.02, final)
     for name, moment in settled.items():
         print(f"settle_{name}_us = {(moment - release) * 1e6:.4f}")
     print(f"valid_us = {(valid - release) * 1e6:.4f}")

@@ -1,11 +1,24 @@
 # ==============================================================================
 # model.py  Discrete-time equivalent of the modulator loop
 # ==============================================================================
-"""Exact discretisation of the loop's CT state space over the two parts of a clock period.
+"""Exact discretisation of the loop's CT state space between the edges of each clock period.
 
-States, per side of the differential circuit: x (first integrator output, differential),
-p (passive node, differential) and z (C3 branch node, differential). The DAC holds each code
-from tau after the sampling edge to tau after the next one (NRZ).
+Every quantity is differential: a voltage is the difference of the two sides, a current is the
+current into the p side less the current into the n side, and each R and C is the per-side value.
+The states are x (OTA output), p (passive node), z (C3 branch node), vg (first virtual ground) and
+i2 (DAC2 current after the distributed RC of its resistors). The inputs are vin, the DAC1 current
+i1 and the DAC2 current i2 before its RC.
+
+    (C1 + Cvg) dvg/dt = (vin - vg)/Rin - g1 vg + i1 - C1 dx/dt
+    dx/dt             = wa (A0 vg - x)                         one-pole OTA, wa A0 = 2 pi GBW
+    cp dp/dt          = (x - p)/R3 - g2 p + i2 - (p - z)/R4
+    C3 dz/dt          = (p - z)/R4
+    tau2 di2/dt       = i2_drive - i2
+
+Each comparator samples p at the clock edge, against a threshold that depends on its previous
+decision (hysteresis), and switches its own unit of both DACs at a time that
+depends on its overdrive (the retimed delay tau, or later when the decision comes after the
+retiming clock). Clock jitter moves both DAC edges of a period together.
 """
 
 import math
@@ -16,19 +29,52 @@ from scipy.linalg import expm
 
 from .loop import FULL_SCALE, TS, LoopInputs, design
 
+EDGE_GRID = 1e-12          # s, edge times are cached on this grid, the rest is a first-order kick
+LATE = 100e-12             # an edge this much after tau counts as late
+LATEST_EDGE = 0.95 * TS    # a decision never moves the DAC edge past this
+UNITS = ("hi", "lo")
+
+
+@dataclass
+class Timing:
+    """DAC edge time after the sampling edge against overdrive, for one comparator and direction."""
+    overdrive: np.ndarray  # V, ascending
+    delay: np.ndarray      # s
+
+    def edge(self, overdrive):
+        """Interpolated in log overdrive, extrapolated below the smallest point along its last slope."""
+        logs = np.log(self.overdrive)
+        value = math.log(max(abs(overdrive), 1e-9))
+        if value >= logs[-1]:
+            return float(self.delay[-1])
+        if value >= logs[0]:
+            return float(np.interp(value, logs, self.delay))
+        slope = min((self.delay[1] - self.delay[0]) / (logs[1] - logs[0]), 0.0)
+        return float(min(self.delay[0] + slope * (value - logs[0]), LATEST_EDGE))
+
 
 @dataclass
 class Circuit:
     rin: float
     c1: float
     r3: float
-    rc: float
+    rc: float              # DAC2 output resistance
     r4: float
     c3: float              # per side, twice the floating value
-    cp: float              # load at p per side
-    threshold_hi: float    # V differential at p
+    cp: float              # load at p
+    threshold_hi: float    # V at p, midway between the rising and falling thresholds
     threshold_lo: float
-    tau: float             # s, sampling edge to DAC edge
+    tau: float             # s, sampling edge to DAC edge for a clear decision
+    rdac1: float = None    # DAC1 output resistance, rin when None
+    hysteresis_hi: float = 0.0  # rising threshold less falling threshold
+    hysteresis_lo: float = 0.0
+    cvg: float = 0.0       # load at the virtual ground
+    ota_a0: float = 1e6
+    ota_gbw: float = 1e12  # Hz
+    tau2: float = 0.0      # s, DAC2 distributed RC as a first-order lag
+    dac1: dict = None      # (hi, lo) -> current, ideal levels when None
+    dac2: dict = None
+    timing: dict = None    # (unit, "rise" or "fall") -> Timing, fixed tau when None
 
     @classmethod
     def from_design(cls, inputs: LoopInputs, cp=0.4e-12):
@@ -36,19 +82,37 @@ class Circuit:
         return cls(values["rin_ohm"], values["c1_f"], values["r3_ohm"], values["rc_ohm"], values["r4_ohm"],
                    values["c3_side_f"], cp, inputs.threshold, -inputs.threshold, inputs.tau * TS)
 
+    def dac_levels(self):
+        """Current of each DAC for each pair of unit states. Code +1 draws current out of vg and p."""
+        ideal = {(hi, lo): -(hi + lo - 1) * FULL_SCALE for hi in (0, 1) for lo in (0, 1)}
+        rdac1 = self.rdac1 or self.rin
+        dac1 = self.dac1 or {key: value / rdac1 for key, value in ideal.items()}
+        dac2 = self.dac2 or {key: value / self.rc for key, value in ideal.items()}
+        return dac1, dac2
 
+
+# ------------------------------------------------------------------ state space
 def matrices(circuit: Circuit):
-    """dx/dt = A s + B [vin, vdac] for s = (x, p, z), all differential."""
+    """d/dt s = A s + B u for s = (x, p, z, vg, i2) and u = (vin, i1, i2_drive)."""
     c = circuit
+    g1 = 1 / (c.rdac1 or c.rin)
+    wa = 2 * math.pi * c.ota_gbw / c.ota_a0
+    wt = wa * c.ota_a0
+    cin = c.c1 + c.cvg
+    tau2 = max(c.tau2, 1e-13)
     a = np.array([
-        [0.0, 0.0, 0.0],
-        [1 / (c.r3 * c.cp), -(1 / c.r3 + 1 / c.rc + 1 / c.r4) / c.cp, 1 / (c.r4 * c.cp)],
-        [0.0, 1 / (c.r4 * c.c3), -1 / (c.r4 * c.c3)],
+        [-wa, 0.0, 0.0, wt, 0.0],
+        [1 / (c.r3 * c.cp), -(1 / c.r3 + 1 / c.rc + 1 / c.r4) / c.cp, 1 / (c.r4 * c.cp), 0.0, 1 / c.cp],
+        [0.0, 1 / (c.r4 * c.c3), -1 / (c.r4 * c.c3), 0.0, 0.0],
+        [c.c1 * wa / cin, 0.0, 0.0, -(1 / c.rin + g1) / cin - c.c1 * wt / cin, 0.0],
+        [0.0, 0.0, 0.0, 0.0, -1 / tau2],
     ])
     b = np.array([
-        [1 / (c.rin * c.c1), -1 / (c.rin * c.c1)],
-        [0.0, -1 / (c.rc * c.cp)],
-        [0.0, 0.0],
+        [0.0, 0.0, 0.0],
+        [0.0, 0.0, 0.0],
+        [0.0, 0.0, 0.0],
+        [1 / (c.rin * cin), 1 / cin, 0.0],
+        [0.0, 0.0, 1 / tau2],
     ])
     return a, b
 
@@ -63,36 +127,93 @@ def step_matrices(a, b, span):
     return whole[:a.shape[0], :a.shape[0]], whole[:a.shape[0], a.shape[0]:]
 
 
+class Stepper:
+    """Cached discretisations for spans on the edge grid."""
+
+    def __init__(self, a, b):
+        self.a, self.b = a, b
+        self.cache = {}
+
+    def __call__(self, state, drive, span):
+        key = int(round(span / EDGE_GRID))
+        if key <= 0:
+            return state
+        if key not in self.cache:
+            self.cache[key] = step_matrices(self.a, self.b, key * EDGE_GRID)
+        f, g = self.cache[key]
+        return f @ state + g @ drive
+
+
+# ------------------------------------------------------------------ loop
 @dataclass
 class Run:
     codes: np.ndarray
     states: np.ndarray = field(repr=False)
+    late_edges: int = 0    # DAC edges that came after the retimed tau
 
 
-def simulate(circuit: Circuit, vin, jitter_rms=0.0, seed=1):
-    """Codes for a sequence of differential input voltages, one per clock period."""
+def edge_time(circuit: Circuit, unit, rising, overdrive):
+    if not circuit.timing:
+        return circuit.tau
+    return circuit.timing[(unit, "rise" if rising else "fall")].edge(overdrive)
+
+
+def simulate(circuit: Circuit, vin, jitter_rms=0.0, noise_density=0.0, seed=1):
+    """Codes for a sequence of differential input voltages, one per clock period.
+
+    noise_density is the one-sided input-referred density in V^2/Hz, added to vin as white noise.
+    """
     a, b = matrices(circuit)
-    first = step_matrices(a, b, circuit.tau)
-    second = step_matrices(a, b, TS - circuit.tau)
+    step = Stepper(a, b)
+    dac1, dac2 = circuit.dac_levels()
+    thresholds = {"hi": circuit.threshold_hi, "lo": circuit.threshold_lo}
+    hysteresis = {"hi": circuit.hysteresis_hi, "lo": circuit.hysteresis_lo}
     rng = np.random.default_rng(seed)
-    state = np.zeros(3)
-    code = 0
+    noise = rng.normal(0.0, math.sqrt(noise_density / (2 * TS)), len(vin)) if noise_density else np.zeros(len(vin))
+    jitter = rng.normal(0.0, jitter_rms, len(vin)) if jitter_rms else np.zeros(len(vin))
+
+    state = np.zeros(5)
+    units = {"hi": 0, "lo": 1}
     codes = np.zeros(len(vin), dtype=int)
-    states = np.zeros((len(vin), 3))
+    states = np.zeros((len(vin), 5))
+    late = 0
     for index, value in enumerate(vin):
-        new = int(state[1] > circuit.threshold_hi) + int(state[1] > circuit.threshold_lo) - 1
-        # NRZ DAC jitter as a charge error on the first integrator
-        edge = circuit.tau + (rng.normal(0.0, jitter_rms) if jitter_rms else 0.0)
-        state = first[0] @ state + first[1] @ np.array([value, code * FULL_SCALE])
-        if jitter_rms:
-            state[0] -= (new - code) * FULL_SCALE * (edge - circuit.tau) / (circuit.rin * circuit.c1)
-        state = second[0] @ state + second[1] @ np.array([value, new * FULL_SCALE])
-        code = new
-        codes[index] = new
+        value = value + noise[index]
+        p = state[1]
+
+        # Quantizer: decisions and the edge of each unit that changes
+        level = {unit: thresholds[unit] + hysteresis[unit] * (0.5 - units[unit]) for unit in UNITS}
+        new = {unit: int(p > level[unit]) for unit in UNITS}
+        edges = []
+        for unit in UNITS:
+            if new[unit] != units[unit]:
+                time = edge_time(circuit, unit, new[unit] > units[unit], p - level[unit])
+                late += time > circuit.tau + LATE
+                edges.append((time, unit))
+        edges.sort()
+
+        # Propagate between edges. Each edge is placed on the grid and the rest of its offset,
+        # with the jitter, is applied as the charge that the DAC step would have moved.
+        now = 0.0
+        current = dict(units)
+        for time, unit in edges:
+            placed = round(time / EDGE_GRID) * EDGE_GRID
+            drive = np.array([value, dac1[current["hi"], current["lo"]], dac2[current["hi"], current["lo"]]])
+            state = step(state, drive, placed - now)
+            current[unit] = new[unit]
+            after = np.array([value, dac1[current["hi"], current["lo"]], dac2[current["hi"], current["lo"]]])
+            state = state - b @ (after - drive) * (time - placed + jitter[index])
+            now = placed
+        drive = np.array([value, dac1[current["hi"], current["lo"]], dac2[current["hi"], current["lo"]]])
+        state = step(state, drive, TS - now)
+
+        units = current
+        codes[index] = units["hi"] + units["lo"] - 1
         states[index] = state
-    return Run(codes, states)
+    return Run(codes, states, late)
 
 
+# ------------------------------------------------------------------ spectrum
 def sndr_of(codes, tone_bin, band_bins):
     """SNDR with a Hann window, signal over the tone bin and its two neighbours."""
     count = len(codes)
@@ -103,9 +224,10 @@ def sndr_of(codes, tone_bin, band_bins):
     return 10 * math.log10(signal / noise)
 
 
-def tone_sndr(circuit: Circuit, level_dbfs=-3.0, count=65536, band_hz=1e6, jitter_rms=0.0):
+def tone_sndr(circuit: Circuit, level_dbfs=-3.0, count=65536, band_hz=1e6, jitter_rms=0.0, noise_density=0.0,
+              seed=1):
     tone_bin = int(round(count * 100e3 * TS)) | 1
     amplitude = FULL_SCALE * 10 ** (level_dbfs / 20)
     vin = amplitude * np.sin(2 * np.pi * tone_bin * np.arange(count) / count)
-    run = simulate(circuit, vin, jitter_rms)
+    run = simulate(circuit, vin, jitter_rms, noise_density, seed)
     return sndr_of(run.codes, tone_bin, int(band_hz * count * TS)), run

@@ -1,0 +1,37 @@
+* ==============================================================================
+* clkdly.spice  Delayed clock for the retiming latches
+* ==============================================================================
+* The delay must exceed the comparator decision time at 0.1 mV overdrive at
+* every corner (1.17 ns at ss_cold) and keep clock to DAC under 3 ns.
+* Long-channel stages track the comparator over corners better than minimum ones.
+
+.subckt clkdly clk clkd vddd vss
+
+* ------------------------------------------------------------------ delay stages
+XMn1   d1    clk   vss   vss  sg13_lv_nmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp1   d1    clk   vddd  vddd sg13_lv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn2   d2    d1    vss   vss  sg13_lv_nmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp2   d2    d1    vddd  vddd sg13_lv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn3   d3    d2    vss   vss  sg13_lv_nmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp3   d3    d2    vddd  vddd sg13_lv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn4   d4    d3    vss   vss  sg13_lv_nmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp4   d4    d3    vddd  vddd sg13_lv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn5   d5    d4    vss   vss  sg13_lv_nmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp5   d5    d4    vddd  vddd sg13_lv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn6   d6    d5    vss   vss  sg13_lv_nmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp6   d6    d5    vddd  vddd sg13_lv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCd1   d1    vss   cparasitic c=7f
+XCd2   d2    vss   cparasitic c=7f
+XCd3   d3    vss   cparasitic c=7f
+XCd4   d4    vss   cparasitic c=7f
+XCd5   d5    vss   cparasitic c=7f
+
+* ------------------------------------------------------------------ output buffer
+XMo1   o1    d6    vss   vss  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
+XMo2   o1    d6    vddd  vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
+XMo3   clkd  o1    vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMo4   clkd  o1    vddd  vddd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XCd6   d6    vss   cparasitic c=2f
+XCo    clkd  vss   cparasitic c=5f
+
+.ends clkdly

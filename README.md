@@ -1,0 +1,81 @@
+# prawakesigma
+
+prawakesigma is a second-order continuous-time delta-sigma modulator with a 3-level quantizer, built as a hard macro on IHP SG13G2 with sg13_lv devices. It digitises one demodulated Doppler channel of 1 MHz bandwidth from a 64 MHz clock for a wearable ultrasound patch, sleeps in power-down between pulse bursts and wakes in a defined time. Full scale is the 0.5 V differential peak of the bench reference, and the input comes from a 1 kOhm source.
+
+## 1 Design
+
+The loop filter uses active-passive integration. An active-RC integrator on a two-stage Miller OTA with resistive common-mode feedback drives a passive RC integrator, whose node p feeds two StrongARM comparators with thresholds at plus and minus 11 mV. Each comparator output is retimed on a delayed clock, so the DAC edges come a fixed time after the sampling edge, and drives one unit of each DAC. DAC1 is an NRZ tri-level resistive DAC into the virtual ground, and DAC2 is a weak switched-resistor DAC into p that absorbs the excess loop delay. A wake-up sequencer holds the integrators in reset for 64 clocks after power-down is released and then raises valid.
+
+```
+            Rin               R3                      +-> comparator hi --> retime --+--> d_hi
+  inp ---/\/\/--+--| OTA |---/\/\/--+-- p ---+--------+                              |
+  inn           |  |  C1 |          |        |        +-> comparator lo --> retime --+--> d_lo
+                |                R4 + C3     |                 ^ thresholds (qref)   |
+                +--- DAC1 <-----------------------------------------------------------+
+                                             +-- DAC2 <------------------------------+
+  clk --[and2 with pd]--> comparators, clkdly, wake_seq --> rst, valid
+```
+
+The component values come from `scripts/loop_design.py`, which solves the loop equations for NTF = (1 - z^-1)^2 with the excess loop delay, and skews every time constant 5% slow. The blocks are listed in the next table.
+
+| Cell | Contents |
+|---|---|
+| ota | two-stage Miller OTA, NMOS input pair, resistive CMFB, power-down switches |
+| int1_rc | input resistors, C1, integrator reset switches |
+| passive | R3, R4, floating C3, common-mode caps at p, reset switch |
+| comparator | StrongARM with reference pair, SR latch, retiming latch, DAC driver |
+| clkdly | delayed clock for the retiming latches |
+| qref | resistor ladder for the thresholds and vcm, off in power-down |
+| dac1, dac2 | tri-level resistive DACs, every switch open in power-down |
+| bias | mirror of the bench current, series switch and gate clamp in power-down |
+| wake_seq | sequencer logic (rtl/wake_seq.sv), synthesised to kit standard cells |
+
+The macro pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | in | differential input, common mode 0.6 V |
+| vrefp, vrefn | in | bench reference, 0.85 V and 0.35 V |
+| ibias | in | bench bias current, 10 uA into the macro |
+| clk | in | 64 MHz clock |
+| pd | in | power-down, active high, asynchronous |
+| d_hi, d_lo | out | thermometer code, code = d_hi + d_lo - 1 |
+| valid | out | asserted from the first valid code |
+| vdda, vddd, vss | supply | 1.08 V to 1.32 V, 0 to 85 C |
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Set-up
+
+Two commands set up a fresh machine and check it. The first builds the device tables and the sequencer netlist and runs the tone bench at the typical corner. The second runs the tests.
+
+```
+python3 -m pip install -r requirements.txt && make typ
+make test
+```
+
+The project needs ngspice, yosys (with read_slang), Icarus Verilog, the OpenROAD flow scripts in `$FLOW_HOME`, the IHP SG13G2 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff run` that ends with SIGNOFF PASS is signed off. `bash .ci/run` installs the Python and Debian packages, builds everything and runs the sign-off and the tests as CI does.
+
+## 4 Make targets
+
+The make targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make typ` | whole modulator at tt with a 125 kHz, -6 dBFS tone over 512 clocks, bitstream and spectrum in build/typ/tone.png |
+| `make corners` | `signoff run`: every bench at the four corners and the fixed-seed mismatch samples |
+| `make model` | loop model over 65536 clocks with the design values (the sign-off model bench takes its values from block runs) |
+| `make seq-bench` | cocotb bench of the sequencer and its reset test in Icarus |
+| `make seq-flow` | stock OpenROAD flow of the sequencer on sg13g2_stdcell |
+| `make tables` | gm/ID tables of sg13_lv and delay tables of the kit inverters, in build/tables |
+| `make loop` | prints the loop component values |
+| `make test` | the Python tests |
+| `make pending` | prints the open items |
+
+`make core` (the drawn OTA and first integrator) and `make datasheet` are not built yet, and stand in signoff/pending.
+
+## 5 Documents
+
+`doc/design_review.rst` holds the findings of the plan reviews and the run that covers each, and `doc/failures.rst` keeps each design failure met, with its cause and fix.
