@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/prawakesigma.toml
 CORES   ?= $(shell nproc)
 
-.PHONY: all build tables loop typ corners model signoff test pending clean
+.PHONY: all build tables loop typ corners model wake signoff test pending clean
 
 all: build
 
@@ -34,6 +34,8 @@ corners: build
 
 model:
 	$(PYTHON) scripts/model_run.py
+
+wake: seq-bench
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) -j $(CORES)

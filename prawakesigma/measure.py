@@ -84,29 +84,44 @@ def first_time(waves, name, level, after=0.0):
 
 
 # ------------------------------------------------------------------ spectrum
+def blackman_harris(count):
+    """Periodic 4-term Blackman-Harris window, sidelobes below -92 dB."""
+    phase = 2 * np.pi * np.arange(count) / count
+    return 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
+
+
 def tone_figures(codes, tone_cycles, band_bins, start_phase=0.0):
     """SNDR (dB) and tone level (dBFS) of a coherent tone in a record of codes of +-1 full scale.
 
     The tone completes tone_cycles whole cycles in the record, and the input sine had the phase
-    start_phase (radians) at the first code. Noise and distortion are summed over bins 1 to
-    band_bins, less the tone bin.
+    start_phase (radians) at the first code. The tone and DC are fitted by least squares and
+    taken out. The rest is windowed before its spectrum is taken, because the shaped noise far
+    out of band would otherwise leak into a short record's band through a plain window. Noise
+    and distortion are summed over bins 1 to band_bins. Noise in the tone bin can't be told
+    from the tone, so white noise reads as if the band had one bin fewer. Out-of-band noise
+    that the plain fit takes for tone is counted as noise, which errs low.
     """
     codes = np.asarray(codes, dtype=float)
     count = len(codes)
     if count < 16 or not 0 < tone_cycles < band_bins < count // 2:
         raise MeasureError("the record is too short for its tone and band")
-    spectrum = np.fft.rfft(codes) / count
-    tone = spectrum[tone_cycles]
+    phase = 2 * np.pi * tone_cycles * np.arange(count) / count + start_phase
+    basis = np.column_stack([np.ones(count), np.sin(phase), np.cos(phase)])
 
-    # A sine at zero phase lands on -j in its bin, so a real part of -j * bin below zero is an inverted output
-    in_phase = (tone * 1j * np.exp(-1j * start_phase)).real
+    fit = np.linalg.lstsq(basis, codes, rcond=None)[0]
+
+    # in_phase is the part of the tone in phase with the input sine
+    in_phase, quadrature = fit[1], fit[2]
     if in_phase <= 0:
         raise MeasureError("the tone is inverted or more than 90 degrees away from the input")
-    signal = 2 * abs(tone) ** 2
-    noise = 2 * sum(abs(spectrum[bin]) ** 2 for bin in range(1, band_bins + 1) if bin != tone_cycles)
+    amplitude = math.hypot(in_phase, quadrature)
+
+    window = blackman_harris(count)
+    rest = np.fft.rfft((codes - basis @ fit) * window)
+    noise = 2 * np.sum(np.abs(rest[1:band_bins + 1]) ** 2) / (count * np.sum(window ** 2))
     if noise <= 0:
         raise MeasureError("no noise in band, the record is not a modulator output")
-    return 10 * math.log10(signal / noise), 20 * math.log10(2 * abs(tone))
+    return 10 * math.log10(amplitude ** 2 / 2 / noise), 20 * math.log10(amplitude)
 
 
 # ------------------------------------------------------------------ settling

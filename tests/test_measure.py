@@ -31,6 +31,26 @@ def test_spur_out_of_band_is_ignored():
     assert sndr == pytest.approx(60.0, abs=0.01)
 
 
+def test_out_of_band_noise_does_not_leak_into_band():
+    """A -16 dBFS component between bins far out of band, as shaped noise is, costs a plain
+    window about 10 dB of a 60 dB figure, and this measure little."""
+    codes = sine(0.5, 1) + sine(0.5e-3, 3) + 0.1 * np.sin(2 * np.pi * 100.5 * np.arange(N) / N)
+    sndr, _ = measure.tone_figures(codes, 1, BAND)
+    assert sndr == pytest.approx(60.0, abs=1.5)
+
+
+def test_white_noise_level():
+    """Averaged over seeds, white noise of variance s^2 puts 2 s^2 / N in each bin but the tone's."""
+    sigma = 1e-3
+    ratios = []
+    for seed in range(200):
+        rng = np.random.default_rng(seed)
+        sndr, _ = measure.tone_figures(sine(0.5, 1) + rng.normal(0, sigma, N), 1, BAND)
+        ratios.append(10 ** (-sndr / 10))
+    expected = 0.125 / ((BAND - 1) * 2 * sigma ** 2 / N)
+    assert 10 * math.log10(1 / np.mean(ratios)) == pytest.approx(10 * math.log10(expected), abs=0.3)
+
+
 def test_factor_of_two_amplitude():
     _, full = measure.tone_figures(sine(0.5, 1) + sine(1e-3, 5), 1, BAND)
     _, half = measure.tone_figures(sine(0.25, 1) + sine(1e-3, 5), 1, BAND)

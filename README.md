@@ -67,7 +67,7 @@ The make targets are listed below.
 | `make typ` | whole modulator at tt with a 125 kHz, -6 dBFS tone over 512 clocks, bitstream and spectrum in build/typ/tone.png |
 | `make corners` | `signoff run`: every bench at the four corners and the fixed-seed mismatch samples |
 | `make model` | loop model over 65536 clocks with the design values (the sign-off model bench takes its values from block runs) |
-| `make seq-bench` | cocotb bench of the sequencer and its reset test in Icarus |
+| `make wake` | cocotb bench of the sequencer and its reset test in Icarus (also `make seq-bench`) |
 | `make seq-flow` | stock OpenROAD flow of the sequencer on sg13g2_stdcell |
 | `make tables` | gm/ID tables of sg13_lv and delay tables of the kit inverters, in build/tables |
 | `make loop` | prints the loop component values |
