@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/prawakesigma.toml
 CORES   ?= $(shell nproc)
 
-.PHONY: all build tables loop typ corners model wake signoff test pending clean
+.PHONY: all build tables loop typ corners model wake signoff datasheet test pending clean
 
 all: build
 
@@ -39,6 +39,11 @@ wake: seq-bench
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) -j $(CORES)
+
+# RUN names the sign-off run whose figures the datasheet shows
+RUN ?= the sign-off run in build/signoff/prawakesigma
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/prawakesigma doc/datasheet.rst --run "$(RUN)"
 
 # ------------------------------------------------------------------ tests
 test:

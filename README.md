@@ -71,10 +71,11 @@ The make targets are listed below.
 | `make seq-flow` | stock OpenROAD flow of the sequencer on sg13g2_stdcell |
 | `make tables` | gm/ID tables of sg13_lv and delay tables of the kit inverters, in build/tables |
 | `make loop` | prints the loop component values |
+| `make datasheet` | doc/datasheet.rst from the last sign-off run (name the run with RUN=...) |
 | `make test` | the Python tests |
 | `make pending` | prints the open items |
 
-`make core` (the drawn OTA and first integrator) and `make datasheet` are not built yet, and stand in signoff/pending.
+`make core` (the drawn OTA and first integrator) is not built yet, and stands in signoff/pending.
 
 ## 5 Documents
 
