@@ -1,9 +1,11 @@
 * ==============================================================================
 * clkdly.spice  Delayed clock for the retiming latches
 * ==============================================================================
-* The delay must exceed the comparator decision time at 0.1 mV overdrive at
-* every corner (1.17 ns at ss_cold) and keep clock to DAC under 3 ns.
-* Long-channel stages track the comparator over corners better than minimum ones.
+* 1.08, 1.49, 1.69 and 0.91 ns at tt, ss_cold, ss_hot and ff_hot. A 5 mV
+* decision arrives first at every corner, while a 0.1 mV one can come up to
+* 0.2 ns late at the slow corners and then moves its own DAC edge. More delay
+* would push clock to DAC past 3 ns at ss_hot. Long-channel stages track the
+* comparator over corners better than minimum ones.
 
 .subckt clkdly clk clkd vddd vss
 
@@ -20,11 +22,11 @@ XMn5   d5    d4    vss   vss  sg13_lv_nmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p
 XMp5   d5    d4    vddd  vddd sg13_lv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMn6   d6    d5    vss   vss  sg13_lv_nmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp6   d6    d5    vddd  vddd sg13_lv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCd1   d1    vss   cparasitic c=7f
-XCd2   d2    vss   cparasitic c=7f
-XCd3   d3    vss   cparasitic c=7f
-XCd4   d4    vss   cparasitic c=7f
-XCd5   d5    vss   cparasitic c=7f
+XCd1   d1    vss   cparasitic c=5f
+XCd2   d2    vss   cparasitic c=5f
+XCd3   d3    vss   cparasitic c=5f
+XCd4   d4    vss   cparasitic c=5f
+XCd5   d5    vss   cparasitic c=5f
 
 * ------------------------------------------------------------------ output buffer
 XMo1   o1    d6    vss   vss  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
