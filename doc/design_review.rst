@@ -28,29 +28,31 @@ names the run that covers it, and says plainly where that run does not exist yet
      - high
      - Thresholds at plus and minus 11 mV, comparator offset sigma at most 0.8 mV, time
        constants 5% slow (``scripts/loop_design.py``), preamplifier kept as fallback.
-     - Open. The model sweep of each threshold at ff_hot and ss_hot and the sndr_peak row
-       need the model bench, which is not built (listed in signoff/pending).
+     - Open. The model bench runs sndr_peak with four mismatch samples at every corner,
+       and misses 58 dB in mismatch samples because the comparator offsets are far above
+       budget. The threshold sweep is not built. Both are listed in signoff/pending.
    * - R2
      - The comparator decision time, which grows with the log of 1/overdrive, acts as
        signal-dependent jitter on DAC1 when the comparator drives the DAC directly.
      - high
      - Retiming latch on a delayed clock (cell clkdly), so the DAC edge is fixed.
      - The quantizer bench prints the decision time at 0.1, 1, 5 and 50 mV at each
-       corner. The model part is open with the model bench.
+       corner, and the model bench measures the DAC edge against overdrive and delays the
+       model's DAC edge to match.
    * - R3
      - A DAC2 unit of about 1 MOhm in rppd has a distributed RC of 17 to 28 ns that an
        end-lumped model hides.
      - high
      - Rc cut to 294 kOhm per side, each unit netlisted in 8 segments.
-     - dac2 cell segments are in every transistor run. The segmented against lumped step
-       run and the model with the measured DAC2 response are open.
+     - The dac2 segments are in every transistor run, and the model bench fits the measured
+       DAC2 lag (about 14 to 17 ns). The segmented against lumped step run is open.
    * - R4
      - About 0.7 pF of comparator input on p behind R4 is a pole of 0.1 Ts in every loop
        path.
      - high
      - Load at p at most 0.5 pF per side, inside the loop fit and the model.
-     - ``prawakesigma/model.py`` carries the p load. The comparison of model and
-       transistor tone runs at tt is open with the model bench.
+     - The model bench fits the load at p from the cells (415 to 447 fF per side at tt and
+       ss_cold). The comparison of model and transistors (row model_agreement) is open.
    * - R5
      - With a floating C3, comparator kickback moves the common mode of p but not of the
        threshold taps, so the thresholds shift.
@@ -70,8 +72,8 @@ names the run that covers it, and says plainly where that run does not exist yet
      - high
      - pd ports on comparator, dac1 and dac2. Every DAC switch opens and the latches
        reset.
-     - Idle bench prints the vrefp and vrefn currents in power-down. Runs with each
-       frozen code set by .ic are open.
+     - Idle bench prints the vrefp and vrefn currents in power-down, with the code that pd
+       forces. Runs with each frozen code set by .ic are open.
    * - R8
      - A kit clock-gating cell still toggles inside while gated.
      - medium
@@ -80,8 +82,8 @@ names the run that covers it, and says plainly where that run does not exist yet
    * - R9
      - At 8 to 15 CPU minutes a whole-modulator run, the sign-off would exceed 30 minutes.
      - high
-     - Every bench sets its minutes, the mismatch samples of the dc row are 4, and the
-       simulator runs at reltol 1e-3.
+     - Every bench sets its minutes and the dc row has 4 mismatch samples. The sequencer
+       netlist is kept to 27 cells.
      - One dc run at ss_cold is timed, and CI prints its total time.
 
 2 Second review of the plan
@@ -110,10 +112,11 @@ A second reading of the plan found four more cases. Each is entered below with i
      - A retiming latch timed for 5 mV lets about a quarter of the samples move the DAC
        edge with the signal.
      - high
-     - clkdly is sized so that a 0.1 mV overdrive has decided before the retiming latch
-       opens, at every corner.
-     - Quantizer bench prints the 0.1 mV decision time and the retiming delay at each
-       corner. The model with measured decision times is open.
+     - clkdly retimes every 5 mV decision at every corner. A 0.1 mV decision comes up to
+       0.2 ns after clkd at the slow corners, because more delay breaks the 3 ns row.
+     - Still open (signoff/pending). The quantizer bench prints the 0.1 mV decision time
+       at each corner, and the model bench delays the DAC edge by the measured decision
+       time for small overdrives.
    * - S3
      - VALID can rise before the bias or the OTA common mode has settled, so invalid
        codes are marked valid while the wake row passes.

@@ -97,7 +97,13 @@ def main():
         if not found:
             body.append([label, bound, "not measured", unit, "", ""])
             continue
-        source = "model" if name.startswith(("sndr", "model")) else SOURCE.get(found[0][2], found[0][2])
+        source = SOURCE.get(found[0][2], found[0][2])
+        if name.startswith(("sndr", "model")):
+            source = "model"
+        elif name == "seq_bench":
+            source = "RTL and gate netlist"
+        elif name.startswith("seq_"):
+            source = "routed sequencer"
         if lower is not None and upper is not None:
             least, greatest = min(item[1] for item in found), max(item[1] for item in found)
             body.append([label, bound, f"{least:.4g} to {greatest:.4g}", unit, "every corner run", source])

@@ -9,6 +9,9 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from prawakesigma.measure import blackman_harris  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -24,7 +27,9 @@ def main():
     codes = np.loadtxt(found[-1])
     count = len(codes)
 
-    spectrum = np.abs(np.fft.rfft(codes)) / count * 2
+    # Same window as the SNDR measure, so out-of-band noise does not fill the band
+    window = blackman_harris(count)
+    spectrum = np.abs(np.fft.rfft(codes * window)) / window.sum() * 2
     spectrum_db = 20 * np.log10(np.maximum(spectrum, 1e-9))
     frequency = np.arange(len(spectrum)) * FS_HZ / count
 
@@ -38,7 +43,7 @@ def main():
     bottom.semilogx(frequency[1:], spectrum_db[1:], linewidth=0.8)
     bottom.axvline(1e6, color="grey", linestyle="--", linewidth=0.6)
     bottom.set_xlabel("frequency (Hz)")
-    bottom.set_ylabel("dBFS")
+    bottom.set_ylabel("dBFS, Blackman-Harris")
     bottom.set_ylim(-110, 5)
     figure.tight_layout()
     figure.savefig(sys.argv[2])

@@ -45,7 +45,32 @@ The macro pins are listed below.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit e033b0c on 2026-12-21, which ended SIGNOFF OPEN in 3192 s. Transistor figures are simulated on the schematic with estimated wire loads, since nothing is drawn yet, and each is the worst over the corners and mismatch samples that its row names. The model figures come from the loop model with parameters from block runs at the same corner.
+
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| Peak SNDR, -3 dBFS, 1 MHz | at least 58 dB | 53.8 dB, **missed** | ss_hot, mismatch sample 2 | model |
+| Peak SNDR, stretch | at least 64 dB | 58.2 dB, missed | ss_hot | model |
+| Model against transistors, DC transfer | at most 0.01 FS | not built | | |
+| Mean of 512 codes at +0.25 FS | at most 0.02 FS | 0.0020 FS | ss_hot | schematic |
+| The same with mismatch, 4 samples | at most 0.02 FS | 0.0059 FS | tt, sample 2 | schematic |
+| SNDR of 512 codes, 125 kHz at -6 dBFS | at least 50 dB | 50.7 dB | tt | schematic |
+| Tone level | -6.5 to -5.5 dBFS | -5.99 dBFS | tt | schematic |
+| Active power | at most 2.4 mW | 0.59 mW | tt | schematic |
+| Wake time | at most 2 us | 1.04 us | ss_cold | schematic |
+| Settling margin before the reset opens | at least 0 ns | 520 ns | ss_hot | schematic |
+| Power-down current | at most 2 uA | 0.57 uA | ff_hot | schematic |
+| OTA unity-gain bandwidth | at least 120 MHz | 184 MHz | ss_hot | schematic |
+| OTA phase margin | at least 55 deg | 70.0 deg | ff_hot | schematic |
+| CMFB phase margin | at least 55 deg | 71.2 deg | ff_hot | schematic |
+| Clock to DAC switch at 5 mV | at most 3 ns | 2.90 ns | ss_hot | schematic |
+| Sequencer bench failures | 0 | 0 | | RTL and gate netlist |
+| Sequencer slack, slow and fast, 5% derate | at least 0 ns | 0.247 and 0.075 ns | | routed sequencer |
+| Sequencer routing violations | 0 | 0 | | routed sequencer |
+
+The peak SNDR row is missed because the untrimmed comparator offsets move the thresholds by up to 12 mV in the mismatch samples. The preamplifier that divides them is not built yet, and every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and spectrum of the tone run of that CI run (tt, schematic).
+
+![tone run at tt](doc/tone_tt.png)
 
 ## 3 Set-up
 
