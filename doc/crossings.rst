@@ -14,7 +14,9 @@ fast transistors with high supply and best-case passives. The specification's ra
 also allow the crossings listed below, where transistors, supply, temperature and
 passives move against each other. Each was run once on the schematic, outside CI, with
 the three shortest block benches (ota_loop, quantizer and idle) at nominal devices,
-without mismatch samples. The vdda and vddd supplies are equal at every corner.
+without mismatch samples. The vdda and vddd supplies are equal at every corner. The runs
+were made on the cells of commit e34ad6e, before clkdly was shortened and the dac2 switches
+were cut in commit e033b0c, so the quantizer figures here are those of the longer delay.
 
 .. list-table::
    :header-rows: 1
