@@ -45,14 +45,16 @@ names the run that covers it, and says plainly where that run does not exist yet
      - high
      - Rc cut to 294 kOhm per side, each unit netlisted in 8 segments.
      - The dac2 segments are in every transistor run, and the model bench fits the measured
-       DAC2 lag (about 14 to 17 ns). The segmented against lumped step run is open.
+       DAC2 lag (12.7 to 17.4 ns over the corners, model bench in the CI run of e033b0c).
+       The segmented against lumped step run is open.
    * - R4
      - About 0.7 pF of comparator input on p behind R4 is a pole of 0.1 Ts in every loop
        path.
      - high
      - Load at p at most 0.5 pF per side, inside the loop fit and the model.
-     - The model bench fits the load at p from the cells (415 to 447 fF per side at tt and
-       ss_cold). The comparison of model and transistors (row model_agreement) is open.
+     - The model bench fits the load at p from the cells (384 to 447 fF per side over the
+       corners, in the CI run of e033b0c). The comparison of model and transistors (row
+       model_agreement) is open.
    * - R5
      - With a floating C3, comparator kickback moves the common mode of p but not of the
        threshold taps, so the thresholds shift.
@@ -113,7 +115,8 @@ A second reading of the plan found four more cases. Each is entered below with i
        edge with the signal.
      - high
      - clkdly retimes every 5 mV decision at every corner. A 0.1 mV decision comes up to
-       0.2 ns after clkd at the slow corners, because more delay breaks the 3 ns row.
+       0.2 ns after clkd at ss_cold (1.71 ns from the clock pin, quantizer bench on the
+       schematic in the CI run of e033b0c), because more delay breaks the 3 ns row.
      - Still open (signoff/pending). The quantizer bench prints the 0.1 mV decision time
        at each corner, and the model bench delays the DAC edge by the measured decision
        time for small overdrives.
