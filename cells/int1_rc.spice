@@ -16,8 +16,6 @@ XRinn  inn  vgn  vss rppd w=2u l=146.32u
 * C1 = 0.82 pF, 23.39 um square
 XC1p   vgp  outn cap_cmim w=23.39u l=23.39u
 XC1n   vgn  outp cap_cmim w=23.39u l=23.39u
-XCB1p  outn vss  cparasitic c=80f
-XCB1n  outp vss  cparasitic c=80f
 
 * ------------------------------------------------------------------ reset switches
 * Transmission gates across C1. Minimum length keeps the junction load on the
@@ -28,10 +26,5 @@ XMspn  vgp  rst  outn vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 XMspp  vgp  rstb outn vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsnn  vgn  rst  outp vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsnp  vgn  rstb outp vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* ------------------------------------------------------------------ wire loads
-XCWp   vgp  vss  cparasitic c=10f
-XCWn   vgn  vss  cparasitic c=10f
-XCWr   rstb vss  cparasitic c=2f
 
 .ends int1_rc

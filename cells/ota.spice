@@ -53,8 +53,6 @@ XRzp   stage1n nullp   vss  rppd     w=1u   l=6u
 XRzn   stage1p nulln   vss  rppd     w=1u   l=6u
 XCcp   nullp   outp    cap_cmim      w=16u  l=16u
 XCcn   nulln   outn    cap_cmim      w=16u  l=16u
-XCBcp  outp    vss     cparasitic    c=38f
-XCBcn  outn    vss     cparasitic    c=38f
 
 * ------------------------------------------------------------------ CMFB sense
 * 76 kOhm per side, bypassed by 96 fF so that the sense node tracks the
@@ -63,8 +61,6 @@ XRsp   outp    sense   vss  rppd     w=0.5u l=150u
 XRsn   outn    sense   vss  rppd     w=0.5u l=150u
 XCsp   sense   outp    cap_cmim      w=8u   l=8u
 XCsn   sense   outn    cap_cmim      w=8u   l=8u
-XCBsp  outp    vss     cparasitic    c=10f
-XCBsn  outn    vss     cparasitic    c=10f
 
 * ------------------------------------------------------------------ CMFB amplifier
 * The pair runs at the current density and length of the input pair, so its
@@ -82,7 +78,6 @@ XM25   cmref   cmref   vdda  vdda sg13_lv_pmos w=4u   l=0.75u ng=1  as=1.36p  ad
 * and its zero restores the phase lost at the cmfb mirror node.
 XRdeg  sense_src ref_src vss rppd    w=0.5u l=96u
 XCdeg  sense_src ref_src cap_cmim    w=12u  l=12u
-XCBdeg ref_src   vss   cparasitic    c=22f
 
 * ------------------------------------------------------------------ power-down clamps
 * nbias is clamped to vss by the bias cell. The PMOS gates are pulled to vdda
@@ -93,22 +88,5 @@ XMpd2  cmref   pd_n    vdda  vdda sg13_lv_pmos w=0.5u l=0.13u ng=1  as=0.17p  ad
 XMpd3  stage1n pd_n    vdda  vdda sg13_lv_pmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XMpd4  stage1p pd_n    vdda  vdda sg13_lv_pmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XMpd5  pcasc   pd_n    vdda  vdda sg13_lv_pmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-
-* ------------------------------------------------------------------ wire loads
-XCW1   tail      vss   cparasitic    c=5f
-XCW2   stage1n   vss   cparasitic    c=5f
-XCW3   stage1p   vss   cparasitic    c=5f
-XCW4   outp      vss   cparasitic    c=10f
-XCW5   outn      vss   cparasitic    c=10f
-XCW6   cmfb      vss   cparasitic    c=5f
-XCW7   sense     vss   cparasitic    c=5f
-XCW8   cmref     vss   cparasitic    c=3f
-XCW9   sense_src vss   cparasitic    c=3f
-XCW10  ref_src   vss   cparasitic    c=3f
-XCW11  pd_n      vss   cparasitic    c=2f
-XCW12  vcasc     vss   cparasitic    c=5f
-XCW13  pcasc     vss   cparasitic    c=3f
-XCW14  sinkp     vss   cparasitic    c=3f
-XCW15  sinkn     vss   cparasitic    c=3f
 
 .ends ota
