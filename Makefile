@@ -7,12 +7,12 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/prawakesigma.toml
 CORES   ?= $(shell nproc)
 
-.PHONY: all build tables loop typ corners model wake signoff datasheet test pending clean
+.PHONY: all build tables gds core layout-plot loop typ corners model wake signoff datasheet test pending clean
 
 all: build
 
 # ------------------------------------------------------------------ build
-build: tables build/wake_seq.spice
+build: tables build/wake_seq.spice gds
 
 tables: build/tables/inverter_delay.csv
 
@@ -21,6 +21,18 @@ build/tables/inverter_delay.csv: scripts/device_tables.py
 
 loop:
 	$(PYTHON) scripts/loop_design.py
+
+# ------------------------------------------------------------------ layout
+gds: build/gds/ota.gds build/gds/int1_rc.gds
+
+build/gds/ota.gds build/gds/int1_rc.gds &: layout/core.py cells/ota.spice cells/int1_rc.spice
+	$(PYTHON) layout/core.py build/gds
+
+core: gds
+	$(SIGNOFF) run signoff/core.toml
+
+layout-plot: gds
+	$(PYTHON) scripts/plot_layout.py build/gds/ota.gds build/gds/int1_rc.gds doc/core_layout.png
 
 include make/seq.mk
 

@@ -389,13 +389,6 @@ def ota():
                           device(d, "Mf4", "ref_f pd_n vss")], "vss")
     layout.add_row(row)
 
-    # second stage, two units a side, ABBA
-    a = device(d, "M6", "outp stage1n vdda", 2)
-    b = device(d, "M7", "outn stage1p vdda", 2)
-    row = Block("ota_stage2")
-    mos_row(row, "pmos", [a, b, b, a], "vdda")
-    layout.add_row(row)
-
     # load mirror, M3 and M4 interleaved finger by finger around the CMFB diode
     a = device(d, "M3", "stage1n cmfb vdda", 4)
     b = device(d, "M4", "stage1p cmfb vdda", 4)
@@ -405,9 +398,12 @@ def ota():
                           b, a, b, a, end], "vdda")
     layout.add_row(row)
 
-    # reference diode, cascode bias mirror and power-down clamps
-    row = Block("ota_pbias")
-    mos_row(row, "pmos", [device(d, "M25", "cmref cmref vdda"),
+    # second stage ABBA, reference diode, cascode bias mirror, power-down clamps
+    a = device(d, "M6", "outp stage1n vdda", 2)
+    b = device(d, "M7", "outn stage1p vdda", 2)
+    row = Block("ota_stage2")
+    mos_row(row, "pmos", [a, b, b, a,
+                          device(d, "M25", "cmref cmref vdda"),
                           device(d, "M17", "pcasc pcasc vdda"),
                           device(d, "M18", "vcasc pcasc vdda"),
                           device(d, "Mpdp", "pd_n pd vdda"),
@@ -428,14 +424,16 @@ def ota():
                              chain(d, "Rzn", "stage1p nulln", 1)], width(d, "Rzp"), 3.0)
     layout.add_row(row)
 
-    # Miller, sense bypass and degeneration caps, top plate first
-    row = Block("ota_caps")
-    x = 1.0
-    for name, nets in (("Ccp", "nullp outp"), ("Ccn", "nulln outn"), ("Csp", "sense outp"),
-                       ("Csn", "sense outn"), ("Cdeg", "sense_src ref_src")):
-        p = d[name][2]
-        x = capacitor(row, x, nets.split(), microns(p["w"]), microns(p["l"]))
-    layout.add_row(row)
+    # Miller caps, then the sense bypass and degeneration caps, top plate first
+    for name, caps in (("ota_miller", (("Ccp", "nullp outp"), ("Ccn", "nulln outn"))),
+                       ("ota_bypass", (("Csp", "sense outp"), ("Csn", "sense outn"),
+                                       ("Cdeg", "sense_src ref_src")))):
+        row = Block(name)
+        x = 1.0
+        for cap, nets in caps:
+            p = d[cap][2]
+            x = capacitor(row, x, nets.split(), microns(p["w"]), microns(p["l"]))
+        layout.add_row(row)
     return layout.finish()
 
 
