@@ -14,14 +14,14 @@ import pya                 # noqa: E402
 import sg13g2_pycell_lib   # noqa: E402,F401  registers SG13_dev
 
 # ------------------------------------------------------------------ layers
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 VIA1, VIA2, VIA3, VIA4, TVIA1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 TEXT3, PIN3 = (30, 25), (30, 2)
 
 WIRE = 0.3       # M2 bars, M4 tracks
 COLUMN = 0.26    # M3 columns
-PITCH = 0.6      # tracks and spine
+PITCH = 1.0      # tracks and spine, wide against coupling on long parallel runs
 VIA = 0.19
 PAD = 0.4        # isolated landing pads meet the M2 to M5 minimum area
 
@@ -49,7 +49,6 @@ def microns(text):
 
 
 # ------------------------------------------------------------------ kit PCells
-library = pya.Library.library_by_name("SG13_dev")
 pcells = pya.Layout()
 made = {}
 
@@ -87,7 +86,6 @@ class Block:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.pins = []           # (net, x, y[, False if it lands on M3])
-        self.width = 0.0
         self.top = 0.0
 
     def box(self, layer, x0, y0, x1, y1):
@@ -103,15 +101,15 @@ class Block:
         self.square(below, x, y, pad)
         self.square(above, x, y, pad)
 
-    def place(self, cell, x, y, rotation=0.0):
-        self.cell.add(gdstk.Reference(cell, (x, y), rotation=rotation))
+    def place(self, cell, x, y):
+        self.cell.add(gdstk.Reference(cell, (x, y)))
 
 
 # ------------------------------------------------------------------ MOS
 def mos(block, kind, x, nets, w, l, ng):
-    """Multi-finger MOS at x with its diffusion from y=0, nets (d, g, s).  Sources land on an
-    M2 bar at y=-0.6, drains at y=-1.15, the gate at y=w+0.38.  Returns the
-    right edge."""
+    """Multi-finger MOS at x with its diffusion from y=0, nets (d, g, s).
+    Sources land on an M2 bar at y=-0.6, drains at y=-1.15 and the gate on a
+    bar above the fingers. Returns the right edge."""
     drain, gate, source = nets
     cell = pcell(kind, w=f"{snap(w):.3f}u", l=f"{l:.3f}u", ng=ng)
     block.place(cell, x, 0)
@@ -136,7 +134,7 @@ def mos(block, kind, x, nets, w, l, ng):
     for p in polys:
         xc = x + (p[0][0] + p[1][0]) / 2
         block.square(CONT, xc, finger + 0.38, 0.16)
-    block.box(M1, poly_left + 0.015, finger + 0.25, gate_x + 0.2, finger + 0.51)
+    block.box(M1, poly_left, finger + 0.25, gate_x + 0.2, finger + 0.51)
     block.via(VIA1, gate_x, finger + 0.38, M1, M2)
 
     # M2 bars
@@ -152,9 +150,9 @@ def mos(block, kind, x, nets, w, l, ng):
 
 
 def tap(block, kind, x0, x1, net):
-    """Substrate or well tap along a row, below the bars."""
-    height = 1.0
-    cell = pcell(kind, w=f"{snap(x1 - x0):.3f}u", l=f"{height:.3f}u")
+    """Substrate or well tap along a row, below the bars. It is 1 um tall,
+    which the kit's NBL.a asks of an ntap1."""
+    cell = pcell(kind, w=f"{snap(x1 - x0):.3f}u", l="1.000u")
     block.place(cell, x0, -2.8)
     block.via(VIA1, x0 + 0.6, -2.3, M1, M2, PAD)
     block.pins.append((net, x0 + 0.6, -2.3))
@@ -249,9 +247,10 @@ class Layout:
     """Rows of devices, each with a channel of M4 tracks above it, joined by
     M3 spine columns on the left."""
 
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, pairs):
         self.name = name
         self.ports = ports
+        self.pairs = pairs
         self.cell = gdstk.Cell(name)
         self.rows = []
 
@@ -266,14 +265,14 @@ class Layout:
             for net, *_ in block.pins:
                 seen.setdefault(net, set()).add(index)
         spine_nets |= {n for n, rows in seen.items() if len(rows) > 1}
-        spine = {net: -2.0 - PITCH * k for k, net in enumerate(sorted(spine_nets))}
+        spine = {net: -2.0 - PITCH * k for k, net in enumerate(self.order(spine_nets))}
         top_cell = self.cell
         extents = {}
 
         base = 3.4
         for block in self.rows:
             top_cell.add(gdstk.Reference(block.cell, (0, base)))
-            nets = sorted({pin[0] for pin in block.pins})
+            nets = self.order({pin[0] for pin in block.pins})
             channel = base + block.top + 0.8
             tracks = {net: channel + PITCH * k for k, net in enumerate(nets)}
             for net, x, y, on_m2 in block.pins:
@@ -304,6 +303,13 @@ class Layout:
             top_cell.add(gdstk.Label(net, (x, y), layer=PIN3[0], texttype=PIN3[1]))
         return top_cell
 
+    def order(self, nets):
+        """Differential partners go to opposite ends of a channel or of the
+        spine. Side by side their coupling loads each node twice over."""
+        first = {a for a, _ in self.pairs}
+        second = {b for _, b in self.pairs}
+        return sorted(nets, key=lambda net: (2 if net in second else 0 if net in first else 1, net))
+
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
@@ -313,10 +319,10 @@ class Layout:
 
 
 def write(top, path):
-    library_out = gdstk.Library(unit=1e-6, precision=5e-9)
-    library_out.add(top, *top.dependencies(True))
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.add(top, *top.dependencies(True))
     os.makedirs(os.path.dirname(path), exist_ok=True)
-    library_out.write_gds(path)
+    library.write_gds(path)
 
 
 # ==============================================================================
@@ -328,7 +334,8 @@ def device(sizes, name, nets, parts=1):
     """One of `parts` equal parallel devices of a schematic MOS."""
     p = sizes[name][2]
     w, l, ng = microns(p["w"]), microns(p["l"]), int(p.get("ng", 1))
-    assert ng % parts == 0, f"{name}: fingers must divide among the parts"
+    if ng % parts:
+        raise ValueError(f"{name}: {ng} fingers do not divide into {parts} parts")
     return (nets.split(), w / parts, l, ng // parts)
 
 
@@ -350,7 +357,9 @@ def width(sizes, name):
 
 def ota():
     d = read_subckt("cells/ota.spice")
-    layout = Layout("ota", ["inp", "inn", "outp", "outn", "vcm", "nbias", "pd", "vdda", "vss"])
+    layout = Layout("ota", ["inp", "inn", "outp", "outn", "vcm", "nbias", "pd", "vdda", "vss"],
+                    [("inp", "inn"), ("stage1n", "stage1p"), ("outp", "outn"),
+                     ("nullp", "nulln"), ("sinkp", "sinkn")])
 
     # second-stage sinks
     row = Block("ota_sinks")
@@ -442,7 +451,8 @@ def ota():
 # ==============================================================================
 def int1_rc():
     d = read_subckt("cells/int1_rc.spice")
-    layout = Layout("int1_rc", ["inp", "inn", "vgp", "vgn", "outp", "outn", "rst", "vdda", "vss"])
+    layout = Layout("int1_rc", ["inp", "inn", "vgp", "vgn", "outp", "outn", "rst", "vdda", "vss"],
+                    [("inp", "inn"), ("vgp", "vgn"), ("outp", "outn")])
 
     # reset switches
     row = Block("int1_nsw")

@@ -94,13 +94,14 @@ The make targets are listed below.
 | `make model` | loop model over 65536 clocks with the design values (the sign-off model bench takes its values from block runs) |
 | `make wake` | cocotb bench of the sequencer and its reset test in Icarus (also `make seq-bench`) |
 | `make seq-flow` | stock OpenROAD flow of the sequencer on sg13g2_stdcell |
+| `make core` | draws the OTA and the first integrator (build/gds) and runs their DRC, LVS, extraction and loop row (signoff/core.toml) |
+| `make gds` | the GDS of ota and int1_rc from layout/core.py, also part of `make build` |
+| `make layout-plot` | doc/core_layout.png from the GDS |
 | `make tables` | gm/ID tables of sg13_lv and delay tables of the kit inverters, in build/tables |
 | `make loop` | prints the loop component values |
 | `make datasheet` | doc/datasheet.rst from the last sign-off run (name the run with RUN=...) |
 | `make test` | the Python tests |
 | `make pending` | prints the open items |
-
-`make core` (the drawn OTA and first integrator) is not built yet, and stands in signoff/pending.
 
 ## 5 Documents
 
