@@ -105,4 +105,4 @@ The make targets are listed below.
 
 ## 5 Documents
 
-`doc/design_review.rst` holds the findings of the plan reviews and the run that covers each, and `doc/failures.rst` keeps each design failure met, with its cause and fix.
+`doc/design_review.rst` holds the findings of the plan reviews and the run that covers each, and `doc/failures.rst` keeps each design failure met, with its cause and fix. `doc/core_layout.png` shows the drawn OTA and first integrator, drawn from their GDS by `make layout-plot`.
