@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/prawakesigma.toml
 CORES   ?= $(shell nproc)
 
-.PHONY: all build tables gds core layout-plot loop typ corners model wake signoff datasheet test pending clean
+.PHONY: all build tables gds core layout-plot loop typ corners crossings model wake signoff datasheet test pending clean
 
 all: build
 
@@ -46,6 +46,10 @@ corners: build
 
 model:
 	$(PYTHON) scripts/model_run.py
+
+# outside CI: dc, wake and the model at the corners where supply, temperature and passives cross
+crossings: build
+	$(PYTHON) scripts/crossings.py -j $(CORES)
 
 wake: seq-bench
 

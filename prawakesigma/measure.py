@@ -124,6 +124,30 @@ def tone_figures(codes, tone_cycles, band_bins, start_phase=0.0):
     return 10 * math.log10(amplitude ** 2 / 2 / noise), 20 * math.log10(amplitude)
 
 
+# ------------------------------------------------------------------ DAC charge
+def transition_charge(present, previous, charge):
+    """Least-squares split of the DAC charge of each clock period.
+
+    charge[k] = p present[k] + q previous[k] + t |present[k] - previous[k]| + c, where present and
+    previous are the codes whose DAC levels share the period. p + q is the charge of a steady
+    code of 1, q / (p + q) the share of the period that the DAC edge lags the clock edge, and t
+    the charge lost or gained at each unit step whatever its sign, which no linear DAC model
+    holds. residual is the rms of what the four terms leave.
+    """
+    present, previous, charge = (np.asarray(values, dtype=float) for values in (present, previous, charge))
+    if not len(present) == len(previous) == len(charge) or len(charge) < 8:
+        raise MeasureError("codes and charges differ in length or are too few")
+    if not np.all(np.isfinite(charge)):
+        raise MeasureError("a charge is not finite")
+    steps = np.abs(present - previous)
+    basis = np.column_stack([present, previous, steps, np.ones(len(charge))])
+    if np.linalg.matrix_rank(basis) < 4:
+        raise MeasureError("the codes do not step often enough to separate the terms")
+    fit, *_ = np.linalg.lstsq(basis, charge, rcond=None)
+    residual = float(np.sqrt(np.mean((charge - basis @ fit) ** 2)))
+    return {"present": fit[0], "previous": fit[1], "transition": fit[2], "offset": fit[3], "residual": residual}
+
+
 # ------------------------------------------------------------------ settling
 def settle_time(time, signal, tolerance, final_from):
     """Last time that signal lies outside tolerance (a share) of its final value, the mean after final_from."""

@@ -173,3 +173,41 @@ def test_unsettled_final_window_fails():
     time = np.linspace(0, 10e-6, 2001)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, 1 + 0.1 * np.sin(time / 1e-7), 0.02, 8e-6)
+
+
+# ------------------------------------------------------------------ DAC charge per period
+def dac_charges(codes, unit, lag, loss, seed=3):
+    previous = np.concatenate([[0], codes[:-1]])
+    charge = unit * ((1 - lag) * codes + lag * previous) + loss * np.abs(codes - previous)
+    return codes, previous, charge + np.random.default_rng(seed).normal(0, 1e-6, len(codes))
+
+
+def test_transition_charge_known_split():
+    codes = np.random.default_rng(1).integers(-1, 2, 400)
+    present, previous, charge = dac_charges(codes, 2.0, 0.13, -0.004)
+    fit = measure.transition_charge(present, previous, charge)
+    assert fit["present"] + fit["previous"] == pytest.approx(2.0, rel=1e-4)
+    assert fit["previous"] / 2.0 == pytest.approx(0.13, abs=1e-4)
+    assert fit["transition"] == pytest.approx(-0.004, abs=1e-5)
+    assert fit["residual"] < 1e-5
+
+
+def test_transition_charge_sign_of_loss():
+    codes = np.random.default_rng(2).integers(-1, 2, 400)
+    gained = measure.transition_charge(*dac_charges(codes, 1.0, 0.1, 0.002))
+    lost = measure.transition_charge(*dac_charges(codes, 1.0, 0.1, -0.002))
+    assert gained["transition"] > 0 > lost["transition"]
+    assert gained["transition"] == pytest.approx(0.002, rel=0.01)
+
+
+def test_transition_charge_needs_steps():
+    codes = np.ones(50)
+    with pytest.raises(measure.MeasureError):
+        measure.transition_charge(codes, codes, codes)
+
+
+@pytest.mark.parametrize("charge", [np.ones(30), np.full(40, np.nan)])
+def test_transition_charge_bad_input(charge):
+    codes = np.random.default_rng(4).integers(-1, 2, 40)
+    with pytest.raises(measure.MeasureError):
+        measure.transition_charge(codes, np.roll(codes, 1), charge)
