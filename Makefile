@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/prawakesigma.toml
 CORES   ?= $(shell nproc)
 
-.PHONY: all build tables gds core layout-plot loop typ corners crossings model wake signoff datasheet test pending clean
+.PHONY: all build tables gds core layout-plot loop typ corners crossings tone-check model wake signoff datasheet test pending clean
 
 all: build
 
@@ -50,6 +50,10 @@ model:
 # outside CI: dc, wake and the model at the corners where supply, temperature and passives cross
 crossings: build
 	$(PYTHON) scripts/crossings.py -j $(CORES)
+
+# outside CI: the tone at tt with DAC1, virtual ground and references probed, reltol 3e-4 and 1e-4
+tone-check: build
+	$(PYTHON) scripts/tone_check.py
 
 wake: seq-bench
 
