@@ -4,7 +4,9 @@
 """Maps L(s) = k2/s^2 + k1/s + k0 onto the active-passive loop filter."""
 
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 # ------------------------------------------------------------------ fixed quantities
 FS_HZ = 64e6
@@ -78,3 +80,143 @@ def rppd_length(ohms, width):
 def cmim_side(farads):
     """Side of a square cap_cmim."""
     return math.sqrt(farads / CMIM_AREA)
+
+
+# ------------------------------------------------------------------ values in the cells
+class CellError(ValueError):
+    pass
+
+
+# Device that sets each per-side value, and its share of that value. C3 is two MIMs in parallel
+# across p, and DAC1 has two units on each side.
+CELL_DEVICES = {
+    "rin": ("int1_rc", "XRinp", 1.0),
+    "c1": ("int1_rc", "XC1p", 1.0),
+    "r3": ("passive", "XR3p", 1.0),
+    "r4": ("passive", "XR4p", 1.0),
+    "c3": ("passive", "XC3a", 4.0),
+    "rdac1": ("dac1", "XRHIP", 0.5),
+}
+DAC2_SEGMENT = re.compile(r"^XRHIP\d+$", re.IGNORECASE)
+
+
+def rppd_ohms(length, width):
+    """Inverse of rppd_length."""
+    return RPPD_SHEET * length / (width + RPPD_WIDTH_GROWTH) + 2 * RPPD_HEAD / width
+
+
+def device_value(line):
+    words = line.split()
+    sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    try:
+        width, length = (float(sizes[key].rstrip("u")) * 1e-6 for key in ("w", "l"))
+    except (KeyError, ValueError):
+        raise CellError(f"no w or l in '{line.strip()}'") from None
+    if "rppd" in (word.lower() for word in words):
+        return rppd_ohms(length, width)
+    if "cap_cmim" in (word.lower() for word in words):
+        return CMIM_AREA * width * length
+    raise CellError(f"'{words[0]}' is neither rppd nor cap_cmim")
+
+
+def cell_lines(folder, cell):
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise CellError(f"{path}: no such cell")
+    return [line for line in path.read_text().split("\n") if line and not line.startswith(("*", "+"))]
+
+
+def cell_values(folder):
+    """Per-side loop values drawn in the cells. Rin adds the bench source, Rc is half a DAC2 unit."""
+    values = {}
+    for name, (cell, instance, share) in CELL_DEVICES.items():
+        found = [line for line in cell_lines(folder, cell) if line.split()[0].lower() == instance.lower()]
+        if len(found) != 1:
+            raise CellError(f"{cell}: {len(found)} lines for {instance}")
+        values[name] = device_value(found[0]) * share
+    values["rin"] += SOURCE_OHM
+    segments = [line for line in cell_lines(folder, "dac2") if DAC2_SEGMENT.match(line.split()[0])]
+    if len(segments) < 8:
+        raise CellError(f"dac2: {len(segments)} segments in a unit, at least 8 needed")
+    values["rc"] = sum(device_value(line) for line in segments) / 2
+    return values
+
+
+# ------------------------------------------------------------------ corner block figures
+BLOCK_FIGURES = ("rin", "c1", "cvg", "rdac1", "r3", "r4", "c3", "cp", "rc", "tau", "tau2", "th_hi", "th_lo",
+                 "hysteresis_hi", "hysteresis_lo", "ota_a0", "ota_gbw", "noise_power")
+DAC_FIGURES = tuple(f"{dac}_{hi}{lo}" for dac in ("dac1", "dac2") for hi in (0, 1) for lo in (0, 1))
+CELLS_ROW = "cells"
+
+
+def write_corner_blocks(path, origin, cells, rows):
+    """One row of block figures per corner, after a row of the values drawn in the cells."""
+    columns = ("corner",) + BLOCK_FIGURES + DAC_FIGURES
+    lines = [f"# {origin}", ",".join(columns)]
+    lines.append(",".join([CELLS_ROW] + [f"{cells[name]:.6g}" if name in cells else "" for name in columns[1:]]))
+    for corner, row in rows.items():
+        lines.append(",".join([corner] + [f"{row[name]:.6g}" for name in columns[1:]]))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_corner_blocks(path):
+    """Cell values and the block figures of each corner. Every figure must be there and be a number."""
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"{path}: no such file")
+    lines = [line for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")]
+    if len(lines) < 3:
+        raise CellError(f"{path}: no corner rows")
+    columns = lines[0].split(",")
+    missing = [name for name in BLOCK_FIGURES + DAC_FIGURES if name not in columns]
+    if columns[0] != "corner" or missing:
+        raise CellError(f"{path}: columns missing ({', '.join(missing) or 'corner'})")
+    cells, corners = None, {}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split(",")
+        if len(words) != len(columns):
+            raise CellError(f"{path}:{number}: {len(words)} fields for {len(columns)} columns")
+        if words[0] == CELLS_ROW:
+            try:
+                cells = {name: float(word) for name, word in zip(columns[1:], words[1:]) if word}
+            except ValueError:
+                raise CellError(f"{path}:{number}: not a number") from None
+            continue
+        try:
+            row = {name: float(word) for name, word in zip(columns[1:], words[1:])}
+        except ValueError:
+            raise CellError(f"{path}:{number}: not a number in the {words[0]} row") from None
+        if not all(math.isfinite(value) for value in row.values()):
+            raise CellError(f"{path}:{number}: a figure is not finite")
+        corners[words[0]] = row
+    if cells is None or not all(name in cells for name in CELL_DEVICES) or "rc" not in cells:
+        raise CellError(f"{path}: no complete {CELLS_ROW} row")
+    if not corners:
+        raise CellError(f"{path}: no corner rows")
+    return cells, corners
+
+
+def read_threshold_sigma(path):
+    """Threshold sigma at p in V, the larger of the two comparators."""
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        if not line.strip() or line.startswith("#") or line.startswith("name,"):
+            continue
+        words = line.split(",")
+        if len(words) != 2:
+            raise CellError(f"{path}:{number}: not a name,value row")
+        try:
+            values[words[0].strip()] = float(words[1])
+        except ValueError:
+            raise CellError(f"{path}:{number}: {words[1].strip()} is not a number") from None
+    try:
+        sigma = max(values["sigma_hi_mv"], values["sigma_lo_mv"])
+    except KeyError:
+        raise CellError(f"{path}: no sigma_hi_mv or sigma_lo_mv") from None
+    if not (math.isfinite(sigma) and sigma > 0):
+        raise CellError(f"{path}: sigma {sigma} mV is not a positive number")
+    return sigma * 1e-3

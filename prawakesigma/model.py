@@ -15,12 +15,16 @@ i1 and the DAC2 current i2 before its RC.
     C3 dz/dt          = (p - z)/R4
     tau2 di2/dt       = i2_drive - i2
 
+A resonator resistor Rr, when present, runs from each side of p to the opposite virtual ground and
+adds -(p + vg)/Rr to the currents into vg and p.
+
 Each comparator samples p at the clock edge, against a threshold that depends on its previous
 decision (hysteresis), and switches its own unit of both DACs at a time that
 depends on its overdrive (the retimed delay tau, or later when the decision comes after the
 retiming clock). Clock jitter moves both DAC edges of a period together.
 """
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 
@@ -75,6 +79,7 @@ class Circuit:
     dac1: dict = None      # (hi, lo) -> current, ideal levels when None
     dac2: dict = None
     timing: dict = None    # (unit, "rise" or "fall") -> Timing, fixed tau when None
+    rr: float = None       # resonator, p crossed back to the virtual ground, none when None
 
     @classmethod
     def from_design(cls, inputs: LoopInputs, cp=0.4e-12):
@@ -100,11 +105,12 @@ def matrices(circuit: Circuit):
     wt = wa * c.ota_a0
     cin = c.c1 + c.cvg
     tau2 = max(c.tau2, 1e-13)
+    gr = 1 / c.rr if c.rr else 0.0
     a = np.array([
         [-wa, 0.0, 0.0, wt, 0.0],
-        [1 / (c.r3 * c.cp), -(1 / c.r3 + 1 / c.rc + 1 / c.r4) / c.cp, 1 / (c.r4 * c.cp), 0.0, 1 / c.cp],
+        [1 / (c.r3 * c.cp), -(1 / c.r3 + 1 / c.rc + 1 / c.r4 + gr) / c.cp, 1 / (c.r4 * c.cp), -gr / c.cp, 1 / c.cp],
         [0.0, 1 / (c.r4 * c.c3), -1 / (c.r4 * c.c3), 0.0, 0.0],
-        [c.c1 * wa / cin, 0.0, 0.0, -(1 / c.rin + g1) / cin - c.c1 * wt / cin, 0.0],
+        [c.c1 * wa / cin, -gr / cin, 0.0, -(1 / c.rin + g1 + gr) / cin - c.c1 * wt / cin, 0.0],
         [0.0, 0.0, 0.0, 0.0, -1 / tau2],
     ])
     b = np.array([
@@ -231,3 +237,149 @@ def tone_sndr(circuit: Circuit, level_dbfs=-3.0, count=65536, band_hz=1e6, jitte
     vin = amplitude * np.sin(2 * np.pi * tone_bin * np.arange(count) / count)
     run = simulate(circuit, vin, jitter_rms, noise_density, seed)
     return sndr_of(run.codes, tone_bin, int(band_hz * count * TS)), run
+
+
+# ------------------------------------------------------------------ centring
+LOOP_VALUES = ("rin", "c1", "r3", "r4", "c3", "rc", "rdac1")
+
+
+def corner_circuit(values, cells, blocks, rc_scale=1.0, inward=0.0):
+    """The loop a corner's block figures describe, with the values drawn in the cells changed to values.
+
+    Each resistor and capacitor keeps the ratio of its measured value to its drawn value. rc_scale
+    multiplies every capacitor of the loop filter and the DAC2 lag, and inward moves both
+    thresholds towards zero (outward when negative). The DAC2 lag grows as the square of its
+    resistance, because a longer rppd strip of the same width adds resistance and capacitance.
+    """
+    ratio = {name: values[name] / cells[name] for name in LOOP_VALUES}
+    dac1 = {(hi, lo): blocks[f"dac1_{hi}{lo}"] / ratio["rdac1"] for hi in (0, 1) for lo in (0, 1)}
+    dac2 = {(hi, lo): blocks[f"dac2_{hi}{lo}"] / ratio["rc"] for hi in (0, 1) for lo in (0, 1)}
+    rr = values.get("rr")
+    return Circuit(
+        rin=blocks["rin"] * ratio["rin"], c1=blocks["c1"] * ratio["c1"] * rc_scale, r3=blocks["r3"] * ratio["r3"],
+        rc=blocks["rc"] * ratio["rc"], r4=blocks["r4"] * ratio["r4"], c3=blocks["c3"] * ratio["c3"] * rc_scale,
+        cp=blocks["cp"], threshold_hi=blocks["th_hi"] - inward, threshold_lo=blocks["th_lo"] + inward,
+        tau=blocks["tau"], rdac1=blocks["rdac1"] * ratio["rdac1"], hysteresis_hi=blocks["hysteresis_hi"],
+        hysteresis_lo=blocks["hysteresis_lo"], cvg=blocks["cvg"], ota_a0=blocks["ota_a0"],
+        ota_gbw=blocks["ota_gbw"], tau2=blocks["tau2"] * ratio["rc"] ** 2 * rc_scale, dac1=dac1, dac2=dac2,
+        rr=rr * blocks["r3"] / cells["r3"] if rr else None)
+
+
+def pulse_response(circuit, count=12):
+    """p at the next count sampling edges after one clock of code +1, over the threshold spacing."""
+    a, b = matrices(circuit)
+    dac1, dac2 = circuit.dac_levels()
+    drive = np.array([0.0, (dac1[1, 1] - dac1[0, 0]) / 2, (dac2[1, 1] - dac2[0, 0]) / 2])
+    off = np.zeros(3)
+    first_f, first_g = step_matrices(a, b, circuit.tau)
+    rest_f, rest_g = step_matrices(a, b, TS - circuit.tau)
+    state = np.zeros(5)
+    response = []
+    for index in range(count):
+        state = first_f @ state + first_g @ (drive if index == 0 else off)
+        state = rest_f @ state + rest_g @ (drive if index == 0 else off)
+        response.append(state[1])
+    return np.array(response) / (circuit.threshold_hi - circuit.threshold_lo)
+
+
+def ideal_response(eld, threshold, count=12):
+    """Pulse response of the design-value loop with no load at p, no DAC2 lag and an ideal OTA."""
+    ideal = Circuit.from_design(LoopInputs(tau=eld / TS, skew=1.0, threshold=threshold), cp=1e-18)
+    return pulse_response(ideal, count)
+
+
+def fit_values(cells, blocks, eld, count=12, resonator=None):
+    """Drawn values whose loop, with a corner's load at p, DAC2 lag and retiming delay, has the pulse
+    response of the design-value loop for a delay eld. Rin, R3 and the DAC1 resistance stay as drawn,
+    and C1 gives wu1 Ts = 1 with the corner's Rin, because it sets the swing at the OTA output.
+
+    With a resonator (Rr as drawn, per side) the target is the ideal response with the same
+    resonator in place, so that its NTF zero moves into the band and the rest of the loop stays.
+    """
+    from scipy.optimize import least_squares
+
+    start = {name: cells[name] for name in LOOP_VALUES}
+    start["c1"] = TS / blocks["rin"] * cells["c1"] / blocks["c1"]
+    threshold = (blocks["th_hi"] - blocks["th_lo"]) / 2
+    target_circuit = Circuit.from_design(LoopInputs(tau=eld / TS, skew=1.0, threshold=threshold), cp=1e-18)
+    if resonator:
+        target_circuit = dataclasses.replace(target_circuit, rr=resonator)
+        start["rr"] = resonator
+    target = pulse_response(target_circuit, count)
+    free = ("c3", "r4", "rc")
+
+    def trial(logs):
+        values = dict(start)
+        values.update({name: start[name] * math.exp(log) for name, log in zip(free, logs)})
+        return values
+
+    def residual(logs):
+        response = pulse_response(corner_circuit(trial(logs), cells, blocks), count)
+        return (response - target) / np.abs(target)
+
+    fit = least_squares(residual, np.zeros(len(free)), method="lm")
+    error = float(np.abs(residual(fit.x)).max())
+    return trial(fit.x), error
+
+
+def skewed(values, skew):
+    """Every time constant of the loop filter skew times its fitted value."""
+    result = dict(values)
+    result["c1"] *= skew
+    result["c3"] *= skew
+    return result
+
+
+@dataclass
+class Scenario:
+    name: str
+    corner: str            # block figures taken from this corner
+    rc_scale: float = 1.0  # loop-filter capacitors and DAC2 lag against the corner's own
+    tau: float = None      # s, retiming delay in place of the corner's
+    shift: str = None      # "inward" or "outward": both thresholds 3 sigma that way
+
+
+def scenarios(cells, corners, rc_low=0.82, rc_high=1.21):
+    """Measured corners, then the passive extremes against tt crossed with the shortest and longest delay.
+
+    Each extreme takes the block figures of the corner whose RC is nearest, with its capacitors
+    scaled to the extreme. Threshold shifts are checked inward where the RC is fast and outward
+    where it is slow, because there each costs the most.
+    """
+    def product(name):
+        return corners[name]["rin"] * corners[name]["c1"]
+
+    typical = product("tt")
+    delays = {name: corners[name]["tau"] for name in corners}
+    shortest, longest = min(delays.values()), max(delays.values())
+    result = [Scenario(name, name) for name in corners]
+    for target in (rc_low, rc_high):
+        nearest = min(corners, key=lambda name: abs(product(name) / typical - target))
+        scale = target * typical / product(nearest)
+        for label, delay in (("shortest", shortest), ("longest", longest)):
+            if abs(scale - 1) < 0.01 and delay == corners[nearest]["tau"]:
+                continue
+            result.append(Scenario(f"rc_x{target:g}_{label}_eld", nearest, scale, delay))
+    for scenario in list(result):
+        ratio = product(scenario.corner) * scenario.rc_scale / typical
+        if ratio < 0.95:
+            result.append(dataclasses.replace(scenario, name=f"{scenario.name}_inward", shift="inward"))
+        elif ratio > 1.05:
+            result.append(dataclasses.replace(scenario, name=f"{scenario.name}_outward", shift="outward"))
+    return result
+
+
+def scenario_circuit(values, cells, corners, scenario, sigma, offsets=(0.0, 0.0)):
+    """offsets are threshold draws in sigma, added to the hi and lo thresholds."""
+    blocks = dict(corners[scenario.corner])
+    if scenario.tau is not None:
+        blocks["tau"] = scenario.tau
+    blocks["th_hi"] += offsets[0] * sigma
+    blocks["th_lo"] += offsets[1] * sigma
+    inward = {"inward": 3 * sigma, "outward": -3 * sigma}.get(scenario.shift, 0.0)
+    return corner_circuit(values, cells, blocks, scenario.rc_scale, inward)
+
+
+def threshold_draws(count, seed=11):
+    """Seeded threshold offsets in sigma, one (hi, lo) pair a draw."""
+    return [tuple(pair) for pair in np.random.default_rng(seed).normal(0.0, 1.0, (count, 2))]
