@@ -141,3 +141,27 @@ def settle_time(time, signal, tolerance, final_from):
     if time[last] >= final_from:
         raise MeasureError("the signal leaves its band inside the final window")
     return float(time[min(last + 1, len(time) - 1)])
+
+
+# ------------------------------------------------------------------ code records
+def read_codes(path, count=None):
+    """Codes of a record, one integer of -1, 0 or +1 a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such codes file")
+    words = path.read_text().split()
+    try:
+        codes = np.array([int(word) for word in words])
+    except ValueError:
+        raise MeasureError(f"{path}: a code is not an integer") from None
+    if not len(codes) or np.any(np.abs(codes) > 1):
+        raise MeasureError(f"{path}: codes must be -1, 0 or +1")
+    if count is not None and len(codes) != count:
+        raise MeasureError(f"{path}: {len(codes)} codes, {count} expected")
+    return codes
+
+
+def in_band_noise_dbfs(codes, tone_cycles, band_bins, start_phase=0.0):
+    """Noise and distortion in band against a full-scale sine, measured as tone_figures measures them."""
+    sndr, level = tone_figures(codes, tone_cycles, band_bins, start_phase)
+    return level - sndr
