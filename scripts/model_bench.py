@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -17,10 +18,11 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from prawakesigma import measure  # noqa: E402
-from prawakesigma.loop import FULL_SCALE, TS  # noqa: E402
+from prawakesigma.loop import FULL_SCALE, TS, CellError, read_threshold_sigma  # noqa: E402
 from prawakesigma.model import Circuit, Timing, tone_sndr  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
+THRESHOLD_SIGMA = ROOT / "data" / "threshold_sigma.csv"
 BOLTZMANN = 1.380649e-23
 
 # ------------------------------------------------------------------ record
@@ -362,12 +364,20 @@ def circuit_of(blocks):
         tau2=blocks["tau2"], dac1=blocks["dac1"], dac2=blocks["dac2"], timing=blocks["timing"])
 
 
-def report(blocks, sndr, run):
+def shifted(circuit, sigma, inward):
+    """Both thresholds 3 sigma towards zero (inward) or away from it."""
+    step = 3 * sigma if inward else -3 * sigma
+    return dataclasses.replace(circuit, threshold_hi=circuit.threshold_hi - step,
+                               threshold_lo=circuit.threshold_lo + step)
+
+
+def report(blocks, sndr, run, extra=()):
     noise_dbfs = 10 * math.log10(blocks["noise_power"] / (FULL_SCALE ** 2 / 2))
     ideal = abs(blocks["dac1"][0, 0] - blocks["dac1"][1, 1]) / 2
     middle = (blocks["dac1"][0, 1] + blocks["dac1"][1, 0]) / 2
     lines = [
         ("sndr_db", sndr),
+        *extra,
         ("tau_ns", blocks["tau"] * 1e9),
         ("th_hi_mv", blocks["th_hi"] * 1e3),
         ("th_lo_mv", blocks["th_lo"] * 1e3),
@@ -422,11 +432,19 @@ def main():
         steps = {"hi": blocks["dac2"][1, 0] - blocks["dac2"][0, 0], "lo": blocks["dac2"][0, 1] - blocks["dac2"][0, 0]}
         blocks.update(quantizer(folder, vddd, steps))
         density = blocks["noise_power"] / BAND_HZ
-        sndr, run = tone_sndr(circuit_of(blocks), LEVEL_DBFS, RECORD, BAND_HZ, JITTER_RMS, density, NOISE_SEED)
-    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+        circuit = circuit_of(blocks)
+        sndr, run = tone_sndr(circuit, LEVEL_DBFS, RECORD, BAND_HZ, JITTER_RMS, density, NOISE_SEED)
+
+        # Threshold spacing at its 3 sigma limits, sigma from the quantizer's sample run
+        sigma = read_threshold_sigma(THRESHOLD_SIGMA)
+        extra = [("threshold_sigma_mv", sigma * 1e3)]
+        for name, inward in (("sndr_inward_db", True), ("sndr_outward_db", False)):
+            extra.append((name, tone_sndr(shifted(circuit, sigma, inward), LEVEL_DBFS, RECORD, BAND_HZ, JITTER_RMS,
+                                          density, NOISE_SEED)[0]))
+    except (BenchError, CellError, measure.MeasureError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
-    report(blocks, sndr, run)
+    report(blocks, sndr, run, extra)
     return 0
 
 
