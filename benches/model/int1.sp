@@ -41,6 +41,13 @@ Xota    vgp vgn xp xn vcm nbias pd vdda 0 ota
 Xdac1   hi lo pd vrefp vrefn vgn vgp vddd 0 dac1
 Xpass   xp xn pp pn rst vdda 0 passive
 
+* ------------------------------------------------------------------ DC servo
+* The modulator holds the OTA output near zero through its DACs. Each inductor shorts one C1 at
+* DC and is open from the first AC point up (1 kHz, 6 TOhm), so that the OTA's own offset can't
+* rail one side in a mismatch sample before A0 is read.
+Lsvp    vgp      xn    1G
+Lsvn    vgn      xp    1G
+
 .control
 set wr_singlescale
 set wr_vecnames
