@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/prawakesigma.toml
 CORES   ?= $(shell nproc)
 
-.PHONY: all build tables loop typ corners model wake signoff datasheet test pending clean
+.PHONY: all build tables loop corner-blocks centre typ corners model wake signoff datasheet test pending clean
 
 all: build
 
@@ -21,6 +21,13 @@ build/tables/inverter_delay.csv: scripts/device_tables.py
 
 loop:
 	$(PYTHON) scripts/loop_design.py
+
+# Model bench at each corner (one at a time, two simulator processes), then the centred values
+corner-blocks: build
+	$(PYTHON) scripts/corner_blocks.py
+
+centre: corner-blocks
+	$(PYTHON) scripts/loop_design.py --centre
 
 include make/seq.mk
 

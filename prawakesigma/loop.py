@@ -29,6 +29,7 @@ class LoopInputs:
     r3: float = 40e3            # ohm per side
     skew: float = 1.05          # every time constant this much above ideal
     p_load: float = 0.0         # F per side at p, comparators and caps
+    k1_scale: float = 1.0       # k1 against the (1 - z^-1)^2 value
 
 
 def ntf_coefficients(tau):
@@ -39,6 +40,7 @@ def ntf_coefficients(tau):
 def design(inputs: LoopInputs):
     """Component values. Time constants in seconds, per-side values."""
     k2, k1, k0 = ntf_coefficients(inputs.tau)
+    k1 *= inputs.k1_scale
     gain = 2 * inputs.threshold / FULL_SCALE
     a = gain * k2 / (inputs.wp * inputs.wu1)
     if not 0 < a < 1:
@@ -220,3 +222,45 @@ def read_threshold_sigma(path):
     if not (math.isfinite(sigma) and sigma > 0):
         raise CellError(f"{path}: sigma {sigma} mV is not a positive number")
     return sigma * 1e-3
+
+
+def write_cell_values(folder, values):
+    """Sizes of C1, R4, C3 and the DAC2 segments from per-side values. Only the sizes on those
+    device lines change; every other line of the cells is left as it is."""
+    sides = {"c1": cmim_side(values["c1"]), "c3": cmim_side(values["c3"] / 4)}
+    targets = {
+        "int1_rc": {"XC1p": ("cap", sides["c1"]), "XC1n": ("cap", sides["c1"])},
+        "passive": {"XR4p": ("res", values["r4"]), "XR4n": ("res", values["r4"]),
+                    "XC3a": ("cap", sides["c3"]), "XC3b": ("cap", sides["c3"])},
+    }
+    changed = []
+    for cell, devices in targets.items():
+        changed += rewrite(Path(folder) / f"{cell}.spice", lambda name: devices.get(name))
+    segment = ("res", values["rc"] * 2 / 8)
+    changed += rewrite(Path(folder) / "dac2.spice",
+                       lambda name: segment if re.match(r"^XR(HI|LO)[PN][1-8]$", name, re.IGNORECASE) else None)
+    return changed
+
+
+def rewrite(path, target_of):
+    lines = path.read_text().split("\n")
+    changed = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        target = target_of(words[0])
+        if target is None:
+            continue
+        kind, value = target
+        if kind == "cap":
+            line = re.sub(r"\bw=\S+", f"w={value * 1e6:.2f}u", line)
+            line = re.sub(r"\bl=\S+", f"l={value * 1e6:.2f}u", line)
+        else:
+            width = float(re.search(r"\bw=(\S+?)u", line).group(1)) * 1e-6
+            line = re.sub(r"\bl=\S+", f"l={rppd_length(value, width) * 1e6:.2f}u", line)
+        if line != lines[index]:
+            lines[index] = line
+            changed.append(f"{path.name}: {words[0]}")
+    path.write_text("\n".join(lines))
+    return changed

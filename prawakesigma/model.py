@@ -288,7 +288,7 @@ def ideal_response(eld, threshold, count=12):
     return pulse_response(ideal, count)
 
 
-def fit_values(cells, blocks, eld, count=12, resonator=None):
+def fit_values(cells, blocks, eld, count=12, resonator=None, k1_scale=1.0):
     """Drawn values whose loop, with a corner's load at p, DAC2 lag and retiming delay, has the pulse
     response of the design-value loop for a delay eld. Rin, R3 and the DAC1 resistance stay as drawn,
     and C1 gives wu1 Ts = 1 with the corner's Rin, because it sets the swing at the OTA output.
@@ -301,7 +301,8 @@ def fit_values(cells, blocks, eld, count=12, resonator=None):
     start = {name: cells[name] for name in LOOP_VALUES}
     start["c1"] = TS / blocks["rin"] * cells["c1"] / blocks["c1"]
     threshold = (blocks["th_hi"] - blocks["th_lo"]) / 2
-    target_circuit = Circuit.from_design(LoopInputs(tau=eld / TS, skew=1.0, threshold=threshold), cp=1e-18)
+    target_circuit = Circuit.from_design(LoopInputs(tau=eld / TS, skew=1.0, threshold=threshold, k1_scale=k1_scale),
+                                         cp=1e-18)
     if resonator:
         target_circuit = dataclasses.replace(target_circuit, rr=resonator)
         start["rr"] = resonator
