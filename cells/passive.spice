@@ -1,7 +1,8 @@
 * ==============================================================================
 * passive.spice  Passive integrator R3, R4, C3 and reset
 * ==============================================================================
-* Values from scripts/loop_design.py (wp Ts = 0.05, time constants 5% slow).
+* Values from scripts/loop_design.py --centre, fitted with the load at p, the DAC2 lag
+* and the retiming delay of each corner, k1 at 0.75 of the (1 - z^-1)^2 value.
 
 .subckt passive xp xn pp pn rst vdda vss
 
@@ -10,14 +11,14 @@ XR3p   xp   pp   vss rppd w=2u l=308.35u
 XR3n   xn   pn   vss rppd w=2u l=308.35u
 
 * ------------------------------------------------------------------ R4 and floating C3
-* C3 = 4.34 pF is split in two MIMs of opposite sense, so that both sides carry
+* C3 = 3.83 pF is split in two MIMs of opposite sense, so that both sides carry
 * the same bottom-plate load.
-XR4p   pp   zp   vss rppd w=2u l=21.53u
-XR4n   pn   zn   vss rppd w=2u l=21.53u
-XC3a   zp   zn   cap_cmim w=38.02u l=38.02u
-XC3b   zn   zp   cap_cmim w=38.02u l=38.02u
-XCBzp  zp   vss  cparasitic c=220f
-XCBzn  zn   vss  cparasitic c=220f
+XR4p   pp   zp   vss rppd w=2u l=14.84u
+XR4n   pn   zn   vss rppd w=2u l=14.84u
+XC3a   zp   zn   cap_cmim w=35.74u l=35.74u
+XC3b   zn   zp   cap_cmim w=35.74u l=35.74u
+XCBzp  zp   vss  cparasitic c=195f
+XCBzn  zn   vss  cparasitic c=195f
 
 * ------------------------------------------------------------------ common-mode caps at p
 * Matched to the threshold tap decoupling in qref, so that comparator kickback
