@@ -42,11 +42,15 @@ Xdac1   hi lo pd vrefp vrefn vgn vgp vddd 0 dac1
 Xpass   xp xn pp pn rst vdda 0 passive
 
 * ------------------------------------------------------------------ DC servo
-* The modulator holds the OTA output near zero through its DACs. Each inductor shorts one C1 at
-* DC and is open from the first AC point up (1 kHz, 6 TOhm), so that the OTA's own offset can't
-* rail one side in a mismatch sample before A0 is read.
-Lsvp    vgp      xn    1G
-Lsvn    vgn      xp    1G
+* The modulator holds the OTA output near zero through its DACs. The servo feeds the differential
+* output back into the virtual grounds through a pole at 0.16 uHz, so it holds the operating point
+* and is open from the first AC point up. It leaves the common mode alone: a DC short from output
+* to input, which also ties the two common-mode loops, failed the operating point in a sample.
+Esv     svin     0     xp xn 1
+Rsv     svin     svf   1G
+Csv     svf      0     1m
+Gsvp    vgp      0     svf 0 0.5m
+Gsvn    0        vgn   svf 0 0.5m
 
 .control
 set wr_singlescale
