@@ -13,10 +13,10 @@ XR3n   xn   pn   vss rppd w=2u l=308.35u
 * ------------------------------------------------------------------ R4 and floating C3
 * C3 = 3.83 pF is split in two MIMs of opposite sense, so that both sides carry
 * the same bottom-plate load.
-XR4p   pp   zp   vss rppd w=2u l=14.84u
-XR4n   pn   zn   vss rppd w=2u l=14.84u
-XC3a   zp   zn   cap_cmim w=35.74u l=35.74u
-XC3b   zn   zp   cap_cmim w=35.74u l=35.74u
+XR4p   pp   zp   vss rppd w=2u l=14.24u
+XR4n   pn   zn   vss rppd w=2u l=14.24u
+XC3a   zp   zn   cap_cmim w=35.73u l=35.73u
+XC3b   zn   zp   cap_cmim w=35.73u l=35.73u
 XCBzp  zp   vss  cparasitic c=195f
 XCBzn  zn   vss  cparasitic c=195f
 

@@ -266,7 +266,8 @@ def corner_circuit(values, cells, blocks, rc_scale=1.0, inward=0.0):
 
 
 def pulse_response(circuit, count=12):
-    """p at the next count sampling edges after one clock of code +1, over the threshold spacing."""
+    """p at the next count sampling edges after a code of +1, over the threshold spacing. The DAC
+    pulse runs from tau after the edge that decided the code to tau after the next edge."""
     a, b = matrices(circuit)
     dac1, dac2 = circuit.dac_levels()
     drive = np.array([0.0, (dac1[1, 1] - dac1[0, 0]) / 2, (dac2[1, 1] - dac2[0, 0]) / 2])
@@ -276,7 +277,7 @@ def pulse_response(circuit, count=12):
     state = np.zeros(5)
     response = []
     for index in range(count):
-        state = first_f @ state + first_g @ (drive if index == 0 else off)
+        state = first_f @ state + first_g @ (drive if index == 1 else off)
         state = rest_f @ state + rest_g @ (drive if index == 0 else off)
         response.append(state[1])
     return np.array(response) / (circuit.threshold_hi - circuit.threshold_lo)
