@@ -100,6 +100,7 @@ CELL_DEVICES = {
     "rdac1": ("dac1", "XRHIP", 0.5),
 }
 DAC2_SEGMENT = re.compile(r"^XRHIP\d+$", re.IGNORECASE)
+RESONATOR_SEGMENT = re.compile(r"^XRRP\d+$", re.IGNORECASE)
 
 
 def rppd_ohms(length, width):
@@ -121,15 +122,36 @@ def device_value(line):
     raise CellError(f"'{words[0]}' is neither rppd nor cap_cmim")
 
 
-def cell_lines(folder, cell):
-    path = Path(folder) / f"{cell}.spice"
-    if not path.is_file():
-        raise CellError(f"{path}: no such cell")
-    return [line for line in path.read_text().split("\n") if line and not line.startswith(("*", "+"))]
+def cell_lines(source, cell):
+    """Device lines of a cell, from a folder of cells or from one netlist that holds them all."""
+    source = Path(source)
+    if source.is_file():
+        lines = source.read_text().split("\n")
+        starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]]
+        if len(starts) != 1:
+            raise CellError(f"{source}: {len(starts)} definitions of {cell}")
+        ends = [index for index, line in enumerate(lines) if index > starts[0] and line.lower().startswith(".ends")]
+        if not ends:
+            raise CellError(f"{source}: {cell} has no .ends")
+        lines = lines[starts[0] + 1:ends[0]]
+    else:
+        path = source / f"{cell}.spice"
+        if not path.is_file():
+            raise CellError(f"{path}: no such cell")
+        lines = path.read_text().split("\n")
+    return [line for line in lines if line.strip() and not line.lstrip().startswith(("*", "+", "."))]
+
+
+def has_cell(source, cell):
+    source = Path(source)
+    if source.is_file():
+        return any(line.lower().split()[:2] == [".subckt", cell] for line in source.read_text().split("\n"))
+    return (source / f"{cell}.spice").is_file()
 
 
 def cell_values(folder):
-    """Per-side loop values drawn in the cells. Rin adds the bench source, Rc is half a DAC2 unit."""
+    """Per-side loop values drawn in the cells (a folder, or a netlist that holds them all). Rin adds
+    the bench source, Rc is half a DAC2 unit and Rr is one side of the resonator."""
     values = {}
     for name, (cell, instance, share) in CELL_DEVICES.items():
         found = [line for line in cell_lines(folder, cell) if line.split()[0].lower() == instance.lower()]
@@ -141,12 +163,18 @@ def cell_values(folder):
     if len(segments) < 8:
         raise CellError(f"dac2: {len(segments)} segments in a unit, at least 8 needed")
     values["rc"] = sum(device_value(line) for line in segments) / 2
+    if has_cell(folder, "resonator"):
+        segments = [line for line in cell_lines(folder, "resonator") if RESONATOR_SEGMENT.match(line.split()[0])]
+        if len(segments) < 8:
+            raise CellError(f"resonator: {len(segments)} segments on the p side, at least 8 needed")
+        values["rr"] = sum(device_value(line) for line in segments)
     return values
 
 
 # ------------------------------------------------------------------ corner block figures
 BLOCK_FIGURES = ("rin", "c1", "cvg", "rdac1", "r3", "r4", "c3", "cp", "rc", "tau", "tau2", "th_hi", "th_lo",
-                 "hysteresis_hi", "hysteresis_lo", "ota_a0", "ota_gbw", "noise_power")
+                 "hysteresis_hi", "hysteresis_lo", "ota_a0", "ota_gbw", "noise_power",
+                 "edge_hi_rise", "edge_hi_fall", "edge_lo_rise", "edge_lo_fall")
 DAC_FIGURES = tuple(f"{dac}_{hi}{lo}" for dac in ("dac1", "dac2") for hi in (0, 1) for lo in (0, 1))
 CELLS_ROW = "cells"
 
@@ -225,7 +253,7 @@ def read_threshold_sigma(path):
 
 
 def write_cell_values(folder, values):
-    """Sizes of C1, R4, C3 and the DAC2 segments from per-side values. Only the sizes on those
+    """Sizes of C1, R4, C3, the DAC2 segments and the resonator segments from per-side values. Only the sizes on those
     device lines change; every other line of the cells is left as it is."""
     sides = {"c1": cmim_side(values["c1"]), "c3": cmim_side(values["c3"] / 4)}
     targets = {
@@ -239,6 +267,12 @@ def write_cell_values(folder, values):
     segment = ("res", values["rc"] * 2 / 8)
     changed += rewrite(Path(folder) / "dac2.spice",
                        lambda name: segment if re.match(r"^XR(HI|LO)[PN][1-8]$", name, re.IGNORECASE) else None)
+    if values.get("rr"):
+        path = Path(folder) / "resonator.spice"
+        if not path.is_file():
+            raise CellError(f"{path}: no resonator cell for Rr = {values['rr'] / 1e3:.0f} kohm")
+        segment = ("res", values["rr"] / 8)
+        changed += rewrite(path, lambda name: segment if re.match(r"^XRR[PN][1-8]$", name, re.IGNORECASE) else None)
     return changed
 
 

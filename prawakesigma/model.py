@@ -248,13 +248,16 @@ def corner_circuit(values, cells, blocks, rc_scale=1.0, inward=0.0):
 
     Each resistor and capacitor keeps the ratio of its measured value to its drawn value. rc_scale
     multiplies every capacitor of the loop filter and the DAC2 lag, and inward moves both
-    thresholds towards zero (outward when negative). The DAC2 lag grows as the square of its
+    thresholds towards zero (outward when negative). Each unit switches at its measured edge for
+    each direction, flat against overdrive. The DAC2 lag grows as the square of its
     resistance, because a longer rppd strip of the same width adds resistance and capacitance.
     """
     ratio = {name: values[name] / cells[name] for name in LOOP_VALUES}
     dac1 = {(hi, lo): blocks[f"dac1_{hi}{lo}"] / ratio["rdac1"] for hi in (0, 1) for lo in (0, 1)}
     dac2 = {(hi, lo): blocks[f"dac2_{hi}{lo}"] / ratio["rc"] for hi in (0, 1) for lo in (0, 1)}
     rr = values.get("rr")
+    timing = {(unit, direction): Timing(np.array([1e-4, 5e-2]), np.full(2, blocks[f"edge_{unit}_{direction}"]))
+              for unit in UNITS for direction in ("rise", "fall")}
     return Circuit(
         rin=blocks["rin"] * ratio["rin"], c1=blocks["c1"] * ratio["c1"] * rc_scale, r3=blocks["r3"] * ratio["r3"],
         rc=blocks["rc"] * ratio["rc"], r4=blocks["r4"] * ratio["r4"], c3=blocks["c3"] * ratio["c3"] * rc_scale,
@@ -262,7 +265,7 @@ def corner_circuit(values, cells, blocks, rc_scale=1.0, inward=0.0):
         tau=blocks["tau"], rdac1=blocks["rdac1"] * ratio["rdac1"], hysteresis_hi=blocks["hysteresis_hi"],
         hysteresis_lo=blocks["hysteresis_lo"], cvg=blocks["cvg"], ota_a0=blocks["ota_a0"],
         ota_gbw=blocks["ota_gbw"], tau2=blocks["tau2"] * ratio["rc"] ** 2 * rc_scale, dac1=dac1, dac2=dac2,
-        rr=rr * blocks["r3"] / cells["r3"] if rr else None)
+        timing=timing, rr=rr * blocks["r3"] / cells["r3"] if rr else None)
 
 
 def pulse_response(circuit, count=12):
@@ -375,6 +378,9 @@ def scenario_circuit(values, cells, corners, scenario, sigma, offsets=(0.0, 0.0)
     """offsets are threshold draws in sigma, added to the hi and lo thresholds."""
     blocks = dict(corners[scenario.corner])
     if scenario.tau is not None:
+        for unit in UNITS:
+            for direction in ("rise", "fall"):
+                blocks[f"edge_{unit}_{direction}"] += scenario.tau - blocks["tau"]
         blocks["tau"] = scenario.tau
     blocks["th_hi"] += offsets[0] * sigma
     blocks["th_lo"] += offsets[1] * sigma

@@ -54,6 +54,11 @@ def blocks_of(folder):
     steps = {"hi": blocks["dac2"][1, 0] - blocks["dac2"][0, 0], "lo": blocks["dac2"][0, 1] - blocks["dac2"][0, 0]}
     blocks.update(model_bench.quantizer(folder, vddd, steps))
     row = {name: blocks[name] for name in loop.BLOCK_FIGURES if name in blocks}
+
+    # DAC edge of each unit and direction at the largest overdrive. Rise and fall differ by tens
+    # of ps, which the model must see, because the pulse width then depends on the code.
+    for (unit, direction), timing in blocks["timing"].items():
+        row[f"edge_{unit}_{direction}"] = float(timing.delay[-1])
     for dac in ("dac1", "dac2"):
         for (hi, lo), value in blocks[dac].items():
             row[f"{dac}_{hi}{lo}"] = value
@@ -74,7 +79,11 @@ def main():
         for corner in CORNERS:
             folder = bench_folder(corner, arguments.runs) if arguments.reuse else run(corner, arguments.runs)
             rows[corner] = blocks_of(folder)
-        cells = loop.cell_values(ROOT / "cells")
+        # Values drawn in the netlist that the runs simulated, which may differ from the cells now
+        netlists = {corner: bench_folder(corner, arguments.runs) / "cells.spice" for corner in CORNERS}
+        cells = loop.cell_values(netlists["tt"])
+        if any(loop.cell_values(path) != cells for path in netlists.values()):
+            raise loop.CellError("the corner runs simulated different loop values")
     except (model_bench.BenchError, loop.CellError, OSError, ValueError) as error:
         print(f"corner_blocks: {error}", file=sys.stderr)
         return 1

@@ -24,12 +24,13 @@ SIGMA = ROOT / "data" / "threshold_sigma.csv"
 BAND_HZ = 1e6
 JITTER_RMS = 5e-12
 NOISE_SEED = 7
+SEARCH_SEEDS = (7, 8)          # noise and jitter seeds, so that one record's luck does not pick the values
 SEARCH_RECORD = 32768
 FINAL_RECORD = 65536
 DRAWS = 4
 ELD_GRID_NS = (1.7,)                     # near the middle of the corners' delays
-SKEW_GRID = (1.1, 1.15, 1.2, 1.25)
-K1_GRID = (0.65, 0.75, 0.85)       # k1 against the (1 - z^-1)^2 value
+SKEW_GRID = (1.1, 1.15, 1.2)
+K1_GRID = (0.65, 0.75)       # k1 against the (1 - z^-1)^2 value
 RESONATOR_GRID_KOHM = (0, 300, 450)      # 0 for none
 TARGET_DB = 59.0              # worst scenario and threshold draw
 SHIFT_TARGET_DB = 58.0        # thresholds 3 sigma inward or outward
@@ -54,25 +55,29 @@ def print_design(arguments):
 
 # ------------------------------------------------------------------ centred values
 def run_one(job):
-    values, cells, corners, scenario, sigma, offsets, count = job
+    values, cells, corners, scenario, sigma, offsets, count, seed = job
     circuit = model.scenario_circuit(values, cells, corners, scenario, sigma, offsets)
     density = corners[scenario.corner]["noise_power"] / BAND_HZ
-    sndr, run = model.tone_sndr(circuit, -3.0, count, BAND_HZ, JITTER_RMS, density, NOISE_SEED)
+    sndr, run = model.tone_sndr(circuit, -3.0, count, BAND_HZ, JITTER_RMS, density, seed)
     return sndr, float(np.abs(run.states[:, 0]).max()), float(np.abs(run.states[:, 1]).max())
 
 
-def jobs_for(values, cells, corners, cases, sigma, count):
+def jobs_for(values, cells, corners, cases, sigma, count, seeds=(NOISE_SEED,)):
     """Every scenario at its measured thresholds and each draw; a shifted scenario once."""
     jobs = []
     for scenario in cases:
         draws = [(0.0, 0.0)] if scenario.shift else [(0.0, 0.0)] + model.threshold_draws(DRAWS)
-        jobs += [(values, cells, corners, scenario, sigma, offsets, count) for offsets in draws]
+        jobs += [(values, cells, corners, scenario, sigma, offsets, count, seed) for offsets in draws for seed in seeds]
     return jobs
 
 
 def margin(jobs, results):
-    plain = [sndr for job, (sndr, _, _) in zip(jobs, results) if not job[3].shift]
-    shifted = [sndr for job, (sndr, _, _) in zip(jobs, results) if job[3].shift]
+    """Margin of the worst case over its target, each case averaged over its seeds."""
+    cases = {}
+    for job, (sndr, _, _) in zip(jobs, results):
+        cases.setdefault((job[3].name, job[5]), (job[3], []))[1].append(sndr)
+    plain = [float(np.mean(values)) for scenario, values in cases.values() if not scenario.shift]
+    shifted = [float(np.mean(values)) for scenario, values in cases.values() if scenario.shift]
     return min(min(plain) - TARGET_DB, min(shifted, default=math.inf) - SHIFT_TARGET_DB), min(plain), min(shifted)
 
 
@@ -88,7 +93,7 @@ def centre(arguments, pool):
     print(f"blocks from {arguments.blocks.name}, threshold sigma {sigma * 1e3:.2f} mV, "
           f"{len(cases)} scenarios, {DRAWS} threshold draws each")
 
-    print(f"\nsearch over {SEARCH_RECORD} clocks")
+    print(f"\nsearch over {SEARCH_RECORD} clocks, each case the mean of {len(SEARCH_SEEDS)} noise seeds")
     print(f"{'rr_kohm':>8}{'eld_ns':>7}{'k1':>6}{'skew':>7}{'fit_err':>9}{'worst_db':>10}{'shifted_db':>12}"
           f"{'margin_db':>11}")
     best = {}
@@ -96,7 +101,7 @@ def centre(arguments, pool):
     search = itertools.product(grid, ELD_GRID_NS, arguments.k1s or K1_GRID, arguments.skews or SKEW_GRID)
     for resistance, eld_ns, k1_scale, skew in search:
         values, error = candidate(cells, corners, eld_ns * 1e-9, skew, resistance * 1e3 or None, k1_scale)
-        jobs = jobs_for(values, cells, corners, cases, sigma, SEARCH_RECORD)
+        jobs = jobs_for(values, cells, corners, cases, sigma, SEARCH_RECORD, SEARCH_SEEDS)
         result = margin(jobs, pool.map(run_one, jobs))
         print(f"{resistance:8.0f}{eld_ns:7.2f}{k1_scale:6.2f}{skew:7.3f}{error:9.3f}{result[1]:10.2f}{result[2]:12.2f}"
               f"{result[0]:11.2f}", flush=True)

@@ -20,9 +20,8 @@ def circuit_from(arguments):
     """Model circuit and in-band noise density from a block-figure table or a model bench run."""
     if arguments.run:
         import corner_blocks
-        import model_bench
         blocks = corner_blocks.blocks_of(arguments.run)
-        cells = loop.cell_values(ROOT / "cells")
+        cells = loop.cell_values(arguments.run / "cells.spice")
     else:
         cells, corners = loop.read_corner_blocks(arguments.blocks)
         if arguments.corner not in corners:

@@ -23,7 +23,8 @@ def ideal_cells():
 
 def ideal_blocks(cells, **changes):
     blocks = dict(cells, cvg=0.0, cp=1e-18, tau=ELD, tau2=0.0, th_hi=0.011, th_lo=-0.011, hysteresis_hi=0.0,
-                  hysteresis_lo=0.0, ota_a0=1e6, ota_gbw=1e12, noise_power=1e-12)
+                  hysteresis_lo=0.0, ota_a0=1e6, ota_gbw=1e12, noise_power=1e-12, edge_hi_rise=ELD,
+                  edge_hi_fall=ELD, edge_lo_rise=ELD, edge_lo_fall=ELD)
     for dac, resistance in (("dac1", cells["rdac1"]), ("dac2", cells["rc"])):
         for hi in (0, 1):
             for lo in (0, 1):
@@ -118,3 +119,12 @@ def test_cell_values_round_trip(tmp_path):
     for name in wanted:
         assert after[name] == pytest.approx(wanted[name], rel=2e-3)
     assert (folder / "dac1.spice").read_text() == (ROOT / "cells" / "dac1.spice").read_text()
+
+
+def test_cell_values_from_one_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
+    assert loop.cell_values(netlist) == pytest.approx(loop.cell_values(ROOT / "cells"))
+    netlist.write_text((ROOT / "cells" / "passive.spice").read_text())
+    with pytest.raises(loop.CellError):
+        loop.cell_values(netlist)

@@ -16,7 +16,7 @@ The loop filter uses active-passive integration. An active-RC integrator on a tw
   clk --[and2 with pd]--> comparators, clkdly, wake_seq --> rst, valid
 ```
 
-The component values come from `scripts/loop_design.py`, which solves the loop equations for NTF = (1 - z^-1)^2 with the excess loop delay, and skews every time constant 5% slow. The blocks are listed in the next table.
+The component values come from `scripts/loop_design.py --centre`. It fits C3, R4 and the DAC2 resistance in the model's state space, with the load at p, the DAC2 lag and the retiming delay that the model bench measures at tt, to the pulse response of the ideal loop with k1 at 0.75 of its (1 - z^-1)^2 value. The time constants are then skewed 15% slow. The k1 scale and the skew were chosen for the best worst case over the four corners, RC at x0.82 and x1.21 crossed with the shortest and longest retiming delay, and threshold spread, using the block figures in data/corner_blocks.csv. The blocks are listed in the next table.
 
 | Cell | Contents |
 |---|---|
@@ -95,7 +95,9 @@ The make targets are listed below.
 | `make wake` | cocotb bench of the sequencer and its reset test in Icarus (also `make seq-bench`) |
 | `make seq-flow` | stock OpenROAD flow of the sequencer on sg13g2_stdcell |
 | `make tables` | gm/ID tables of sg13_lv and delay tables of the kit inverters, in build/tables |
-| `make loop` | prints the loop component values |
+| `make loop` | prints the loop component values of the design equations |
+| `make corner-blocks` | model bench at tt, ss_hot, ss_cold and ff_hot, block figures into data/corner_blocks.csv |
+| `make centre` | `make corner-blocks`, then the centred loop values and each scenario's model SNDR |
 | `make datasheet` | doc/datasheet.rst from the last sign-off run (name the run with RUN=...) |
 | `make test` | the Python tests |
 | `make pending` | prints the open items |
