@@ -1,7 +1,7 @@
 * ==============================================================================
 * int1_rc.spice  First integrator input resistors, C1 and reset
 * ==============================================================================
-* Values from scripts/loop_design.py (wu1 Ts = 1, time constants 5% slow).
+* Values from scripts/loop_design.py --centre (time constants 10% slow, wu1 Ts = 0.91).
 * MIM top plate (PLUS) on the virtual ground, so the bottom-plate load sits on the
 * OTA output, where it costs phase margin the least.
 
@@ -13,9 +13,9 @@ XRinp  inp  vgp  vss rppd w=2u l=146.32u
 XRinn  inn  vgn  vss rppd w=2u l=146.32u
 
 * ------------------------------------------------------------------ integrating caps
-* C1 = 0.82 pF, 23.39 um square
-XC1p   vgp  outn cap_cmim w=23.39u l=23.39u
-XC1n   vgn  outp cap_cmim w=23.39u l=23.39u
+* C1 = 0.86 pF, 23.92 um square
+XC1p   vgp  outn cap_cmim w=23.92u l=23.92u
+XC1n   vgn  outp cap_cmim w=23.92u l=23.92u
 XCB1p  outn vss  cparasitic c=80f
 XCB1n  outp vss  cparasitic c=80f
 

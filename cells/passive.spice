@@ -2,7 +2,8 @@
 * passive.spice  Passive integrator R3, R4, C3 and reset
 * ==============================================================================
 * Values from scripts/loop_design.py --centre, fitted with the load at p, the DAC2 lag
-* and the retiming delay of each corner, k1 at 0.75 of the (1 - z^-1)^2 value.
+* and the retiming delay of each corner, k1 at 0.75 of the (1 - z^-1)^2 value, with the
+* resonator in place.
 
 .subckt passive xp xn pp pn rst vdda vss
 
@@ -11,14 +12,14 @@ XR3p   xp   pp   vss rppd w=2u l=308.35u
 XR3n   xn   pn   vss rppd w=2u l=308.35u
 
 * ------------------------------------------------------------------ R4 and floating C3
-* C3 = 3.83 pF is split in two MIMs of opposite sense, so that both sides carry
+* C3 = 3.66 pF is split in two MIMs of opposite sense, so that both sides carry
 * the same bottom-plate load.
-XR4p   pp   zp   vss rppd w=2u l=14.24u
-XR4n   pn   zn   vss rppd w=2u l=14.24u
-XC3a   zp   zn   cap_cmim w=35.73u l=35.73u
-XC3b   zn   zp   cap_cmim w=35.73u l=35.73u
-XCBzp  zp   vss  cparasitic c=195f
-XCBzn  zn   vss  cparasitic c=195f
+XR4p   pp   zp   vss rppd w=2u l=14.22u
+XR4n   pn   zn   vss rppd w=2u l=14.22u
+XC3a   zp   zn   cap_cmim w=34.94u l=34.94u
+XC3b   zn   zp   cap_cmim w=34.94u l=34.94u
+XCBzp  zp   vss  cparasitic c=186f
+XCBzn  zn   vss  cparasitic c=186f
 
 * ------------------------------------------------------------------ common-mode caps at p
 * Matched to the threshold tap decoupling in qref, so that comparator kickback

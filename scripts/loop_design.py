@@ -138,8 +138,6 @@ def centre(arguments, pool):
     if arguments.write_cells:
         changed = loop.write_cell_values(ROOT / "cells", values)
         print(f"\nwrote {len(changed)} device lines in {', '.join(sorted({item.split(':')[0] for item in changed}))}")
-        if "rr" in values:
-            print("the resonator resistor has no cell yet, so the cells hold the loop without it")
     return 0 if overall[0] >= 0 else 1
 
 

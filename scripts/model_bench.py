@@ -174,7 +174,11 @@ def stimulus(vddd):
 
 # ------------------------------------------------------------------ block figures
 def passives(folder):
+    # The resonator's conductance is printed only when the netlist has one
+    resonator = (folder / "cells.spice").is_file() and re.search(
+        r"^\.subckt\s+resonator\b", (folder / "cells.spice").read_text(), re.MULTILINE | re.IGNORECASE)
     names = ["thp_thn", "int_yvg_re", "int_yvg_im", "int_yout_im", "dac1_01_shift", "dac2_01_shift"]
+    names += ["res_g"] if resonator else []
     names += [f"dac{dac}_{hi}{lo}" for dac in (1, 2) for hi in (0, 1) for lo in (0, 1)]
     values = printed(folder / "passives.log", names)
     omega = 2 * math.pi * 1e6
@@ -187,9 +191,11 @@ def passives(folder):
         "rdac2": -0.01 / (values["dac2_01_shift"] - values["dac2_01"]),
         "qref_mv": values["thp_thn"] * 1e3,
     }
+    if resonator:
+        figures["rr"] = 1 / values["res_g"] if values["res_g"] > 0 else -1.0
     figures["cvg"] = values["int_yvg_im"] / omega - figures["c1"]
-    for name in ("rin", "c1", "rdac1", "rdac2"):
-        if not figures[name] > 0:
+    for name in ("rin", "c1", "rdac1", "rdac2", "rr"):
+        if name in figures and not figures[name] > 0:
             raise BenchError(f"passives: {name} = {figures[name]:.4g} is not positive")
     if not figures["dac1"][1, 1] < 0 < figures["dac1"][0, 0]:
         raise BenchError("passives: DAC1 currents do not oppose the code")
@@ -361,7 +367,7 @@ def circuit_of(blocks):
         rin=blocks["rin"], c1=blocks["c1"], r3=blocks["r3"], rc=blocks["rc"], r4=blocks["r4"], c3=blocks["c3"],
         cp=blocks["cp"], threshold_hi=blocks["th_hi"], threshold_lo=blocks["th_lo"], tau=blocks["tau"],
         rdac1=blocks["rdac1"], cvg=blocks["cvg"], ota_a0=blocks["ota_a0"], ota_gbw=blocks["ota_gbw"],
-        tau2=blocks["tau2"], dac1=blocks["dac1"], dac2=blocks["dac2"], timing=blocks["timing"])
+        tau2=blocks["tau2"], dac1=blocks["dac1"], dac2=blocks["dac2"], timing=blocks["timing"], rr=blocks.get("rr"))
 
 
 def shifted(circuit, sigma, inward):
@@ -398,6 +404,7 @@ def report(blocks, sndr, run, extra=()):
         ("r4_kohm", blocks["r4"] / 1e3),
         ("c3_pf", blocks["c3"] * 1e12),
         ("rc_kohm", blocks["rc"] / 1e3),
+        *((("rr_kohm", blocks["rr"] / 1e3),) if "rr" in blocks else ()),
         ("swing_p_mv", float(np.abs(run.states[:, 1]).max() * 1e3)),
     ]
     print("* ngspice has no periodic noise analysis, so noise_dbfs is an estimate from .noise of the")

@@ -51,6 +51,14 @@ Xd2p     hi  lo  zero vrefp vrefn pn pp vddd 0 dac2
 Xqref    vrefp vrefn thp thn vcm zero vdda 0 qref
 Xq       zero zero pp pn thp thn qhi qlo vddd 0 quantizer
 
+* ------------------------------------------------------------------ resonator between held nodes
+* p sides 10 mV apart, both virtual grounds at 0.6 V
+Xres     rpp  rpn  rgp  rgn  0  resonator
+Vrpp     rpp       0  0.605
+Vrpn     rpn       0  0.595
+Vrgp     rgp       0  0.6
+Vrgn     rgn       0  0.6
+
 .control
 * DAC currents into vg and p, p side less n side, in each unit state. The
 * shifted run moves the held outputs by 10 mV for the output conductance.
@@ -58,7 +66,8 @@ op
 let dac1_01 = i(vd1n) - i(vd1p)
 let dac2_01 = i(vd2n) - i(vd2p)
 let thp_thn = v(thp) - v(thn)
-print dac1_01 dac2_01 thp_thn
+let res_g = (i(vrgn) - i(vrgp)) / 0.01
+print dac1_01 dac2_01 thp_thn res_g
 alterparam shift=0.01
 reset
 op

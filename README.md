@@ -16,13 +16,14 @@ The loop filter uses active-passive integration. An active-RC integrator on a tw
   clk --[and2 with pd]--> comparators, clkdly, wake_seq --> rst, valid
 ```
 
-The component values come from `scripts/loop_design.py --centre`. It fits C3, R4 and the DAC2 resistance in the model's state space, with the load at p, the DAC2 lag and the retiming delay that the model bench measures at tt, to the pulse response of the ideal loop with k1 at 0.75 of its (1 - z^-1)^2 value. The time constants are then skewed 15% slow. The k1 scale and the skew were chosen for the best worst case over the four corners, RC at x0.82 and x1.21 crossed with the shortest and longest retiming delay, and threshold spread, using the block figures in data/corner_blocks.csv. The blocks are listed in the next table.
+The component values come from `scripts/loop_design.py --centre`. It fits C3, R4 and the DAC2 resistance in the model's state space, with the load at p, the DAC2 lag and the DAC edges that the model bench measures at tt, to the pulse response of the ideal loop with k1 at 0.75 of its (1 - z^-1)^2 value and a 300 kohm resonator from p back to the virtual grounds. The time constants are then skewed 10% slow. The k1 scale, the skew and the resonator were chosen for the best worst case over the four corners, RC at x0.82 and x1.21 crossed with the shortest and longest retiming delay, and threshold spread, using the block figures in data/corner_blocks.csv. The blocks are listed in the next table.
 
 | Cell | Contents |
 |---|---|
 | ota | two-stage Miller OTA, NMOS input pair, resistive CMFB, power-down switches |
 | int1_rc | input resistors, C1, integrator reset switches |
 | passive | R3, R4, floating C3, common-mode caps at p, reset switch |
+| resonator | resistors from each side of p to the opposite virtual ground |
 | comparator | StrongARM with reference pair, SR latch, retiming latch, DAC driver |
 | clkdly | delayed clock for the retiming latches |
 | qref | resistor ladder for the thresholds and vcm, off in power-down |
