@@ -147,7 +147,7 @@ def print_values(values, cells):
     for name, unit, scale in (("rin", "kohm", 1e-3), ("c1", "fF", 1e15), ("r3", "kohm", 1e-3), ("r4", "kohm", 1e-3),
                               ("c3", "pF", 1e12), ("rc", "kohm", 1e-3), ("rdac1", "kohm", 1e-3), ("rr", "kohm", 1e-3)):
         if name in values:
-            before = f"{cells[name] * scale:12.4g}" if name in cells else f"{'none':>12}"
+            before = f"{cells[name] * scale:12.4g}" if name in cells else f"{'-':>12}"
             print(f"{name:<8}{values[name] * scale:12.4g}{before} {unit}")
     print("\nkit devices")
     print(f"{'XRinp/n':<10}rppd w = 2u l = {rppd_length(values['rin'] - loop.SOURCE_OHM, 2e-6) * 1e6:.2f}u")
