@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/prawakesigma.toml
 CORES   ?= $(shell nproc)
 
-.PHONY: all build tables gds core layout-plot loop typ corners crossings tone-check model wake signoff datasheet test pending clean
+.PHONY: all build tables gds core layout-plot loop corner-blocks centre typ corners crossings tone-check model wake signoff datasheet test pending clean
 
 all: build
 
@@ -33,6 +33,13 @@ core: gds
 
 layout-plot: gds
 	$(PYTHON) scripts/plot_layout.py build/gds/ota.gds build/gds/int1_rc.gds doc/core_layout.png
+
+# Model bench at each corner (one at a time, two simulator processes), then the centred values
+corner-blocks: build
+	$(PYTHON) scripts/corner_blocks.py
+
+centre: corner-blocks
+	$(PYTHON) scripts/loop_design.py --centre
 
 include make/seq.mk
 

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -17,10 +18,11 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from prawakesigma import measure  # noqa: E402
-from prawakesigma.loop import FULL_SCALE, TS  # noqa: E402
+from prawakesigma.loop import FULL_SCALE, TS, CellError, read_threshold_sigma  # noqa: E402
 from prawakesigma.model import Circuit, Timing, tone_sndr  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
+THRESHOLD_SIGMA = ROOT / "data" / "threshold_sigma.csv"
 BOLTZMANN = 1.380649e-23
 
 # ------------------------------------------------------------------ record
@@ -172,7 +174,11 @@ def stimulus(vddd):
 
 # ------------------------------------------------------------------ block figures
 def passives(folder):
+    # The resonator's conductance is printed only when the netlist has one
+    resonator = (folder / "cells.spice").is_file() and re.search(
+        r"^\.subckt\s+resonator\b", (folder / "cells.spice").read_text(), re.MULTILINE | re.IGNORECASE)
     names = ["thp_thn", "int_yvg_re", "int_yvg_im", "int_yout_im", "dac1_01_shift", "dac2_01_shift"]
+    names += ["res_g"] if resonator else []
     names += [f"dac{dac}_{hi}{lo}" for dac in (1, 2) for hi in (0, 1) for lo in (0, 1)]
     values = printed(folder / "passives.log", names)
     omega = 2 * math.pi * 1e6
@@ -185,9 +191,11 @@ def passives(folder):
         "rdac2": -0.01 / (values["dac2_01_shift"] - values["dac2_01"]),
         "qref_mv": values["thp_thn"] * 1e3,
     }
+    if resonator:
+        figures["rr"] = 1 / values["res_g"] if values["res_g"] > 0 else -1.0
     figures["cvg"] = values["int_yvg_im"] / omega - figures["c1"]
-    for name in ("rin", "c1", "rdac1", "rdac2"):
-        if not figures[name] > 0:
+    for name in ("rin", "c1", "rdac1", "rdac2", "rr"):
+        if name in figures and not figures[name] > 0:
             raise BenchError(f"passives: {name} = {figures[name]:.4g} is not positive")
     if not figures["dac1"][1, 1] < 0 < figures["dac1"][0, 0]:
         raise BenchError("passives: DAC1 currents do not oppose the code")
@@ -359,15 +367,23 @@ def circuit_of(blocks):
         rin=blocks["rin"], c1=blocks["c1"], r3=blocks["r3"], rc=blocks["rc"], r4=blocks["r4"], c3=blocks["c3"],
         cp=blocks["cp"], threshold_hi=blocks["th_hi"], threshold_lo=blocks["th_lo"], tau=blocks["tau"],
         rdac1=blocks["rdac1"], cvg=blocks["cvg"], ota_a0=blocks["ota_a0"], ota_gbw=blocks["ota_gbw"],
-        tau2=blocks["tau2"], dac1=blocks["dac1"], dac2=blocks["dac2"], timing=blocks["timing"])
+        tau2=blocks["tau2"], dac1=blocks["dac1"], dac2=blocks["dac2"], timing=blocks["timing"], rr=blocks.get("rr"))
 
 
-def report(blocks, sndr, run):
+def shifted(circuit, sigma, inward):
+    """Both thresholds 3 sigma towards zero (inward) or away from it."""
+    step = 3 * sigma if inward else -3 * sigma
+    return dataclasses.replace(circuit, threshold_hi=circuit.threshold_hi - step,
+                               threshold_lo=circuit.threshold_lo + step)
+
+
+def report(blocks, sndr, run, extra=()):
     noise_dbfs = 10 * math.log10(blocks["noise_power"] / (FULL_SCALE ** 2 / 2))
     ideal = abs(blocks["dac1"][0, 0] - blocks["dac1"][1, 1]) / 2
     middle = (blocks["dac1"][0, 1] + blocks["dac1"][1, 0]) / 2
     lines = [
         ("sndr_db", sndr),
+        *extra,
         ("tau_ns", blocks["tau"] * 1e9),
         ("th_hi_mv", blocks["th_hi"] * 1e3),
         ("th_lo_mv", blocks["th_lo"] * 1e3),
@@ -388,6 +404,7 @@ def report(blocks, sndr, run):
         ("r4_kohm", blocks["r4"] / 1e3),
         ("c3_pf", blocks["c3"] * 1e12),
         ("rc_kohm", blocks["rc"] / 1e3),
+        *((("rr_kohm", blocks["rr"] / 1e3),) if "rr" in blocks else ()),
         ("swing_p_mv", float(np.abs(run.states[:, 1]).max() * 1e3)),
     ]
     print("* ngspice has no periodic noise analysis, so noise_dbfs is an estimate from .noise of the")
@@ -422,11 +439,19 @@ def main():
         steps = {"hi": blocks["dac2"][1, 0] - blocks["dac2"][0, 0], "lo": blocks["dac2"][0, 1] - blocks["dac2"][0, 0]}
         blocks.update(quantizer(folder, vddd, steps))
         density = blocks["noise_power"] / BAND_HZ
-        sndr, run = tone_sndr(circuit_of(blocks), LEVEL_DBFS, RECORD, BAND_HZ, JITTER_RMS, density, NOISE_SEED)
-    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+        circuit = circuit_of(blocks)
+        sndr, run = tone_sndr(circuit, LEVEL_DBFS, RECORD, BAND_HZ, JITTER_RMS, density, NOISE_SEED)
+
+        # Threshold spacing at its 3 sigma limits, sigma from the quantizer's sample run
+        sigma = read_threshold_sigma(THRESHOLD_SIGMA)
+        extra = [("threshold_sigma_mv", sigma * 1e3)]
+        for name, inward in (("sndr_inward_db", True), ("sndr_outward_db", False)):
+            extra.append((name, tone_sndr(shifted(circuit, sigma, inward), LEVEL_DBFS, RECORD, BAND_HZ, JITTER_RMS,
+                                          density, NOISE_SEED)[0]))
+    except (BenchError, CellError, measure.MeasureError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
-    report(blocks, sndr, run)
+    report(blocks, sndr, run, extra)
     return 0
 
 

@@ -40,6 +40,18 @@ Xint1   inp inn vgp vgn xp xn rst vdda 0 int1_rc
 Xota    vgp vgn xp xn vcm nbias pd vdda 0 ota
 Xdac1   hi lo pd vrefp vrefn vgn vgp vddd 0 dac1
 Xpass   xp xn pp pn rst vdda 0 passive
+Xres    pp pn vgp vgn 0 resonator
+
+* ------------------------------------------------------------------ DC servo
+* The modulator holds the OTA output near zero through its DACs. The servo feeds the differential
+* output back into the virtual grounds through a pole at 0.16 uHz, so it holds the operating point
+* and is open from the first AC point up. It leaves the common mode alone: a DC short from output
+* to input, which also ties the two common-mode loops, failed the operating point in a sample.
+Esv     svin     0     xp xn 1
+Rsv     svin     svf   1G
+Csv     svf      0     1m
+Gsvp    vgp      0     svf 0 0.5m
+Gsvn    0        vgn   svf 0 0.5m
 
 .control
 set wr_singlescale

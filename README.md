@@ -16,13 +16,14 @@ The loop filter uses active-passive integration. An active-RC integrator on a tw
   clk --[and2 with pd]--> comparators, clkdly, wake_seq --> rst, valid
 ```
 
-The component values come from `scripts/loop_design.py`, which solves the loop equations for NTF = (1 - z^-1)^2 with the excess loop delay, and skews every time constant 5% slow. The blocks are listed in the next table.
+The component values come from `scripts/loop_design.py --centre`. It fits C3, R4 and the DAC2 resistance in the model's state space, with the load at p, the DAC2 lag and the DAC edges that the model bench measures at tt, to the pulse response of the ideal loop with k1 at 0.75 of its (1 - z^-1)^2 value and a 300 kohm resonator from p back to the virtual grounds. The time constants are then skewed 10% slow. The k1 scale, the skew and the resonator were chosen for the best worst case over the four corners, RC at x0.82 and x1.21 crossed with the shortest and longest retiming delay, and threshold spread, using the block figures in data/corner_blocks.csv. The blocks are listed in the next table.
 
 | Cell | Contents |
 |---|---|
 | ota | two-stage Miller OTA, NMOS input pair, resistive CMFB, power-down switches |
 | int1_rc | input resistors, C1, integrator reset switches |
 | passive | R3, R4, floating C3, common-mode caps at p, reset switch |
+| resonator | resistors from each side of p to the opposite virtual ground |
 | comparator | StrongARM with reference pair, SR latch, retiming latch, DAC driver |
 | clkdly | delayed clock for the retiming latches |
 | qref | resistor ladder for the thresholds and vcm, off in power-down |
@@ -98,7 +99,9 @@ The make targets are listed below.
 | `make gds` | the GDS of ota and int1_rc from layout/core.py, also part of `make build` |
 | `make layout-plot` | doc/core_layout.png from the GDS |
 | `make tables` | gm/ID tables of sg13_lv and delay tables of the kit inverters, in build/tables |
-| `make loop` | prints the loop component values |
+| `make loop` | prints the loop component values of the design equations |
+| `make corner-blocks` | model bench at tt, ss_hot, ss_cold and ff_hot, block figures into data/corner_blocks.csv |
+| `make centre` | `make corner-blocks`, then the centred loop values and each scenario's model SNDR |
 | `make datasheet` | doc/datasheet.rst from the last sign-off run (name the run with RUN=...) |
 | `make test` | the Python tests |
 | `make pending` | prints the open items |
