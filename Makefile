@@ -6,8 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/prawakesigma.toml
 CORES   ?= $(shell nproc)
+SIMJOBS ?= 2
 
-.PHONY: all build tables loop typ corners model wake signoff datasheet test pending clean
+.PHONY: all build tables loop typ corners model wake signoff datasheet test pending clean threshold-sigma
 
 all: build
 
@@ -36,6 +37,11 @@ model:
 	$(PYTHON) scripts/model_run.py
 
 wake: seq-bench
+
+# 20 fixed-seed mismatch samples of the quantizer bench at tt
+threshold-sigma: build
+	$(SIGNOFF) sim $(CONFIG) quantizer --corner tt --samples 20 -j $(SIMJOBS) --out build/threshold_sigma
+	$(PYTHON) scripts/threshold_sigma.py build/threshold_sigma data/threshold_sigma.csv
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) -j $(CORES)
