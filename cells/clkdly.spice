@@ -1,11 +1,11 @@
 * ==============================================================================
 * clkdly.spice  Delayed clock for the retiming latches
 * ==============================================================================
-* 1.08, 1.49, 1.69 and 0.91 ns at tt, ss_cold, ss_hot and ff_hot. A 5 mV
-* decision arrives first at every corner, while a 0.1 mV one can come up to
-* 0.2 ns late at the slow corners and then moves its own DAC edge. More delay
-* would push clock to DAC past 3 ns at ss_hot. Long-channel stages track the
-* comparator over corners better than minimum ones.
+* clkd at 1.32, 1.91, 2.06 and 1.04 ns from the clock pin at tt, ss_cold,
+* ss_hot and ff_hot (quantizer bench), 0.15 to 0.31 ns after the latest
+* decision at 0.5 mV of overdrive at p. More delay would push clock to DAC at
+* ss_hot towards 2.7 ns. Long-channel stages track the comparator over corners
+* better than minimum ones.
 
 .subckt clkdly clk clkd vddd vss
 
@@ -18,22 +18,16 @@ XMn3   d3    d2    vss   vss  sg13_lv_nmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p
 XMp3   d3    d2    vddd  vddd sg13_lv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMn4   d4    d3    vss   vss  sg13_lv_nmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp4   d4    d3    vddd  vddd sg13_lv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn5   d5    d4    vss   vss  sg13_lv_nmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMp5   d5    d4    vddd  vddd sg13_lv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn6   d6    d5    vss   vss  sg13_lv_nmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMp6   d6    d5    vddd  vddd sg13_lv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCd1   d1    vss   cparasitic c=5f
-XCd2   d2    vss   cparasitic c=5f
-XCd3   d3    vss   cparasitic c=5f
-XCd4   d4    vss   cparasitic c=5f
-XCd5   d5    vss   cparasitic c=5f
+XCd1   d1    vss   cparasitic c=6f
+XCd2   d2    vss   cparasitic c=6f
+XCd3   d3    vss   cparasitic c=6f
+XCd4   d4    vss   cparasitic c=3f
 
 * ------------------------------------------------------------------ output buffer
-XMo1   o1    d6    vss   vss  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
-XMo2   o1    d6    vddd  vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
+XMo1   o1    d4    vss   vss  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
+XMo2   o1    d4    vddd  vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
 XMo3   clkd  o1    vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMo4   clkd  o1    vddd  vddd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XCd6   d6    vss   cparasitic c=2f
 XCo    clkd  vss   cparasitic c=5f
 
 .ends clkdly

@@ -6,20 +6,23 @@
 
 * ------------------------------------------------------------------ StrongARM
 * Evaluates while clk is high and decides (inp - inn) > (refp - refn). Each
-* pair has its own tail, so a common-mode shift of p against the threshold
-* taps does not move current from one pair to the other.
-XMti   taili clk   vss   vss  sg13_lv_nmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMtr   tailr clk   vss   vss  sg13_lv_nmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM1    da    inp   taili vss  sg13_lv_nmos w=8u   l=0.5u  ng=2 as=1.76p ad=1.52p ps=10.48u pd=8.76u
-XM2    db    inn   taili vss  sg13_lv_nmos w=8u   l=0.5u  ng=2 as=1.76p ad=1.52p ps=10.48u pd=8.76u
-XM3    db    refp  tailr vss  sg13_lv_nmos w=8u   l=0.5u  ng=2 as=1.76p ad=1.52p ps=10.48u pd=8.76u
-XM4    da    refn  tailr vss  sg13_lv_nmos w=8u   l=0.5u  ng=2 as=1.76p ad=1.52p ps=10.48u pd=8.76u
-XM5    x     y     da    vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM6    y     x     db    vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM7    x     y     vddd  vddd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM8    y     x     vddd  vddd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr1   da    clk   vddd  vddd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMr2   db    clk   vddd  vddd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pair has its own tail, so a common-mode shift of the preamplifier outputs
+* against those of the replica does not move current between the pairs.
+* Pairs of 12 um^2 and latch devices of 1.2 um^2 (4 and 0.26 um^2 in the
+* first cut), because only the preamplifier gain of about 5 divides their
+* offset at p.
+XMti   taili clk   vss   vss  sg13_lv_nmos w=6u   l=0.13u ng=2 as=1.32p ad=1.14p ps=8.88u pd=6.38u
+XMtr   tailr clk   vss   vss  sg13_lv_nmos w=6u   l=0.13u ng=2 as=1.32p ad=1.14p ps=8.88u pd=6.38u
+XM1    da    inp   taili vss  sg13_lv_nmos w=24u  l=0.5u  ng=4 as=4.32p ad=3.84p ps=29.44u pd=25.52u
+XM2    db    inn   taili vss  sg13_lv_nmos w=24u  l=0.5u  ng=4 as=4.32p ad=3.84p ps=29.44u pd=25.52u
+XM3    db    refp  tailr vss  sg13_lv_nmos w=24u  l=0.5u  ng=4 as=4.32p ad=3.84p ps=29.44u pd=25.52u
+XM4    da    refn  tailr vss  sg13_lv_nmos w=24u  l=0.5u  ng=4 as=4.32p ad=3.84p ps=29.44u pd=25.52u
+XM5    x     y     da    vss  sg13_lv_nmos w=4u   l=0.3u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM6    y     x     db    vss  sg13_lv_nmos w=4u   l=0.3u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7    x     y     vddd  vddd sg13_lv_pmos w=4u   l=0.3u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM8    y     x     vddd  vddd sg13_lv_pmos w=4u   l=0.3u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMr1   da    clk   vddd  vddd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMr2   db    clk   vddd  vddd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMr3   x     clk   vddd  vddd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMr4   y     clk   vddd  vddd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -47,12 +50,14 @@ XMs10  sqb   sq    vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 * ------------------------------------------------------------------ retiming latch
 * Transparent while clkd is high, when sq has long settled. Clocked inverter
 * into a node held by a clocked feedback inverter. pd pulls ld high, so q is 0.
+* The clocked inverter and the driver below sit on the clock to DAC path and
+* are sized for it.
 XMc1   clkdb clkd  vddd  vddd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMc2   clkdb clkd  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMl1   l1    sq    vddd  vddd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMl2   ld    clkdb l1    vddd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMl3   ld    clkd  l2    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMl4   l2    sq    vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMl1   l1    sq    vddd  vddd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMl2   ld    clkdb l1    vddd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMl3   ld    clkd  l2    vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMl4   l2    sq    vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMf1   lq    ld    vddd  vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMf2   lq    ld    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
 XMf3   f1    lq    vddd  vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
@@ -63,14 +68,14 @@ XMf7   f3    pdb   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p  ad=0.1p 
 XMf8   ld    pdb   vddd  vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------ DAC drivers
-XMq1   q     ld    vddd  vddd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMq2   q     ld    vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMq1   q     ld    vddd  vddd sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMq2   q     ld    vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMq3   qb    lq    vddd  vddd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMq4   qb    lq    vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * ------------------------------------------------------------------ wire loads
-XCw1   da    vss   cparasitic c=3f
-XCw2   db    vss   cparasitic c=3f
+XCw1   da    vss   cparasitic c=4f
+XCw2   db    vss   cparasitic c=4f
 XCw3   x     vss   cparasitic c=2f
 XCw4   y     vss   cparasitic c=2f
 XCw5   sq    vss   cparasitic c=2f

@@ -7,13 +7,15 @@
 * ------------------------------------------------------------------------------
 * Switch drivers
 * ------------------------------------------------------------------------------
-* Each switch pair has its own gate pair, so pd can open both switches.
+* Each switch pair has its own gate pair, so pd can open both switches. The
+* input inverters drive the n-side gate pairs and sit on the clock to DAC path,
+* so they are twice the minimum size.
 XMPDN   pdb pd vss vss           sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPDP   pdb pd vddd vddd         sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIHIN  hib hi vss vss           sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XMIHIP  hib hi vddd vddd         sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XMILON  lob lo vss vss           sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XMILOP  lob lo vddd vddd         sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMIHIN  hib hi vss vss           sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMIHIP  hib hi vddd vddd         sg13_lv_pmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
+XMILON  lob lo vss vss           sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMILOP  lob lo vddd vddd         sg13_lv_pmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
 * unit hi, side p
 XMNGHIPPA ghippm hi vss vss        sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNGHIPPB gp_hip pdb ghippm vss    sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -29,7 +29,7 @@ Xpass    xp    xn    pp   pn   rst  vdda vss passive
 Xdac2    qhi   qlo   pd   vrefp vrefn pn  pp  vddd vss dac2
 
 * ------------------------------------------------------------------ quantizer
-Xquant   clkg  pd    pp   pn   thp  thn  qhi  qlo  vddd vss quantizer
+Xquant   clkg  pd    pp   pn   thp  thn  nbias qhi  qlo  vdda vddd vss quantizer
 
 * ------------------------------------------------------------------ output drivers
 Xbufhi   d_hi  qhi   vddd vss sg13g2_buf_1

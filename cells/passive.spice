@@ -20,10 +20,11 @@ XCBzp  zp   vss  cparasitic c=220f
 XCBzn  zn   vss  cparasitic c=220f
 
 * ------------------------------------------------------------------ common-mode caps at p
-* Matched to the threshold tap decoupling in qref, so that comparator kickback
-* moves the common mode of p and of the taps alike.
-XCMp   pp   vss  cap_cmim w=14.14u l=14.14u
-XCMn   pn   vss  cap_cmim w=14.14u l=14.14u
+* 150 fF per side. The preamplifier keeps the comparator kickback off p, so
+* these only hold the common mode of p, and the rest of the 0.5 pF budget at p
+* is left to the preamplifier input pair.
+XCMp   pp   vss  cap_cmim w=10u l=10u
+XCMn   pn   vss  cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------ reset switch
 XMrstb rstb rst  vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

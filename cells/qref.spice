@@ -17,11 +17,14 @@ XMSB    bot pdb vrefn vss        sg13_lv_nmos w=16u l=0.13u ng=4 as=3.52p ad=3.0
 * ------------------------------------------------------------------------------
 * About 10 uA from vrefp to vrefn. The taps then see about 12 kOhm, and
 * recover from comparator kickback within a clock period. The outer lengths
-* differ slightly to balance the two switch resistances.
-XRT     top   thp   vss rppd w=4u l=374.6u
-XRMP    thp   mid   vss rppd w=4u l=8.2u
-XRMN    mid   thn   vss rppd w=4u l=8.2u
-XRB     thn   bot   vss rppd w=4u l=374.8u
+* differ slightly to balance the two switch resistances. Behind the
+* preamplifiers the comparators decide 22 to 36% outside the tap voltage
+* (quantizer bench, servo thresholds at tt, ss_hot and ss_cold), so the taps
+* sit about 8.4 mV apart to put the thresholds at p near plus and minus 11 mV.
+XRT     top   thp   vss rppd w=4u l=376.45u
+XRMP    thp   mid   vss rppd w=4u l=6.35u
+XRMN    mid   thn   vss rppd w=4u l=6.35u
+XRB     thn   bot   vss rppd w=4u l=376.65u
 
 * ------------------------------------------------------------------------------
 * vcm filter

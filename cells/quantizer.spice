@@ -1,8 +1,8 @@
 * ==============================================================================
-* quantizer.spice  Delayed clock and the two threshold comparators
+* quantizer.spice  Preamplifiers, delayed clock and the two comparators
 * ==============================================================================
 
-.subckt quantizer clk pd pp pn thp thn q_hi q_lo vddd vss
+.subckt quantizer clk pd pp pn thp thn nbias q_hi q_lo vdda vddd vss
 
 * ------------------------------------------------------------------------------
 * Retiming clock
@@ -10,10 +10,18 @@
 Xdly     clk  clkd vddd vss clkdly
 
 * ------------------------------------------------------------------------------
+* Preamplifiers
+* ------------------------------------------------------------------------------
+* One small pair on p serves both comparators, so its offset moves both
+* thresholds together. The replica sets the spacing, so it has the large pair.
+Xpre     pp   pn   ap   an   nbias pd  vdda vss preamp
+Xref     thp  thn  rp   rn   nbias pd  vdda vss preamp wpair=96u lpair=6u ngpair=12
+
+* ------------------------------------------------------------------------------
 * Comparators
 * ------------------------------------------------------------------------------
 * hi decides (pp - pn) > (thp - thn), lo decides (pp - pn) > (thn - thp)
-Xchi     pp   pn   thp  thn  clk  clkd pd  q_hi qb_hi vddd vss comparator
-Xclo     pp   pn   thn  thp  clk  clkd pd  q_lo qb_lo vddd vss comparator
+Xchi     ap   an   rp   rn   clk  clkd pd  q_hi qb_hi vddd vss comparator
+Xclo     ap   an   rn   rp   clk  clkd pd  q_lo qb_lo vddd vss comparator
 
 .ends quantizer

@@ -7,12 +7,12 @@ prawakesigma is a second-order continuous-time delta-sigma modulator with a 3-le
 The loop filter uses active-passive integration. An active-RC integrator on a two-stage Miller OTA with resistive common-mode feedback drives a passive RC integrator, whose node p feeds two StrongARM comparators with thresholds at plus and minus 11 mV. Each comparator output is retimed on a delayed clock, so the DAC edges come a fixed time after the sampling edge, and drives one unit of each DAC. DAC1 is an NRZ tri-level resistive DAC into the virtual ground, and DAC2 is a weak switched-resistor DAC into p that absorbs the excess loop delay. A wake-up sequencer holds the integrators in reset for 64 clocks after power-down is released and then raises valid.
 
 ```
-            Rin               R3                      +-> comparator hi --> retime --+--> d_hi
-  inp ---/\/\/--+--| OTA |---/\/\/--+-- p ---+--------+                              |
-  inn           |  |  C1 |          |        |        +-> comparator lo --> retime --+--> d_lo
-                |                R4 + C3     |                 ^ thresholds (qref)   |
-                +--- DAC1 <-----------------------------------------------------------+
-                                             +-- DAC2 <------------------------------+
+            Rin               R3                          +-> comparator hi --> retime --+--> d_hi
+  inp ---/\/\/--+--| OTA |---/\/\/--+-- p ---+--[preamp]--+                              |
+  inn           |  |  C1 |          |        |            +-> comparator lo --> retime --+--> d_lo
+                |                R4 + C3     |                 ^ qref --[preamp replica] |
+                +--- DAC1 <--------------------------------------------------------------+
+                                             +-- DAC2 <----------------------------------+
   clk --[and2 with pd]--> comparators, clkdly, wake_seq --> rst, valid
 ```
 
@@ -23,6 +23,7 @@ The component values come from `scripts/loop_design.py`, which solves the loop e
 | ota | two-stage Miller OTA, NMOS input pair, resistive CMFB, power-down switches |
 | int1_rc | input resistors, C1, integrator reset switches |
 | passive | R3, R4, floating C3, common-mode caps at p, reset switch |
+| preamp | resistor-loaded NMOS pair, gain about 5, one on p and a large-pair replica on the threshold taps |
 | comparator | StrongARM with reference pair, SR latch, retiming latch, DAC driver |
 | clkdly | delayed clock for the retiming latches |
 | qref | resistor ladder for the thresholds and vcm, off in power-down |
