@@ -130,41 +130,52 @@ def pwl(name, node, points):
     return f"{name} {node} 0 pwl({rows})"
 
 
-def trial_clocks():
+def phase_start(unit):
+    """First clock of the search and sequence of one comparator. The lo comparator follows the hi one."""
+    return 0 if unit == "hi" else 4 * SEARCH_STEPS + len(SEQUENCE) + 1
+
+
+def trial_clocks(unit):
     """Clock index and first step of every search trial. Each trial follows a far decision."""
-    trials = [(2 * step + 1, FIRST_STEP / 2 ** step) for step in range(SEARCH_STEPS)]
-    trials += [(2 * (SEARCH_STEPS + step) + 1, SECOND_STEP / 2 ** step) for step in range(SEARCH_STEPS)]
+    base = phase_start(unit)
+    trials = [(base + 2 * step + 1, FIRST_STEP / 2 ** step) for step in range(SEARCH_STEPS)]
+    trials += [(base + 2 * (SEARCH_STEPS + step) + 1, SECOND_STEP / 2 ** step) for step in range(SEARCH_STEPS)]
     return trials
 
 
-def sequence_start():
-    return 4 * SEARCH_STEPS
+def sequence_start(unit):
+    return phase_start(unit) + 4 * SEARCH_STEPS
 
 
 def stimulus(vddd):
-    rate = [(0.0, 0.0)]
+    rates = {unit: [(0.0, 0.0)] for unit in ("hi", "lo")}
     offset = [(0.0, 0.0)]
     levels = {}
-    for number, (clock, step) in enumerate(trial_clocks()):
-        level = step / (SEARCH_FLAT + SEARCH_RAMP)
-        opened = edge(clock) + SEARCH_OPEN
-        rate += [(opened, 0.0), (opened + SEARCH_RAMP, level), (opened + SEARCH_RAMP + SEARCH_FLAT, level),
-                 (opened + 2 * SEARCH_RAMP + SEARCH_FLAT, 0.0)]
-        levels[clock - 1] = -FAR if number < SEARCH_STEPS else FAR
-        levels[clock] = 0.0
-    for position, (overdrive, _) in enumerate(SEQUENCE):
-        levels[sequence_start() + position] = overdrive * 1e-3
+    for unit in ("hi", "lo"):
+        for number, (clock, step) in enumerate(trial_clocks(unit)):
+            level = step / (SEARCH_FLAT + SEARCH_RAMP)
+            opened = edge(clock) + SEARCH_OPEN
+            rates[unit] += [(opened, 0.0), (opened + SEARCH_RAMP, level), (opened + SEARCH_RAMP + SEARCH_FLAT, level),
+                            (opened + 2 * SEARCH_RAMP + SEARCH_FLAT, 0.0)]
+            levels[clock - 1] = -FAR if number < SEARCH_STEPS else FAR
+            levels[clock] = 0.0
+        for position, (overdrive, _) in enumerate(SEQUENCE):
+            levels[sequence_start(unit) + position] = overdrive * 1e-3
     for clock in sorted(levels):
         moved = edge(clock - 1) + OFFSET_AT
         offset += [(moved, offset[-1][1]), (moved + SEARCH_RAMP, levels[clock])]
 
-    stop = edge(sequence_start() + len(SEQUENCE)) + 1e-9
+    # p follows the lo servo from the clock ahead of its first far decision
+    switched = edge(phase_start("lo") - 1) + OFFSET_AT
+    select = [(0.0, 0.0), (switched, 0.0), (switched + SEARCH_RAMP, 1.0)]
+    stop = edge(sequence_start("lo") + len(SEQUENCE)) + 1e-9
     return "\n".join([
         "* written by scripts/model_bench.py",
         f"Vclk clk_src 0 pulse(0 {vddd} {CLOCK_DELAY * 1e9:.4f}n 100p 100p {TS / 2 * 1e9 - 0.1:.4f}n {TS * 1e9:.4f}n)",
-        pwl("Vrate", "rate", rate),
-        pwl("Voffhi", "off_hi", offset),
-        pwl("Vofflo", "off_lo", offset),
+        pwl("Vratehi", "rate_hi", rates["hi"]),
+        pwl("Vratelo", "rate_lo", rates["lo"]),
+        pwl("Vsel", "sel", select),
+        pwl("Voff", "off", offset),
         f".tran 50p {stop * 1e9:.3f}n 0 100p",
         "",
     ])
@@ -256,25 +267,28 @@ def integrator(folder, temperature, rin, rdac1):
 def quantizer(folder, vddd, dac2_steps):
     """Thresholds at p, DAC edge times against the overdrive at p, and the DAC2 lag behind DAC1."""
     check_log(folder / "quantizer.log")
+    preamp = printed(folder / "quantizer.log", ["preamp_delay", "preamp_gain"])
+    if not 0 < preamp["preamp_delay"] < TS:
+        raise BenchError(f"quantizer: preamplifier delay of {preamp['preamp_delay']:.3g} s")
     waves = measure.read_wrdata(folder / "quantizer.dat")
     time = measure.column(waves, "time")
     edges = measure.rising_edges(time, measure.column(waves, "clk"), vddd / 2)
-    if len(edges) < sequence_start() + len(SEQUENCE):
+    if len(edges) < sequence_start("lo") + len(SEQUENCE):
         raise BenchError(f"quantizer: {len(edges)} clock edges")
-    figures = {}
+    figures = {"preamp_delay": preamp["preamp_delay"], "preamp_gain": preamp["preamp_gain"]}
     timing = {}
     lags = []
-    trials = trial_clocks()
+    p = measure.column(waves, "p")
     for unit, start in (("hi", 0.011), ("lo", -0.011)):
         servo = measure.column(waves, f"s{unit}")
-        p = measure.column(waves, f"p{unit}")
+        trials = trial_clocks(unit)
 
         # Rising threshold after a decision of 0, falling threshold after a decision of 1. p trails
         # the servo by the settling of the kickback, so each threshold is read at p.
         found = {}
         for name, last, following, span, centre in (
                 ("rise", trials[SEARCH_STEPS - 1][0], trials[SEARCH_STEPS][0] - 1, 2 * FIRST_STEP, start),
-                ("fall", trials[-1][0], sequence_start(), 2 * SECOND_STEP, None)):
+                ("fall", trials[-1][0], sequence_start(unit), 2 * SECOND_STEP, None)):
             final = float(np.interp(edges[following] - 1e-9, time, servo))
             centre = found["rise"] if centre is None else centre
             if abs(final - centre) > 0.98 * span:
@@ -283,6 +297,8 @@ def quantizer(folder, vddd, dac2_steps):
         figures[f"th_{unit}"] = (found["rise"] + found["fall"]) / 2
         figures[f"hysteresis_{unit}"] = found["rise"] - found["fall"]
 
+        # The p preamplifier lags p by its delay, which adds to the excess loop delay as a DAC edge
+        # that much later, so the delay is added to every measured edge.
         decision = measure.column(waves, f"q{unit}")
         dac1 = measure.column(waves, f"i1{unit}")
         dac2 = measure.column(waves, f"i2{unit}")
@@ -290,7 +306,7 @@ def quantizer(folder, vddd, dac2_steps):
         for position, (overdrive, direction) in enumerate(SEQUENCE):
             if direction is None:
                 continue
-            begin = edges[sequence_start() + position]
+            begin = edges[sequence_start(unit) + position]
             window = (time >= begin) & (time < begin + TS)
             times = time[window]
             actual = float(np.interp(begin, time, p)) - found[direction]
@@ -310,7 +326,7 @@ def quantizer(folder, vddd, dac2_steps):
             dac_edge = crossing(times, dac1[window], (before + after) / 2, None)
             if dac_edge is None or abs(after - before) < 1e-7:
                 raise BenchError(f"quantizer: DAC1 unit {unit} did not switch at {overdrive} mV")
-            delays[direction].append((abs(actual), dac_edge - begin))
+            delays[direction].append((abs(actual), dac_edge - begin + figures["preamp_delay"]))
             if abs(overdrive) == 50:
                 step = dac2_steps[unit] * (1 if direction == "rise" else -1)
                 level = float(np.interp(begin, time, dac2)) + step / 2
@@ -324,6 +340,8 @@ def quantizer(folder, vddd, dac2_steps):
             timing[(unit, direction)] = Timing(np.array([value for value, _ in points]),
                                                np.array([delay for _, delay in points]))
 
+    print(f"note: preamplifier delay {figures['preamp_delay'] * 1e9:.3f} ns and gain {figures['preamp_gain']:.2f}"
+          " at 1 MHz, small signal with the comparators in reset; the delay is in every DAC edge")
     figures["timing"] = timing
     figures["tau"] = float(np.mean([timing[key].delay[-1] for key in timing]))
     figures["tau2"] = max(float(np.mean(lags)), 0.0) / math.log(2)

@@ -41,7 +41,8 @@ Voutp    outp      0  dc 0.6 ac {aout/2}
 Voutn    outn      0  dc 0.6 ac {-aout/2}
 
 * ------------------------------------------------------------------ p network with its loads
-* Comparators in reset (clock low), DAC2 in the middle code
+* Comparators in reset (clock low) behind biased preamplifiers, DAC2 in the
+* middle code
 Vxp      xp        0  dc 0.6 ac {ax/2}
 Vxn      xn        0  dc 0.6 ac {-ax/2}
 Ipp      0         pp dc 0 ac {ai/2}
@@ -49,7 +50,9 @@ Ipn      0         pn dc 0 ac {-ai/2}
 Xpass    xp  xn  pp  pn  zero vdda 0 passive
 Xd2p     hi  lo  zero vrefp vrefn pn pp vddd 0 dac2
 Xqref    vrefp vrefn thp thn vcm zero vdda 0 qref
-Xq       zero zero pp pn thp thn qhi qlo vddd 0 quantizer
+Iqb      vdda      qbias  10u
+Xqb      qbias zero qnbias vdda 0 bias
+Xq       zero zero pp pn thp thn qnbias qhi qlo vdda vddd 0 quantizer
 
 .control
 * DAC currents into vg and p, p side less n side, in each unit state. The

@@ -3,57 +3,60 @@ prawakesigma model: comparator thresholds, decision times and DAC edges
 * quantizer.sp  Thresholds, decision time and DAC edges of both comparators
 * ==============================================================================
 * Run by scripts/model_bench.py, which adds the corner header and the cells and
-* writes quantizer_stimulus.spice (clock, search rates, overdrive steps, .tran).
+* writes quantizer_stimulus.spice (clock, search rates, phase select, overdrive
+* steps, .tran).
 *
-* The comparators are wired as in the quantizer grouping, but each sees its own
-* p, so that both thresholds are found at once. A successive-approximation servo
-* in the bench moves p by a halving step after each decision, towards the
-* threshold. The overdrive steps that follow are added to the found threshold.
+* The quantizer grouping sees one p, as in the modulator, so the thresholds are
+* found one after the other. During the first phase a successive-approximation
+* servo moves p by a halving step after each decision of the hi comparator,
+* towards its threshold, and a second servo does the same for the lo
+* comparator in the second phase. The overdrive steps that follow each search
+* are added to the found threshold.
 
+.include ../fixture.spice
+.include ../../cells/quantizer.spice
 .include quantizer_stimulus.spice
 
-* ------------------------------------------------------------------ supplies and references
+* ------------------------------------------------------------------ supplies, references and bias
 Vvdda    vdda      0  {vdd}
 Vvddd    vddd      0  {vddd}
+Vbsup    vbsup     0  {vdd}
 Vrefp    refp_src  0  0.85
 Vrefn    refn_src  0  0.35
 Rrefp    refp_src  vrefp  2
 Rrefn    refn_src  vrefn  2
 Vzero    zero      0  0
 Rclk     clk_src   clk  50
+Xsrc     ibias     zero vbsup 0 bench_bias
+Xbias    ibias     zero nbias vdda 0 bias
 
 * ------------------------------------------------------------------ threshold search
 * Each servo integrates rate * (1 - 2 q/vddd) on 1 pF. The 1 TOhm path only
 * sets the starting value at the operating point.
-Bshi     0  shi  i = 1p * v(rate) * (1 - 2 * v(qhi) / {vddd})
+Bshi     0  shi  i = 1p * v(rate_hi) * (1 - 2 * v(qhi) / {vddd})
 Cshi     shi  0  1p
 Rshi     shi  shi0  1T
 Vshi     shi0 0  0.011
-Bslo     0  slo  i = 1p * v(rate) * (1 - 2 * v(qlo) / {vddd})
+Bslo     0  slo  i = 1p * v(rate_lo) * (1 - 2 * v(qlo) / {vddd})
 Cslo     slo  0  1p
 Rslo     slo  slo0  1T
 Vslo     slo0 0  -0.011
 
-* ------------------------------------------------------------------ p of each comparator
-* 2.8 kOhm and 300 fF per side, about R4 and the common-mode cap at p
-Bphi     phi_s  0  v = 0.6 + (v(shi) + v(off_hi)) / 2
-Bnhi     nhi_s  0  v = 0.6 - (v(shi) + v(off_hi)) / 2
-Rphi     phi_s  pphi  2.8k
-Rnhi     nhi_s  pnhi  2.8k
-Cphi     pphi   0  300f
-Cnhi     pnhi   0  300f
-Bplo     plo_s  0  v = 0.6 + (v(slo) + v(off_lo)) / 2
-Bnlo     nlo_s  0  v = 0.6 - (v(slo) + v(off_lo)) / 2
-Rplo     plo_s  pplo  2.8k
-Rnlo     nlo_s  pnlo  2.8k
-Cplo     pplo   0  300f
-Cnlo     pnlo   0  300f
+* ------------------------------------------------------------------ p
+* 2.8 kOhm and 300 fF per side, about R4 and the common-mode cap at p. The
+* small-signal source in series gives the preamplifier delay in the AC run.
+Bp       p_s    0  v = 0.6 + ((1 - v(sel)) * v(shi) + v(sel) * v(slo) + v(off)) / 2
+Bn       n_s    0  v = 0.6 - ((1 - v(sel)) * v(shi) + v(sel) * v(slo) + v(off)) / 2
+Vacp     p_a    p_s  dc 0 ac 0.5
+Vacn     n_a    n_s  dc 0 ac 0.5 180
+Rp       p_a    pp  2.8k
+Rn       n_a    pn  2.8k
+Cp       pp     0  300f
+Cn       pn     0  300f
 
 * ------------------------------------------------------------------ quantizer
 Xqref    vrefp vrefn thp thn vcm zero vdda 0 qref
-Xdly     clk  clkd vddd 0 clkdly
-Xchi     pphi pnhi thp  thn  clk  clkd zero qhi qbhi vddd 0 comparator
-Xclo     pplo pnlo thn  thp  clk  clkd zero qlo qblo vddd 0 comparator
+Xq       clk  zero pp pn thp thn nbias qhi qlo vdda vddd 0 quantizer
 
 * ------------------------------------------------------------------ DAC units into held nodes
 * One instance per unit, so that each current shows one comparator alone. Each
@@ -71,21 +74,29 @@ Vd2hn    d2hn  0  0.6
 Vd2lp    d2lp  0  0.6
 Vd2ln    d2ln  0  0.6
 
-.save v(clk) v(qhi) v(qlo) v(shi) v(slo) v(pphi) v(pnhi) v(pplo) v(pnlo) v(thp) v(thn)
+.save v(clk) v(qhi) v(qlo) v(shi) v(slo) v(pp) v(pn) v(thp) v(thn) v(xq.ap) v(xq.an)
 + i(vd1hp) i(vd1hn) i(vd1lp) i(vd1ln) i(vd2hp) i(vd2hn) i(vd2lp) i(vd2ln)
 
 .control
 run
-let phi = v(pphi) - v(pnhi)
-let plo = v(pplo) - v(pnlo)
+let p = v(pp) - v(pn)
 let i1hi = i(vd1hn) - i(vd1hp)
 let i1lo = i(vd1ln) - i(vd1lp)
 let i2hi = i(vd2hn) - i(vd2hp)
 let i2lo = i(vd2ln) - i(vd2lp)
+let taps = v(thp) - v(thn)
 set wr_singlescale
 set wr_vecnames
-let taps = v(thp) - v(thn)
-wrdata quantizer.dat v(clk) v(qhi) v(qlo) v(shi) v(slo) phi plo i1hi i1lo i2hi i2lo taps
+wrdata quantizer.dat v(clk) v(qhi) v(qlo) v(shi) v(slo) p i1hi i1lo i2hi i2lo taps
+
+* preamplifier delay at 1 MHz, from p to the outputs of the p preamplifier,
+* with the comparators in reset
+ac lin 3 0.5meg 1.5meg
+let gain = (v(xq.ap) - v(xq.an)) / (v(pp) - v(pn))
+let lag = -cph(gain) / (2 * pi * frequency)
+let preamp_delay = real(lag[1])
+let preamp_gain = real(mag(gain[1]))
+print preamp_delay preamp_gain
 .endc
 
 .end
