@@ -43,7 +43,7 @@ Rslo     slo  slo0  1T
 Vslo     slo0 0  -0.011
 
 * ------------------------------------------------------------------ p
-* 2.8 kOhm and 300 fF per side, about R4 and the common-mode cap at p. The
+* 2.8 kOhm and 300 fF per side, about R4 and the load at p. The
 * small-signal source in series gives the preamplifier delay in the AC run.
 Bp       p_s    0  v = 0.6 + ((1 - v(sel)) * v(shi) + v(sel) * v(slo) + v(off)) / 2
 Bn       n_s    0  v = 0.6 - ((1 - v(sel)) * v(shi) + v(sel) * v(slo) + v(off)) / 2
