@@ -6,8 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/prawakesigma.toml
 CORES   ?= $(shell nproc)
+SIMJOBS ?= 2
 
-.PHONY: all build tables gds core layout-plot loop corner-blocks centre typ corners crossings tone-check model wake signoff datasheet test pending clean
+.PHONY: all build tables gds core layout-plot loop corner-blocks centre typ corners crossings tone-check threshold-sigma model wake signoff datasheet test pending clean
 
 all: build
 
@@ -63,6 +64,11 @@ tone-check: build
 	$(PYTHON) scripts/tone_check.py
 
 wake: seq-bench
+
+# 20 fixed-seed mismatch samples of the quantizer bench at tt
+threshold-sigma: build
+	$(SIGNOFF) sim $(CONFIG) quantizer --corner tt --samples 20 -j $(SIMJOBS) --out build/threshold_sigma
+	$(PYTHON) scripts/threshold_sigma.py build/threshold_sigma data/threshold_sigma.csv
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) -j $(CORES)
