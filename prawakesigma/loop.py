@@ -149,12 +149,18 @@ def has_cell(source, cell):
     return (source / f"{cell}.spice").is_file()
 
 
-def cell_values(folder):
+def cell_values(folder, schematics=None):
     """Per-side loop values drawn in the cells (a folder, or a netlist that holds them all). Rin adds
-    the bench source, Rc is half a DAC2 unit and Rr is one side of the resonator."""
+    the bench source, Rc is half a DAC2 unit and Rr is one side of the resonator.
+
+    A drawn cell appears in a run's netlist as its extraction, whose devices have lost their
+    names. Its values are then read from the schematic in the schematics folder, which LVS holds
+    equal to the layout."""
     values = {}
     for name, (cell, instance, share) in CELL_DEVICES.items():
         found = [line for line in cell_lines(folder, cell) if line.split()[0].lower() == instance.lower()]
+        if not found and schematics is not None and Path(folder).is_file():
+            found = [line for line in cell_lines(schematics, cell) if line.split()[0].lower() == instance.lower()]
         if len(found) != 1:
             raise CellError(f"{cell}: {len(found)} lines for {instance}")
         values[name] = device_value(found[0]) * share

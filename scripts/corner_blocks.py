@@ -92,8 +92,8 @@ def main():
             rows[corner] = blocks_of(folder)
         # Values drawn in the netlist that the runs simulated, which may differ from the cells now
         netlists = {corner: bench_folder(corner, arguments.runs) / "cells.spice" for corner in CORNERS}
-        cells = loop.cell_values(netlists["tt"])
-        if any(loop.cell_values(path) != cells for path in netlists.values()):
+        cells = loop.cell_values(netlists["tt"], ROOT / "cells")
+        if any(loop.cell_values(path, ROOT / "cells") != cells for path in netlists.values()):
             raise loop.CellError("the corner runs simulated different loop values")
     except (model_bench.BenchError, loop.CellError, OSError, ValueError) as error:
         print(f"corner_blocks: {error}", file=sys.stderr)

@@ -21,7 +21,7 @@ def circuit_from(arguments):
     if arguments.run:
         import corner_blocks
         blocks = corner_blocks.blocks_of(arguments.run)
-        cells = loop.cell_values(arguments.run / "cells.spice")
+        cells = loop.cell_values(arguments.run / "cells.spice", ROOT / "cells")
     else:
         cells, corners = loop.read_corner_blocks(arguments.blocks)
         if arguments.corner not in corners:
