@@ -234,7 +234,11 @@ def read_corner_blocks(path):
 
 
 def read_threshold_sigma(path):
-    """Threshold sigma at p in V, the larger of the two comparators."""
+    """Sigma of each threshold at p in V that sets the spacing: the spacing's sigma over root 2.
+
+    A shift of both thresholds together is an offset at the quantizer input, which the loop
+    suppresses, so only the spacing counts. Each threshold drawn on its own with this sigma gives
+    a spacing with the measured sigma."""
     path = Path(path)
     if not path.is_file():
         raise CellError(f"{path}: no such file")
@@ -250,9 +254,9 @@ def read_threshold_sigma(path):
         except ValueError:
             raise CellError(f"{path}:{number}: {words[1].strip()} is not a number") from None
     try:
-        sigma = max(values["sigma_hi_mv"], values["sigma_lo_mv"])
+        sigma = values["sigma_spacing_mv"] / math.sqrt(2)
     except KeyError:
-        raise CellError(f"{path}: no sigma_hi_mv or sigma_lo_mv") from None
+        raise CellError(f"{path}: no sigma_spacing_mv") from None
     if not (math.isfinite(sigma) and sigma > 0):
         raise CellError(f"{path}: sigma {sigma} mV is not a positive number")
     return sigma * 1e-3

@@ -341,7 +341,7 @@ class Scenario:
     corner: str            # block figures taken from this corner
     rc_scale: float = 1.0  # loop-filter capacitors and DAC2 lag against the corner's own
     tau: float = None      # s, retiming delay in place of the corner's
-    shift: str = None      # "inward" or "outward": both thresholds 3 sigma that way
+    shift: str = None      # "inward" or "outward": the spacing 3 sigma narrow or wide
 
 
 def scenarios(cells, corners, rc_low=0.82, rc_high=1.21):
@@ -374,6 +374,10 @@ def scenarios(cells, corners, rc_low=0.82, rc_high=1.21):
     return result
 
 
+# Each threshold moves this many of its own sigmas, so that the spacing is 3 of its sigmas narrow or wide
+SPACING_SHIFT = 1.5 * math.sqrt(2)
+
+
 def scenario_circuit(values, cells, corners, scenario, sigma, offsets=(0.0, 0.0)):
     """offsets are threshold draws in sigma, added to the hi and lo thresholds."""
     blocks = dict(corners[scenario.corner])
@@ -384,7 +388,7 @@ def scenario_circuit(values, cells, corners, scenario, sigma, offsets=(0.0, 0.0)
         blocks["tau"] = scenario.tau
     blocks["th_hi"] += offsets[0] * sigma
     blocks["th_lo"] += offsets[1] * sigma
-    inward = {"inward": 3 * sigma, "outward": -3 * sigma}.get(scenario.shift, 0.0)
+    inward = {"inward": SPACING_SHIFT * sigma, "outward": -SPACING_SHIFT * sigma}.get(scenario.shift, 0.0)
     return corner_circuit(values, cells, blocks, scenario.rc_scale, inward)
 
 

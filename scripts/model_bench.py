@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from prawakesigma import measure  # noqa: E402
 from prawakesigma.loop import FULL_SCALE, TS, CellError, read_threshold_sigma  # noqa: E402
-from prawakesigma.model import Circuit, Timing, tone_sndr  # noqa: E402
+from prawakesigma.model import SPACING_SHIFT, Circuit, Timing, tone_sndr  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 THRESHOLD_SIGMA = ROOT / "data" / "threshold_sigma.csv"
@@ -389,8 +389,8 @@ def circuit_of(blocks):
 
 
 def shifted(circuit, sigma, inward):
-    """Both thresholds 3 sigma towards zero (inward) or away from it."""
-    step = 3 * sigma if inward else -3 * sigma
+    """Both thresholds moved towards zero (inward) or away from it, so that the spacing is 3 sigma narrow or wide."""
+    step = SPACING_SHIFT * sigma if inward else -SPACING_SHIFT * sigma
     return dataclasses.replace(circuit, threshold_hi=circuit.threshold_hi - step,
                                threshold_lo=circuit.threshold_lo + step)
 
@@ -462,7 +462,7 @@ def main():
 
         # Threshold spacing at its 3 sigma limits, sigma from the quantizer's sample run
         sigma = read_threshold_sigma(THRESHOLD_SIGMA)
-        extra = [("threshold_sigma_mv", sigma * 1e3)]
+        extra = [("spacing_sigma_mv", sigma * math.sqrt(2) * 1e3)]
         for name, inward in (("sndr_inward_db", True), ("sndr_outward_db", False)):
             extra.append((name, tone_sndr(shifted(circuit, sigma, inward), LEVEL_DBFS, RECORD, BAND_HZ, JITTER_RMS,
                                           density, NOISE_SEED)[0]))

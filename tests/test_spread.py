@@ -84,12 +84,12 @@ def test_spread_is_seeded_and_ordered():
 
 def test_threshold_sigma_file(tmp_path):
     path = tmp_path / "threshold_sigma.csv"
-    path.write_text("# made here\nname,value\nsigma_hi_mv,0.6\nsigma_lo_mv,0.8\nsamples,20\n")
-    assert loop.read_threshold_sigma(path) == pytest.approx(0.8e-3)
+    path.write_text("# made here\nname,value\nsigma_hi_mv,0.6\nsigma_lo_mv,0.8\nsigma_spacing_mv,1.2\nsamples,20\n")
+    assert loop.read_threshold_sigma(path) == pytest.approx(1.2e-3 / math.sqrt(2))
     path.write_text("# made here\nname,value\nsigma_hi_mv,0.6\n")
     with pytest.raises(loop.CellError):
         loop.read_threshold_sigma(path)
-    path.write_text("sigma_hi_mv,0.6\nsigma_lo_mv,garbled\n")
+    path.write_text("sigma_hi_mv,0.6\nsigma_spacing_mv,garbled\n")
     with pytest.raises(loop.CellError):
         loop.read_threshold_sigma(path)
     with pytest.raises(loop.CellError):
