@@ -69,38 +69,38 @@ XMSLONN s_lon gn_lon vrefn vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 * ------------------------------------------------------------------------------
 * 279 kohm per unit in eight segments, so the distributed RC of each unit
 * shows in the response.
-XRHIP1   s_hip  rhip1  vss rppd w=0.5u l=67.62u
-XRHIP2   rhip1  rhip2  vss rppd w=0.5u l=67.62u
-XRHIP3   rhip2  rhip3  vss rppd w=0.5u l=67.62u
-XRHIP4   rhip3  rhip4  vss rppd w=0.5u l=67.62u
-XRHIP5   rhip4  rhip5  vss rppd w=0.5u l=67.62u
-XRHIP6   rhip5  rhip6  vss rppd w=0.5u l=67.62u
-XRHIP7   rhip6  rhip7  vss rppd w=0.5u l=67.62u
-XRHIP8   rhip7  outp   vss rppd w=0.5u l=67.62u
-XRHIN1   s_hin  rhin1  vss rppd w=0.5u l=67.62u
-XRHIN2   rhin1  rhin2  vss rppd w=0.5u l=67.62u
-XRHIN3   rhin2  rhin3  vss rppd w=0.5u l=67.62u
-XRHIN4   rhin3  rhin4  vss rppd w=0.5u l=67.62u
-XRHIN5   rhin4  rhin5  vss rppd w=0.5u l=67.62u
-XRHIN6   rhin5  rhin6  vss rppd w=0.5u l=67.62u
-XRHIN7   rhin6  rhin7  vss rppd w=0.5u l=67.62u
-XRHIN8   rhin7  outn   vss rppd w=0.5u l=67.62u
-XRLOP1   s_lop  rlop1  vss rppd w=0.5u l=67.62u
-XRLOP2   rlop1  rlop2  vss rppd w=0.5u l=67.62u
-XRLOP3   rlop2  rlop3  vss rppd w=0.5u l=67.62u
-XRLOP4   rlop3  rlop4  vss rppd w=0.5u l=67.62u
-XRLOP5   rlop4  rlop5  vss rppd w=0.5u l=67.62u
-XRLOP6   rlop5  rlop6  vss rppd w=0.5u l=67.62u
-XRLOP7   rlop6  rlop7  vss rppd w=0.5u l=67.62u
-XRLOP8   rlop7  outp   vss rppd w=0.5u l=67.62u
-XRLON1   s_lon  rlon1  vss rppd w=0.5u l=67.62u
-XRLON2   rlon1  rlon2  vss rppd w=0.5u l=67.62u
-XRLON3   rlon2  rlon3  vss rppd w=0.5u l=67.62u
-XRLON4   rlon3  rlon4  vss rppd w=0.5u l=67.62u
-XRLON5   rlon4  rlon5  vss rppd w=0.5u l=67.62u
-XRLON6   rlon5  rlon6  vss rppd w=0.5u l=67.62u
-XRLON7   rlon6  rlon7  vss rppd w=0.5u l=67.62u
-XRLON8   rlon7  outn   vss rppd w=0.5u l=67.62u
+XRHIP1   s_hip  rhip1  vss rppd w=0.5u l=64.98u
+XRHIP2   rhip1  rhip2  vss rppd w=0.5u l=64.98u
+XRHIP3   rhip2  rhip3  vss rppd w=0.5u l=64.98u
+XRHIP4   rhip3  rhip4  vss rppd w=0.5u l=64.98u
+XRHIP5   rhip4  rhip5  vss rppd w=0.5u l=64.98u
+XRHIP6   rhip5  rhip6  vss rppd w=0.5u l=64.98u
+XRHIP7   rhip6  rhip7  vss rppd w=0.5u l=64.98u
+XRHIP8   rhip7  outp   vss rppd w=0.5u l=64.98u
+XRHIN1   s_hin  rhin1  vss rppd w=0.5u l=64.98u
+XRHIN2   rhin1  rhin2  vss rppd w=0.5u l=64.98u
+XRHIN3   rhin2  rhin3  vss rppd w=0.5u l=64.98u
+XRHIN4   rhin3  rhin4  vss rppd w=0.5u l=64.98u
+XRHIN5   rhin4  rhin5  vss rppd w=0.5u l=64.98u
+XRHIN6   rhin5  rhin6  vss rppd w=0.5u l=64.98u
+XRHIN7   rhin6  rhin7  vss rppd w=0.5u l=64.98u
+XRHIN8   rhin7  outn   vss rppd w=0.5u l=64.98u
+XRLOP1   s_lop  rlop1  vss rppd w=0.5u l=64.98u
+XRLOP2   rlop1  rlop2  vss rppd w=0.5u l=64.98u
+XRLOP3   rlop2  rlop3  vss rppd w=0.5u l=64.98u
+XRLOP4   rlop3  rlop4  vss rppd w=0.5u l=64.98u
+XRLOP5   rlop4  rlop5  vss rppd w=0.5u l=64.98u
+XRLOP6   rlop5  rlop6  vss rppd w=0.5u l=64.98u
+XRLOP7   rlop6  rlop7  vss rppd w=0.5u l=64.98u
+XRLOP8   rlop7  outp   vss rppd w=0.5u l=64.98u
+XRLON1   s_lon  rlon1  vss rppd w=0.5u l=64.98u
+XRLON2   rlon1  rlon2  vss rppd w=0.5u l=64.98u
+XRLON3   rlon2  rlon3  vss rppd w=0.5u l=64.98u
+XRLON4   rlon3  rlon4  vss rppd w=0.5u l=64.98u
+XRLON5   rlon4  rlon5  vss rppd w=0.5u l=64.98u
+XRLON6   rlon5  rlon6  vss rppd w=0.5u l=64.98u
+XRLON7   rlon6  rlon7  vss rppd w=0.5u l=64.98u
+XRLON8   rlon7  outn   vss rppd w=0.5u l=64.98u
 
 * wire loads
 XCPHIP  s_hip  vss cparasitic c=5f

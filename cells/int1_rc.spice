@@ -14,8 +14,8 @@ XRinn  inn  vgn  vss rppd w=2u l=146.32u
 
 * ------------------------------------------------------------------ integrating caps
 * C1 = 0.86 pF, 23.92 um square
-XC1p   vgp  outn cap_cmim w=23.92u l=23.92u
-XC1n   vgn  outp cap_cmim w=23.92u l=23.92u
+XC1p   vgp  outn cap_cmim w=24.45u l=24.45u
+XC1n   vgn  outp cap_cmim w=24.45u l=24.45u
 
 * ------------------------------------------------------------------ reset switches
 * Transmission gates across C1. Minimum length keeps the junction load on the

@@ -14,10 +14,10 @@ XR3n   xn   pn   vss rppd w=2u l=308.35u
 * ------------------------------------------------------------------ R4 and floating C3
 * C3 = 3.66 pF is split in two MIMs of opposite sense, so that both sides carry
 * the same bottom-plate load.
-XR4p   pp   zp   vss rppd w=2u l=14.22u
-XR4n   pn   zn   vss rppd w=2u l=14.22u
-XC3a   zp   zn   cap_cmim w=34.94u l=34.94u
-XC3b   zn   zp   cap_cmim w=34.94u l=34.94u
+XR4p   pp   zp   vss rppd w=2u l=17.05u
+XR4n   pn   zn   vss rppd w=2u l=17.05u
+XC3a   zp   zn   cap_cmim w=33.53u l=33.53u
+XC3b   zn   zp   cap_cmim w=33.53u l=33.53u
 XCBzp  zp   vss  cparasitic c=186f
 XCBzn  zn   vss  cparasitic c=186f
 
