@@ -29,8 +29,9 @@ names the run that covers it, and says plainly where that run does not exist yet
      - Thresholds at plus and minus 11 mV, comparator offset sigma at most 0.8 mV, time
        constants 5% slow (``scripts/loop_design.py``), preamplifier kept as fallback.
      - Open. The model bench runs sndr_peak with four mismatch samples at every corner,
-       and misses 58 dB in mismatch samples because the comparator offsets are far above
-       budget. The threshold sweep is not built. Both are listed in signoff/pending.
+       and the threshold spacing sigma (2.21 mV) is still above budget (F1). The own rows
+       sndr_thresholds_inward and sndr_thresholds_outward replace the threshold sweep,
+       which is not built. All are listed in signoff/pending.
    * - R2
      - The comparator decision time, which grows with the log of 1/overdrive, acts as
        signal-dependent jitter on DAC1 when the comparator drives the DAC directly.
@@ -109,7 +110,9 @@ A second reading of the plan found four more cases. Each is entered below with i
      - high
      - Gain-4 preamplifier ahead of both comparators, in the loop fit, and 58 dB from
        the model at ff_hot with the spacing 3 sigma narrow.
-     - Open. Neither the preamplifier nor the model bench is built (signoff/pending).
+     - The preamplifier is built with a gain of about 5. The own row
+       sndr_thresholds_inward gives the model at ff_hot with the spacing 3 sigma narrow,
+       CIRUN. Open while that row is missed.
    * - S2
      - A retiming latch timed for 5 mV lets about a quarter of the samples move the DAC
        edge with the signal.
@@ -117,9 +120,9 @@ A second reading of the plan found four more cases. Each is entered below with i
      - clkdly retimes every 5 mV decision at every corner. A 0.1 mV decision comes up to
        0.2 ns after clkd at ss_cold (1.71 ns from the clock pin, quantizer bench on the
        schematic in the CI run of e033b0c), because more delay breaks the 3 ns row.
-     - Still open (signoff/pending). The quantizer bench prints the 0.1 mV decision time
-       at each corner, and the model bench delays the DAC edge by the measured decision
-       time for small overdrives.
+     - The own row retime_margin (quantizer bench, every corner, four samples) requires
+       every 0.5 mV decision at p before clkd, CIRUN. The model bench delays the DAC edge
+       by the measured decision time for smaller overdrives.
    * - S3
      - VALID can rise before the bias or the OTA common mode has settled, so invalid
        codes are marked valid while the wake row passes.
@@ -134,3 +137,110 @@ A second reading of the plan found four more cases. Each is entered below with i
      - high
      - Draw them and run the quantizer bench on their extracted netlists.
      - Open. clk_to_dac stays in signoff/pending until the layout exists.
+
+3 Review of the first cut
+=========================
+
+The first cut on transistors was reviewed with runs of its own. Each finding is entered
+below with the fix that was made and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - StrongARM offsets moved the thresholds at p by a sigma of 6.5 to 9 mV, and one
+       sample made the quantizer two-level.
+     - high
+     - A resistor-loaded preamplifier (gain about 5) on p shared by both comparators, a
+       large-pair replica on the threshold taps, and larger StrongARM devices.
+     - Still open. make threshold-sigma (20 samples at tt) gives a spacing sigma of
+       2.21 mV, against 0.5 to 1 mV planned (data/threshold_sigma.csv). sndr_peak with its
+       samples and the two own rows sndr_thresholds_inward (ff_hot) and
+       sndr_thresholds_outward (ss_hot) run in the sign-off, CIRUN.
+   * - F2
+     - The loop was not centred for the DAC2 lag, the load at p and the spread of the
+       retiming delay.
+     - high
+     - make centre fits C3, R4 and Rc in the model's state space to the corner block
+       figures, with k1 at 0.75, time constants 15% slow and a 450 kOhm resonator,
+       chosen for the best worst case over corners, RC spread and delay spread.
+     - Fit and scenarios printed by make centre, from data/corner_blocks.csv. The model
+       bench gives 61.6, 59.4, 58.2 and 60.6 dB at tt, ss_hot, ss_cold and ff_hot without
+       mismatch (signoff sim on the cells of commit 1d58295). The worst corner stays below 59 dB, so
+       the row is open.
+   * - F3
+     - The int1 deck of the model bench left the OTA open at DC, so an offset saturated it
+       in mismatch samples.
+     - medium
+     - A differential DC servo holds the operating point, open above a fraction of a Hz.
+     - Model bench A0 over four samples at tt, 53.8 to 54.0 dB.
+   * - F4
+     - One 512-code tone record on transistors sat in the pessimistic tail of the model's
+       spread.
+     - high
+     - scripts/tone_spread.py runs 30 seeded model variants on the transistor record, and
+       make tone-check probes DAC1 charge, virtual ground and references at reltol 3e-4 and
+       1e-4.
+     - Spread of the tone of CIRUN in the README. make tone-check was not run in this
+       revision.
+   * - F5
+     - Whole-modulator runs cost 2.1 CPU s a clock, so the sign-off took 53 minutes.
+     - medium
+     - Profiled. The sequencer's transistors take 65% of the time. Nothing was cut, because
+       the long decks keep the logic on transistors.
+     - doc/simulation_time.rst, and the CI time printed by .ci/run.
+   * - F6
+     - Clock to DAC of 2.90 ns at ss_hot, 3% from the limit before extraction.
+     - medium
+     - clkdly shortened to four stages, larger retiming inverter, driver and DAC1 input
+       inverters.
+     - Quantizer bench, clk_to_dac and the own row retime_margin at every corner with four
+       samples, CIRUN. The extracted path is not drawn yet.
+   * - F7
+     - The tone plot showed the window's main lobe below 600 kHz.
+     - low
+     - Not changed in this revision.
+     - Open.
+
+4 Review of the revised plan
+============================
+
+The revised plan (shared preamplifier, centring, drawn core, agreement bench) was read once
+more against the specification. Its findings and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 27 28
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - A resistor-loaded preamplifier has a gain near 5 at 1.08 V, which leaves 1.2 to
+       1.8 mV of StrongARM offset at p and little time for retiming.
+     - Larger StrongARM devices, retiming floor at 0.5 mV at p.
+     - Own row retime_margin (quantizer bench). The offset part is open (F1).
+   * - V2
+     - A low-offset pair on p for each comparator would load p with 1 to 2 pF a side.
+     - One small preamplifier on p for both comparators, low-offset replica on the taps.
+     - The model bench fits the load at p (380 to 418 fF a side over the corners, within
+       the 0.5 pF budget).
+   * - V3
+     - One 512-code record is a lottery against a 3 dB agreement row.
+     - The transistor record is held against 30 seeded model variants.
+     - scripts/tone_spread.py on the tone codes of CIRUN. The agreement bench is not built.
+   * - V4
+     - One-sided threshold rows miss the slow corner.
+     - Two own rows: spacing 3 sigma narrow at ff_hot, 3 sigma wide at ss_hot.
+     - sndr_thresholds_inward and sndr_thresholds_outward, CIRUN.
+   * - V5
+     - The agreement bench's inner runs would oversubscribe the cores.
+     - Its inner runs count against the sign-off cores.
+     - Open until the agreement bench is built.

@@ -16,7 +16,7 @@ The loop filter uses active-passive integration. An active-RC integrator on a tw
   clk --[and2 with pd]--> comparators, clkdly, wake_seq --> rst, valid
 ```
 
-The component values come from `scripts/loop_design.py --centre`. It fits C3, R4 and the DAC2 resistance in the model's state space, with the load at p, the DAC2 lag and the DAC edges that the model bench measures at tt, to the pulse response of the ideal loop with k1 at 0.75 of its (1 - z^-1)^2 value and a 300 kohm resonator from p back to the virtual grounds. The time constants are then skewed 10% slow. The k1 scale, the skew and the resonator were chosen for the best worst case over the four corners, RC at x0.82 and x1.21 crossed with the shortest and longest retiming delay, and threshold spread, using the block figures in data/corner_blocks.csv. The blocks are listed in the next table.
+The component values come from `scripts/loop_design.py --centre`. It fits C3, R4 and the DAC2 resistance in the model's state space, with the load at p, the DAC2 lag and the DAC edges that the model bench measures at tt, to the pulse response of the ideal loop with k1 at 0.75 of its (1 - z^-1)^2 value and a 450 kohm resonator from p back to the virtual grounds. The time constants are then skewed 15% slow. The k1 scale, the skew and the resonator were chosen for the best worst case over the four corners, RC at x0.82 and x1.21 crossed with the shortest and longest retiming delay, and threshold spread, using the block figures in data/corner_blocks.csv. The blocks are listed in the next table.
 
 | Cell | Contents |
 |---|---|
@@ -103,6 +103,9 @@ The make targets are listed below.
 | `make loop` | prints the loop component values of the design equations |
 | `make corner-blocks` | model bench at tt, ss_hot, ss_cold and ff_hot, block figures into data/corner_blocks.csv |
 | `make centre` | `make corner-blocks`, then the centred loop values and each scenario's model SNDR |
+| `make threshold-sigma` | quantizer bench at tt with 20 fixed-seed mismatch samples, threshold spread into data/threshold_sigma.csv |
+| `make crossings` | dc, wake and the model bench once at the seven crossing corners of doc/crossings.rst, outside CI |
+| `make tone-check` | the tone at tt with DAC1, virtual grounds and references probed, at reltol 3e-4 and 1e-4, outside CI |
 | `make datasheet` | doc/datasheet.rst from the last sign-off run (name the run with RUN=...) |
 | `make test` | the Python tests |
 | `make pending` | prints the open items |
