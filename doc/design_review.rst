@@ -205,8 +205,9 @@ below with the fix that was made and the run that now covers it.
    * - F7
      - The tone plot showed the window's main lobe below 600 kHz.
      - low
-     - Not changed in this revision.
-     - Open.
+     - The plot takes the fitted tone and DC out before the spectrum, as the SNDR measure
+       does, and marks the tone's level apart.
+     - doc/tone_tt.png from the tone run of CIRUN (scripts/plot_tone.py).
 
 4 Review of the revised plan
 ============================

@@ -16,6 +16,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 FS_HZ = 64e6
+TONE_HZ = 125e3
+TITLE = "tt, drawn core extracted: 125 kHz at -6 dBFS, 512 codes"
 
 
 def main():
@@ -27,9 +29,15 @@ def main():
     codes = np.loadtxt(found[-1])
     count = len(codes)
 
-    # Same window as the SNDR measure, so out-of-band noise does not fill the band
+    # The fitted tone and DC are taken out before the spectrum, as in the SNDR measure, because
+    # a tone in bin 1 of so short a record would hide the band under the window's main lobe
+    cycles = round(TONE_HZ * count / FS_HZ)
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    basis = np.column_stack([np.ones(count), np.sin(phase), np.cos(phase)])
+    fit = np.linalg.lstsq(basis, codes, rcond=None)[0]
+    tone_db = 20 * np.log10(np.hypot(fit[1], fit[2]))
     window = blackman_harris(count)
-    spectrum = np.abs(np.fft.rfft(codes * window)) / window.sum() * 2
+    spectrum = np.abs(np.fft.rfft((codes - basis @ fit) * window)) / window.sum() * 2
     spectrum_db = 20 * np.log10(np.maximum(spectrum, 1e-9))
     frequency = np.arange(len(spectrum)) * FS_HZ / count
 
@@ -38,9 +46,11 @@ def main():
     top.set_xlabel("clock")
     top.set_ylabel("code")
     top.set_yticks([-1, 0, 1])
-    top.set_title("tt, schematic: 125 kHz at -6 dBFS, 512 codes")
+    top.set_title(TITLE)
 
-    bottom.semilogx(frequency[1:], spectrum_db[1:], linewidth=0.8)
+    bottom.semilogx(frequency[1:], spectrum_db[1:], linewidth=0.8, label="codes less the fitted tone")
+    bottom.plot([TONE_HZ], [tone_db], "o", markersize=4, label=f"fitted tone, {tone_db:.1f} dBFS")
+    bottom.legend(loc="lower right", fontsize=7)
     bottom.axvline(1e6, color="grey", linestyle="--", linewidth=0.6)
     bottom.set_xlabel("frequency (Hz)")
     bottom.set_ylabel("dBFS, Blackman-Harris")
