@@ -346,4 +346,8 @@ The open points are listed below.
        investigated.
    * - Corners not run
      - The dc, tone, wake and model benches were not run at the crossings, so the
-       sndr_peak, mean_code and wake rows are not covered by this document.
+       sndr_peak, mean_code and wake rows are not covered by this document. make crossings
+       runs dc, wake and the model bench at the seven crossing corners (scripts/crossings.py)
+       and prints their rows, but it has not been run on the present cells, which add the
+       preamplifiers, the resonator, the recentred loop and the drawn core to the cells of
+       the runs above.
