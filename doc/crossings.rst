@@ -321,7 +321,93 @@ judged there until the idle bench entry lists pd_current_ua in as_printed. With 
 current left in power-down, the ibias pin rests at 0.5 to 0.7 V at the slow and cold
 corners, against 14 to 83 mV elsewhere.
 
-5 Results
+5 Loop model at the crossings
+=============================
+
+The model bench was run once at each crossing on the cells of commit 533fde2 (preamplifier
+quantizer, recentred loop, resonator, drawn ota and int1_rc), nominal devices, with::
+
+   signoff sim build/crossings/crossings.toml model --corner NAME,... --samples 0 -j 3
+
+where build/crossings/crossings.toml is the configuration that scripts/crossings.py writes.
+The dc and wake benches of make crossings were not run. The table below gives the model's
+SNDR at -3 dBFS, the two threshold rows of the project (spacing 3 sigma narrow and wide,
+sigma 2.21 mV), the thresholds at p and the DAC edge after the sampling edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - SNDR (dB)
+     - Inward (dB)
+     - Outward (dB)
+     - Upper threshold (mV)
+     - Lower threshold (mV)
+     - DAC edge (ns)
+   * - Limit
+     - >= 58
+     - >= 58
+     - >= 58
+     -
+     -
+     -
+   * - ff_hot_low
+     - 58.12
+     - 55.22
+     - 60.86
+     - 8.29
+     - -8.14
+     - 1.99
+   * - ff_cold_low
+     - 60.39
+     - 57.79
+     - 61.51
+     - 11.90
+     - -11.84
+     - 1.86
+   * - ss_cold_high
+     - 59.84
+     - 60.55
+     - 58.59
+     - 12.59
+     - -12.57
+     - 2.03
+   * - ss_cold_fastpas
+     - 58.63
+     - 56.41
+     - 59.74
+     - 12.66
+     - -12.65
+     - 2.32
+   * - ff_hot_slowpas
+     - 60.36
+     - 62.30
+     - 60.47
+     - 11.03
+     - -10.89
+     - 1.92
+   * - tt_cold
+     - 61.83
+     - 60.86
+     - 61.32
+     - 12.63
+     - -12.58
+     - 1.95
+   * - tt_hot
+     - 61.60
+     - 59.05
+     - 61.00
+     - 11.22
+     - -11.14
+     - 2.09
+
+Every crossing meets 58 dB without mismatch, but ff_hot_low only by 0.12 dB. There the
+thresholds at p fall to 8.3 mV, because the replica preamplifier's gain does not track the
+gain of the preamplifier on p at low supply and high temperature. The inward row misses at
+ff_hot_low, ff_cold_low and ss_cold_fastpas, as it does at the locked ff_hot corner.
+
+6 Results
 =========
 
 No crossing corner misses a limit of the specification, and no bench failed to simulate.
@@ -345,9 +431,9 @@ The open points are listed below.
        at ff_hot_slowpas, tt_cold and tt_hot. The runs completed, and the cause was not
        investigated.
    * - Corners not run
-     - The dc, tone, wake and model benches were not run at the crossings, so the
-       sndr_peak, mean_code and wake rows are not covered by this document. make crossings
-       runs dc, wake and the model bench at the seven crossing corners (scripts/crossings.py)
-       and prints their rows, but it has not been run on the present cells, which add the
-       preamplifiers, the resonator, the recentred loop and the drawn core to the cells of
-       the runs above.
+     - The dc, tone and wake benches were not run at the crossings, so the mean_code and
+       wake rows are not covered by this document. make crossings runs dc, wake and the
+       model bench at the seven crossing corners (scripts/crossings.py), and only its model
+       part was run on the present cells (section 5). Sections 2 to 4 are of the first cut.
+   * - Thresholds at ff_hot_low
+     - 8.3 mV at p against about 11 mV, and the model gives 58.12 dB (section 5).

@@ -112,7 +112,7 @@ A second reading of the plan found four more cases. Each is entered below with i
        the model at ff_hot with the spacing 3 sigma narrow.
      - The preamplifier is built with a gain of about 5. The own row
        sndr_thresholds_inward gives the model at ff_hot with the spacing 3 sigma narrow,
-       CIRUN. Open while that row is missed.
+       the CI run of commit 69dd357. Open while that row is missed.
    * - S2
      - A retiming latch timed for 5 mV lets about a quarter of the samples move the DAC
        edge with the signal.
@@ -121,7 +121,7 @@ A second reading of the plan found four more cases. Each is entered below with i
        0.2 ns after clkd at ss_cold (1.71 ns from the clock pin, quantizer bench on the
        schematic in the CI run of e033b0c), because more delay breaks the 3 ns row.
      - The own row retime_margin (quantizer bench, every corner, four samples) requires
-       every 0.5 mV decision at p before clkd, CIRUN. The model bench delays the DAC edge
+       every 0.5 mV decision at p before clkd, the CI run of commit 69dd357. The model bench delays the DAC edge
        by the measured decision time for smaller overdrives.
    * - S3
      - VALID can rise before the bias or the OTA common mode has settled, so invalid
@@ -162,7 +162,7 @@ below with the fix that was made and the run that now covers it.
      - Still open. make threshold-sigma (20 samples at tt) gives a spacing sigma of
        2.21 mV, against 0.5 to 1 mV planned (data/threshold_sigma.csv). sndr_peak with its
        samples and the two own rows sndr_thresholds_inward (ff_hot) and
-       sndr_thresholds_outward (ss_hot) run in the sign-off, CIRUN.
+       sndr_thresholds_outward (ss_hot) run in the sign-off, the CI run of commit 69dd357.
    * - F2
      - The loop was not centred for the DAC2 lag, the load at p and the spread of the
        retiming delay.
@@ -187,7 +187,7 @@ below with the fix that was made and the run that now covers it.
      - scripts/tone_spread.py runs 30 seeded model variants on the transistor record, and
        make tone-check probes DAC1 charge, virtual ground and references at reltol 3e-4 and
        1e-4.
-     - Spread of the tone of CIRUN in the README. make tone-check was not run in this
+     - Spread of the tone of the CI run of commit 69dd357 in the README. make tone-check was not run in this
        revision.
    * - F5
      - Whole-modulator runs cost 2.1 CPU s a clock, so the sign-off took 53 minutes.
@@ -201,13 +201,13 @@ below with the fix that was made and the run that now covers it.
      - clkdly shortened to four stages, larger retiming inverter, driver and DAC1 input
        inverters.
      - Quantizer bench, clk_to_dac and the own row retime_margin at every corner with four
-       samples, CIRUN. The extracted path is not drawn yet.
+       samples, the CI run of commit 69dd357. The extracted path is not drawn yet.
    * - F7
      - The tone plot showed the window's main lobe below 600 kHz.
      - low
      - The plot takes the fitted tone and DC out before the spectrum, as the SNDR measure
        does, and marks the tone's level apart.
-     - doc/tone_tt.png from the tone run of CIRUN (scripts/plot_tone.py).
+     - doc/tone_tt.png from the tone run of the CI run of commit 69dd357 (scripts/plot_tone.py).
 
 4 Review of the revised plan
 ============================
@@ -236,11 +236,11 @@ more against the specification. Its findings and their state are listed below.
    * - V3
      - One 512-code record is a lottery against a 3 dB agreement row.
      - The transistor record is held against 30 seeded model variants.
-     - scripts/tone_spread.py on the tone codes of CIRUN. The agreement bench is not built.
+     - scripts/tone_spread.py on the tone codes of the CI run of commit 69dd357. The agreement bench is not built.
    * - V4
      - One-sided threshold rows miss the slow corner.
      - Two own rows: spacing 3 sigma narrow at ff_hot, 3 sigma wide at ss_hot.
-     - sndr_thresholds_inward and sndr_thresholds_outward, CIRUN.
+     - sndr_thresholds_inward and sndr_thresholds_outward, the CI run of commit 69dd357.
    * - V5
      - The agreement bench's inner runs would oversubscribe the cores.
      - Its inner runs count against the sign-off cores.

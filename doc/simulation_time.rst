@@ -100,9 +100,11 @@ reltol 3e-4 and 1e-4.
 3 Sign-off time
 ===============
 
-The sign-off run holds 17 whole-modulator transients: dc at four corners and four
-mismatch samples (9.4 us each), tone at tt (9.4 us), wake at four corners (2.8 us) and
-idle at four corners (2.5 us, in power-down). At about 1.9 to 2.6 CPU s a clock they make
-roughly 250 CPU minutes, and a single dc run at ss_cold sets a floor of about 24 minutes
-on its own. On 8 cores the whole sign-off cannot fall below about 35 minutes with these
-decks.
+The sign-off holds 17 whole-modulator transients: dc at four corners and four mismatch
+samples (9.4 us each), tone at tt (9.4 us), wake at four corners (2.8 us) and idle at four
+corners (2.5 us, in power-down). With the preamplifiers and the extracted core, the runs
+of the CI run of commit 69dd357 took 1,953 s for dc at ss_cold, 1,898 s for dc at tt,
+1,866 s for the tone and 469 s for wake at tt, each on one core of a loaded machine, which
+is 2.6 to 3.3 CPU s a clock. The whole CI run took 4,233 s on 8 cores. The sign-off starts
+the benches in the order of the locked rows, so the eight dc runs fill the cores first and
+the tone, which sets the end, starts only when the first of them is done.

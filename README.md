@@ -47,30 +47,34 @@ The macro pins are listed below.
 
 ## 2 Results
 
-The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit e033b0c on 2026-12-21, which ended SIGNOFF OPEN in 3192 s. Transistor figures are simulated on the schematic with estimated wire loads, since nothing is drawn yet, and each is the worst over the corners and mismatch samples that its row names. The model figures come from the loop model with parameters from block runs at the same corner.
+The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit 69dd357 on 2026-12-22, which ended SIGNOFF OPEN for the modulator and SIGNOFF PASS for the drawn core in 4233 s. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The model figures come from the loop model with parameters from block runs at the same corner.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Peak SNDR, -3 dBFS, 1 MHz | at least 58 dB | 53.8 dB, **missed** | ss_hot, mismatch sample 2 | model |
-| Peak SNDR, stretch | at least 64 dB | 58.2 dB, missed | ss_hot | model |
+| Peak SNDR, -3 dBFS, 1 MHz | at least 58 dB | 58.23 dB | ss_cold, mismatch sample 3 | model |
+| Peak SNDR, stretch | at least 64 dB | 58.23 dB, missed | ss_cold | model |
+| Peak SNDR, spacing 3 sigma narrow (own row) | at least 58 dB | 57.47 dB, **missed** | ff_hot | model |
+| Peak SNDR, spacing 3 sigma wide (own row) | at least 58 dB | 57.95 dB, **missed** | ss_hot | model |
 | Model against transistors, DC transfer | at most 0.01 FS | not built | | |
-| Mean of 512 codes at +0.25 FS | at most 0.02 FS | 0.0020 FS | ss_hot | schematic |
-| The same with mismatch, 4 samples | at most 0.02 FS | 0.0059 FS | tt, sample 2 | schematic |
-| SNDR of 512 codes, 125 kHz at -6 dBFS | at least 50 dB | 50.7 dB | tt | schematic |
-| Tone level | -6.5 to -5.5 dBFS | -5.99 dBFS | tt | schematic |
-| Active power | at most 2.4 mW | 0.59 mW | tt | schematic |
-| Wake time | at most 2 us | 1.04 us | ss_cold | schematic |
-| Settling margin before the reset opens | at least 0 ns | 520 ns | ss_hot | schematic |
-| Power-down current | at most 2 uA | 0.57 uA | ff_hot | schematic |
-| OTA unity-gain bandwidth | at least 120 MHz | 184 MHz | ss_hot | schematic |
-| OTA phase margin | at least 55 deg | 70.0 deg | ff_hot | schematic |
-| CMFB phase margin | at least 55 deg | 71.2 deg | ff_hot | schematic |
-| Clock to DAC switch at 5 mV | at most 3 ns | 2.90 ns | ss_hot | schematic |
+| Mean of 512 codes at +0.25 FS | at most 0.02 FS | 0.0039 FS | ff_hot | transistors |
+| The same with mismatch, 4 samples | at most 0.02 FS | 0.0078 FS | tt, sample 2 | transistors |
+| SNDR of 512 codes, 125 kHz at -6 dBFS | at least 50 dB | 54.0 dB | tt | transistors |
+| Tone level | -6.5 to -5.5 dBFS | -6.11 dBFS | tt | transistors |
+| Active power | at most 2.4 mW | 0.82 mW | tt | transistors |
+| Wake time | at most 2 us | 1.040 us | ss_hot | transistors |
+| Settling margin before the reset opens (own row) | at least 0 ns | 540 ns | ss_hot | transistors |
+| Power-down current | at most 2 uA | 0.66 uA | ff_hot | transistors |
+| OTA unity-gain bandwidth | at least 120 MHz | 174 MHz | ss_hot | extracted ota and int1_rc |
+| OTA phase margin | at least 55 deg | 66.8 deg | ff_hot | extracted ota and int1_rc |
+| CMFB phase margin | at least 55 deg | 66.6 deg | ff_hot | extracted ota and int1_rc |
+| Clock to DAC switch at 5 mV | at most 3 ns | 2.55 ns | ss_hot | schematic |
+| Retiming margin at 0.5 mV (own row) | at least 0 ns | 0.149 ns, and -15.1 ns **missed** | ss_cold samples 4 and 3 | schematic |
 | Sequencer bench failures | 0 | 0 | | RTL and gate netlist |
 | Sequencer slack, slow and fast, 5% derate | at least 0 ns | 0.247 and 0.075 ns | | routed sequencer |
 | Sequencer routing violations | 0 | 0 | | routed sequencer |
+| Drawn core (signoff/core.toml) | DRC 0, LVS match, loop crossing at least 120 MHz | 0, match, 171 MHz | ss_hot | extracted |
 
-The peak SNDR row is missed because the untrimmed comparator offsets move the thresholds by up to 12 mV in the mismatch samples. The preamplifier that divides them is not built yet, and every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and spectrum of the tone run of that CI run (tt, schematic).
+The peak SNDR row is met at every corner and sample, but by 0.23 dB at ss_cold, against the 1 dB of margin the plan asks. The threshold spacing at p has a sigma of 2.21 mV (20 quantizer samples at tt, `make threshold-sigma`), twice what the plan allows, so the two own rows with the spacing 3 sigma narrow and wide miss. The retiming row misses in one sample because its bench finds one threshold for both directions. The 512-code tone on transistors has -60.1 dBFS of in-band noise, at the 20th percentile of 30 seeded model variants on the same record (median -57.2 dBFS, 90th percentile -54.8 dBFS, `scripts/tone_spread.py` on the codes of the same CI run). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of the tone run of that CI run.
 
 ![tone run at tt](doc/tone_tt.png)
 
