@@ -72,7 +72,7 @@ The figures below come from the CI run (`bash .ci/run` in a fresh clone) of comm
 | Sequencer bench failures | 0 | 0 | | RTL and gate netlist |
 | Sequencer slack, slow and fast, 5% derate | at least 0 ns | 0.247 and 0.075 ns | | routed sequencer |
 | Sequencer routing violations | 0 | 0 | | routed sequencer |
-| Drawn core (signoff/core.toml) | DRC 0, LVS match, loop crossing at least 120 MHz | 0, match, 171 MHz | ss_hot | extracted |
+| Drawn core (signoff/core.toml) | DRC 0, LVS match, loop crossing at least 120 MHz | 0, match, 174 MHz | ss_hot | extracted |
 
 The peak SNDR row is met at every corner and sample, but by 0.23 dB at ss_cold, against the 1 dB of margin the plan asks. The threshold spacing at p has a sigma of 2.21 mV (20 quantizer samples at tt, `make threshold-sigma`), twice what the plan allows, so the two own rows with the spacing 3 sigma narrow and wide miss. The retiming row misses in one sample because its bench finds one threshold for both directions. The 512-code tone on transistors has -60.1 dBFS of in-band noise, at the 20th percentile of 30 seeded model variants on the same record (median -57.2 dBFS, 90th percentile -54.8 dBFS, `scripts/tone_spread.py` on the codes of the same CI run). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of the tone run of that CI run.
 
