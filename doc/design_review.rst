@@ -179,7 +179,8 @@ below with the fix that was made and the run that now covers it.
        in mismatch samples.
      - medium
      - A differential DC servo holds the operating point, open above a fraction of a Hz.
-     - Model bench A0 over four samples at tt, 53.8 to 54.0 dB.
+     - Model bench A0 over four samples at tt, 53.8 to 54.0 dB (signoff sim with four samples
+       on the cells of commit 69385ec, before the preamplifier was merged).
    * - F4
      - One 512-code tone record on transistors sat in the pessimistic tail of the model's
        spread.
@@ -232,7 +233,7 @@ more against the specification. Its findings and their state are listed below.
      - A low-offset pair on p for each comparator would load p with 1 to 2 pF a side.
      - One small preamplifier on p for both comparators, low-offset replica on the taps.
      - The model bench fits the load at p (380 to 418 fF a side over the corners, within
-       the 0.5 pF budget).
+       the 0.5 pF budget, signoff sim on the cells of commit 1d58295).
    * - V3
      - One 512-code record is a lottery against a 3 dB agreement row.
      - The transistor record is held against 30 seeded model variants.
