@@ -232,7 +232,7 @@ more against the specification. Its findings and their state are listed below.
    * - V2
      - A low-offset pair on p for each comparator would load p with 1 to 2 pF a side.
      - One small preamplifier on p for both comparators, low-offset replica on the taps.
-     - The model bench fits the load at p (380 to 418 fF a side over the corners, within
+     - The model bench fits the load at p (381 to 419 fF a side over the corners, within
        the 0.5 pF budget, signoff sim on the cells of commit 1d58295).
    * - V3
      - One 512-code record is a lottery against a 3 dB agreement row.
