@@ -90,6 +90,18 @@ def blackman_harris(count):
     return 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
 
 
+def tone_fit(codes, tone_cycles, start_phase=0.0):
+    """Least-squares fit of DC, sine and cosine of a coherent tone to a record.
+
+    Returns the basis (one column each) and the three coefficients, so that basis @ fit is the
+    fitted tone with its DC.
+    """
+    codes = np.asarray(codes, dtype=float)
+    phase = 2 * np.pi * tone_cycles * np.arange(len(codes)) / len(codes) + start_phase
+    basis = np.column_stack([np.ones(len(codes)), np.sin(phase), np.cos(phase)])
+    return basis, np.linalg.lstsq(basis, codes, rcond=None)[0]
+
+
 def tone_figures(codes, tone_cycles, band_bins, start_phase=0.0):
     """SNDR (dB) and tone level (dBFS) of a coherent tone in a record of codes of +-1 full scale.
 
@@ -105,10 +117,7 @@ def tone_figures(codes, tone_cycles, band_bins, start_phase=0.0):
     count = len(codes)
     if count < 16 or not 0 < tone_cycles < band_bins < count // 2:
         raise MeasureError("the record is too short for its tone and band")
-    phase = 2 * np.pi * tone_cycles * np.arange(count) / count + start_phase
-    basis = np.column_stack([np.ones(count), np.sin(phase), np.cos(phase)])
-
-    fit = np.linalg.lstsq(basis, codes, rcond=None)[0]
+    basis, fit = tone_fit(codes, tone_cycles, start_phase)
 
     # in_phase is the part of the tone in phase with the input sine
     in_phase, quadrature = fit[1], fit[2]

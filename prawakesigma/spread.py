@@ -40,10 +40,7 @@ def record_phase(codes, cycles):
     The loop delays the tone by less than a degree at 125 kHz, which moves the in-band noise of
     a variant far less than the spread between variants.
     """
-    count = len(codes)
-    phase = 2 * np.pi * cycles * np.arange(count) / count
-    basis = np.column_stack([np.ones(count), np.sin(phase), np.cos(phase)])
-    fit = np.linalg.lstsq(basis, np.asarray(codes, dtype=float), rcond=None)[0]
+    fit = measure.tone_fit(codes, cycles)[1]
     return math.atan2(fit[2], fit[1])
 
 

@@ -10,7 +10,7 @@ import matplotlib
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from prawakesigma.measure import blackman_harris  # noqa: E402
+from prawakesigma.measure import blackman_harris, tone_fit  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -31,10 +31,7 @@ def main():
 
     # The fitted tone and DC are taken out before the spectrum, as in the SNDR measure, because
     # a tone in bin 1 of so short a record would hide the band under the window's main lobe
-    cycles = round(TONE_HZ * count / FS_HZ)
-    phase = 2 * np.pi * cycles * np.arange(count) / count
-    basis = np.column_stack([np.ones(count), np.sin(phase), np.cos(phase)])
-    fit = np.linalg.lstsq(basis, codes, rcond=None)[0]
+    basis, fit = tone_fit(codes, round(TONE_HZ * count / FS_HZ))
     tone_db = 20 * np.log10(np.hypot(fit[1], fit[2]))
     window = blackman_harris(count)
     spectrum = np.abs(np.fft.rfft((codes - basis @ fit) * window)) / window.sum() * 2
