@@ -378,6 +378,11 @@ def scenarios(cells, corners, rc_low=0.82, rc_high=1.21):
 SPACING_SHIFT = 1.5 * math.sqrt(2)
 
 
+def spacing_shift(sigma, shift):
+    """Move of each threshold towards zero for shift "inward" (spacing 3 sigma narrow) or "outward"."""
+    return {"inward": SPACING_SHIFT * sigma, "outward": -SPACING_SHIFT * sigma}.get(shift, 0.0)
+
+
 def scenario_circuit(values, cells, corners, scenario, sigma, offsets=(0.0, 0.0)):
     """offsets are threshold draws in sigma, added to the hi and lo thresholds."""
     blocks = dict(corners[scenario.corner])
@@ -388,8 +393,7 @@ def scenario_circuit(values, cells, corners, scenario, sigma, offsets=(0.0, 0.0)
         blocks["tau"] = scenario.tau
     blocks["th_hi"] += offsets[0] * sigma
     blocks["th_lo"] += offsets[1] * sigma
-    inward = {"inward": SPACING_SHIFT * sigma, "outward": -SPACING_SHIFT * sigma}.get(scenario.shift, 0.0)
-    return corner_circuit(values, cells, blocks, scenario.rc_scale, inward)
+    return corner_circuit(values, cells, blocks, scenario.rc_scale, spacing_shift(sigma, scenario.shift))
 
 
 def threshold_draws(count, seed=11):

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from prawakesigma import measure  # noqa: E402
 from prawakesigma.loop import FULL_SCALE, TS, CellError, read_threshold_sigma  # noqa: E402
-from prawakesigma.model import SPACING_SHIFT, Circuit, Timing, tone_sndr  # noqa: E402
+from prawakesigma.model import Circuit, Timing, spacing_shift, tone_sndr  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 THRESHOLD_SIGMA = ROOT / "data" / "threshold_sigma.csv"
@@ -390,7 +390,7 @@ def circuit_of(blocks):
 
 def shifted(circuit, sigma, inward):
     """Both thresholds moved towards zero (inward) or away from it, so that the spacing is 3 sigma narrow or wide."""
-    step = SPACING_SHIFT * sigma if inward else -SPACING_SHIFT * sigma
+    step = spacing_shift(sigma, "inward" if inward else "outward")
     return dataclasses.replace(circuit, threshold_hi=circuit.threshold_hi - step,
                                threshold_lo=circuit.threshold_lo + step)
 
