@@ -27,7 +27,7 @@ def write_setup(out):
     """A configuration with the probed deck at each tolerance, decks written with absolute includes."""
     template = (ROOT / "benches" / "tone_probe.sp").read_text()
     template = template.replace(".include modulator.spice", f".include {ROOT / 'benches' / 'modulator.spice'}")
-    lines = [f"# written by scripts/tone_check.py", f'include = "signoff/prawakesigma.toml"', ""]
+    lines = ["# written by scripts/tone_check.py", 'include = "signoff/prawakesigma.toml"', ""]
     for name, tolerance in TOLERANCES.items():
         deck = out / f"{name}.sp"
         deck.write_text(template.replace("option reltol=3e-4", f"option reltol={tolerance}"))
@@ -113,10 +113,10 @@ def main():
     results = {}
     try:
         for name, tolerance in TOLERANCES.items():
-            folders = sorted((runs / "spec" / name).glob("tt*")) or sorted(runs.glob(f"**/{name}/tt"))
-            if not folders:
-                raise measure.MeasureError(f"no run folder for {name}")
-            results[tolerance], codes = figures(folders[0], vddd)
+            folder = runs / "spec" / name / "tt"
+            if not folder.is_dir():
+                raise measure.MeasureError(f"{folder}: no run folder for {name}")
+            results[tolerance], codes = figures(folder, vddd)
             np.savetxt(out / f"codes_{tolerance}.txt", codes, fmt="%d")
     except measure.MeasureError as error:
         sys.exit(f"tone_check: {error}")
