@@ -112,7 +112,9 @@ A second reading of the plan found four more cases. Each is entered below with i
        the model at ff_hot with the spacing 3 sigma narrow.
      - The preamplifier is built with a gain of about 5. The own row
        sndr_thresholds_inward gives the model at ff_hot with the spacing 3 sigma narrow,
-       the CI run of commit 69dd357. Open while that row is missed.
+       the CI run of commit 69dd357, missed there with the quantized spacing sigma of
+       2.21 mV. With the servo sigma of 1.97 mV it is met by 0.01 dB (58.01 dB, signoff sim
+       of the model bench at ff_hot), so the margin stays open under sndr_peak_margin.
    * - S2
      - A retiming latch timed for 5 mV lets about a quarter of the samples move the DAC
        edge with the signal.
@@ -159,10 +161,12 @@ below with the fix that was made and the run that now covers it.
      - high
      - A resistor-loaded preamplifier (gain about 5) on p shared by both comparators, a
        large-pair replica on the threshold taps, and larger StrongARM devices.
-     - Still open. make threshold-sigma (20 samples at tt) gives a spacing sigma of
-       2.21 mV, against 0.5 to 1 mV planned (data/threshold_sigma.csv). sndr_peak with its
-       samples and the two own rows sndr_thresholds_inward (ff_hot) and
-       sndr_thresholds_outward (ss_hot) run in the sign-off, the CI run of commit 69dd357.
+     - Still open. make threshold-sigma (20 samples at tt, servo thresholds) gives a
+       spacing sigma of 1.97 mV, against 0.5 to 1 mV planned (data/threshold_sigma.csv).
+       A two-stage preamplifier (branch quantizer-two-stage) gave 1.62 mV but missed the
+       peak SNDR row in one sample and was not merged (doc/failures.rst, 2.11 and 2.12).
+       sndr_peak with its samples and the two own rows sndr_thresholds_inward (ff_hot) and
+       sndr_thresholds_outward (ss_hot) run in the sign-off of every CI run.
    * - F2
      - The loop was not centred for the DAC2 lag, the load at p and the spread of the
        retiming delay.

@@ -174,12 +174,13 @@ def main():
     parser.add_argument("--resonator", type=float, nargs="+", help="resonator resistors to try, kohm per side, 0 for none")
     parser.add_argument("--k1s", type=float, nargs="+", help="k1 scales to try in place of the grid")
     parser.add_argument("--skews", type=float, nargs="+", help="time-constant skews to try in place of the grid")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="model runs in parallel")
     arguments = parser.parse_args()
     if not arguments.centre:
         print_design(arguments)
         return 0
     try:
-        with Pool(WORKERS) as pool:
+        with Pool(arguments.workers) as pool:
             return centre(arguments, pool)
     except (loop.CellError, ValueError) as error:
         print(f"loop_design: {error}", file=sys.stderr)

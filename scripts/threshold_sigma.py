@@ -34,11 +34,15 @@ def figure(log, name):
 
 
 def thresholds(folder, corner, count):
-    """th_hi_mv and th_lo_mv of every mismatch sample, in sample order."""
+    """Servo thresholds of every mismatch sample, in sample order.
+
+    The loop section's th_hi_mv and th_lo_mv are read on a p that moves by up to
+    several mV a clock, so they come in steps. The servo ends on a 16 uV step.
+    """
     logs = sorted(folder.glob(f"{corner}_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
     if len(logs) != count:
         raise SigmaError(f"{folder}: {len(logs)} sample runs at {corner}, {count} expected")
-    return np.array([[figure(log, "th_hi_mv"), figure(log, "th_lo_mv")] for log in logs])
+    return np.array([[figure(log, "servo_hi_mv"), figure(log, "servo_lo_mv")] for log in logs])
 
 
 def statistics(values):
