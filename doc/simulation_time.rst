@@ -108,3 +108,9 @@ of the CI run of commit 69dd357 took 1,953 s for dc at ss_cold, 1,898 s for dc a
 is 2.6 to 3.3 CPU s a clock. The whole CI run took 4,233 s on 8 cores. The sign-off starts
 the benches in the order of the locked rows, so the eight dc runs fill the cores first and
 the tone, which sets the end, starts only when the first of them is done.
+
+In the CI run of commit e9b5a98 the same decks ran about 1.9 times slower than in that of
+commit 69dd357, on a machine of the same kind with its cores at 2.0 GHz: dc took 55 to
+62 minutes at tt, ss_hot and ss_cold and in the four tt samples, and dc at ff_hot passed
+the bench's 70-minute allowance and was stopped. The allowances of every bench were
+doubled (dc and tone 140 minutes). At that speed a whole CI run takes over two hours.
