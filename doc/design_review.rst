@@ -113,8 +113,9 @@ A second reading of the plan found four more cases. Each is entered below with i
      - The preamplifier is built with a gain of about 5. The own row
        sndr_thresholds_inward gives the model at ff_hot with the spacing 3 sigma narrow,
        the CI run of commit 69dd357, missed there with the quantized spacing sigma of
-       2.21 mV. With the servo sigma of 1.97 mV it is met by 0.01 dB (58.01 dB, signoff sim
-       of the model bench at ff_hot), so the margin stays open under sndr_peak_margin.
+       2.21 mV. With the servo sigma of 1.97 mV it is met by 0.01 dB (58.01 dB, model bench
+       at ff_hot in the CI run of commit e9b5a98), so the margin stays open under
+       sndr_peak_margin.
    * - S2
      - A retiming latch timed for 5 mV lets about a quarter of the samples move the DAC
        edge with the signal.

@@ -38,6 +38,8 @@ def thresholds(folder, corner, count):
 
     The loop section's th_hi_mv and th_lo_mv are read on a p that moves by up to
     several mV a clock, so they come in steps. The servo ends on a 16 uV step.
+    The timing section takes its taps from bench sources, so the means written
+    below are those of that section, not of qref's taps; only the spread is used.
     """
     logs = sorted(folder.glob(f"{corner}_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
     if len(logs) != count:

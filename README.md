@@ -74,7 +74,7 @@ The figures below come from the CI run (`bash .ci/run` in a fresh clone) of comm
 | Sequencer routing violations | 0 | 0 | | routed sequencer |
 | Drawn core (signoff/core.toml) | DRC 0, LVS match, loop crossing at least 120 MHz | 0, match, 174 MHz | ss_hot | extracted |
 
-The peak SNDR row is met at every corner and sample, but by 0.23 dB at ss_cold, against the 1 dB of margin the plan asks. The threshold spacing at p had a sigma of 2.21 mV in that run (20 quantizer samples at tt, `make threshold-sigma`), and 1.97 mV on the servo thresholds that the target now reads (same design, data/threshold_sigma.csv), twice what the plan allows. With 2.21 mV the two own rows with the spacing 3 sigma narrow and wide missed in that run; with 1.97 mV the model bench gives 58.01 dB at ff_hot and 58.83 dB at ss_hot (signoff sim on the cells of the same design). The retiming row misses in one sample because its bench finds one threshold for both directions. The 512-code tone on transistors has -60.1 dBFS of in-band noise, at the 20th percentile of 30 seeded model variants on the same record (median -57.2 dBFS, 90th percentile -54.8 dBFS, `scripts/tone_spread.py` on the codes of the same CI run). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of the tone run of that CI run.
+The peak SNDR row is met at every corner and sample, but by 0.23 dB at ss_cold, against the 1 dB of margin the plan asks. The threshold spacing at p had a sigma of 2.21 mV in that run (20 quantizer samples at tt, `make threshold-sigma`), and 1.97 mV on the servo thresholds that the target now reads (same design, data/threshold_sigma.csv), twice what the plan allows. With 2.21 mV the two own rows with the spacing 3 sigma narrow and wide missed in that run; with 1.97 mV the model bench gives 58.01 dB at ff_hot and 58.83 dB at ss_hot (model, in the sign-off of the CI run of commit e9b5a98 on the same design). The retiming row misses in one sample because its bench finds one threshold for both directions. The 512-code tone on transistors has -60.1 dBFS of in-band noise, at the 20th percentile of 30 seeded model variants on the same record (median -57.2 dBFS, 90th percentile -54.8 dBFS, `scripts/tone_spread.py` on the codes of the same CI run). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of the tone run of that CI run.
 
 ![tone run at tt](doc/tone_tt.png)
 
