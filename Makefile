@@ -13,12 +13,15 @@ SIMJOBS ?= 2
 all: build
 
 # ------------------------------------------------------------------ build
-build: tables build/wake_seq.spice gds
+build: tables build/wake_seq.spice build/wake_seq_model.spice build/quantizer_servo.spice gds
 
 tables: build/tables/inverter_delay.csv
 
 build/tables/inverter_delay.csv: scripts/device_tables.py
 	$(PYTHON) scripts/device_tables.py
+
+build/quantizer_servo.spice: scripts/quantizer_servo.py
+	$(PYTHON) scripts/quantizer_servo.py
 
 loop:
 	$(PYTHON) scripts/loop_design.py

@@ -5,6 +5,11 @@ prawakesigma dc: mean of 512 codes at +0.25 FS
 
 .include modulator.spice
 
+* The sequencer is its event-driven model here, since it is static once valid
+* has risen and its kit cells cost a tenth of the run. The tone, wake and idle
+* decks simulate it on transistors.
+.include ../build/wake_seq_model.spice
+
 * ------------------------------------------------------------------ stimulus
 * 62.5 mV per side is 0.125 V differential, +0.25 FS
 Vsp     sp      0  0.6625
@@ -13,7 +18,11 @@ Vsn     sn      0  0.5375
 Vclk    clk_src 0  pulse(0 {vddd} 5n 100p 100p 7.7125n 15.625n)
 Vpd     pd_src  0  pwl(0 {vddd} 50n {vddd} 51n 0)
 
-.tran 1n 9.4u
+* The mean of 512 codes is the figure, so this deck runs at reltol 1e-3, which
+* takes a third fewer time points than the 3e-4 of the other decks. The last
+* code is read near 9.08 us.
+.option reltol=1e-3
+.tran 1n 9.15u
 .save v(clk) v(d_hi) v(d_lo) v(valid)
 
 .control

@@ -4,6 +4,7 @@ prawakesigma idle: power-down current with the clock running
 * ==============================================================================
 
 .include modulator.spice
+.include ../build/wake_seq.spice
 
 * ------------------------------------------------------------------ stimulus
 * The clock runs until 1.5 us and is then stopped low, to separate what the

@@ -1,12 +1,11 @@
 * ==============================================================================
 * modulator.spice  Whole-modulator bench surroundings
 * ==============================================================================
-* Shared by the whole-modulator decks, which add the input sources vsp and vsn
-* (0.6 V common mode), clk_src, pd_src and the analysis.
+* Shared by the whole-modulator decks, which add the sequencer, the input
+* sources vsp and vsn (0.6 V common mode), clk_src, pd_src and the analysis.
 
 .include ../cells/dsm.spice
 .include ../cells/quantizer.spice
-.include ../build/wake_seq.spice
 .include fixture.spice
 
 * ------------------------------------------------------------------ supplies

@@ -4,6 +4,7 @@ prawakesigma tone: 125 kHz at -6 dBFS, 512 codes
 * ==============================================================================
 
 .include modulator.spice
+.include ../build/wake_seq.spice
 
 * ------------------------------------------------------------------ stimulus
 * 0.125 V per side is 0.25 V differential peak, -6 dBFS of the 0.5 V full scale

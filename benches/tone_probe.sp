@@ -4,6 +4,7 @@ prawakesigma tone_probe: tone run with the loop's inner nodes saved
 * ==============================================================================
 
 .include modulator.spice
+.include ../build/wake_seq.spice
 
 * ------------------------------------------------------------------ stimulus
 Vsp     sp      0  sin(0.6  0.125 125k 0 0 0)

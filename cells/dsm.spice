@@ -2,7 +2,8 @@
 * dsm.spice  prawakesigma modulator top level
 * ==============================================================================
 * Netlist level above the leaf cells; decks include it together with
-* cells/quantizer.spice and the synthesised sequencer build/wake_seq.spice.
+* cells/quantizer.spice and the synthesised sequencer, on kit cells
+* (build/wake_seq.spice) or as its event-driven model (build/wake_seq_model.spice).
 
 .subckt dsm inp inn vrefp vrefn ibias clk pd d_hi d_lo valid vdda vddd vss
 

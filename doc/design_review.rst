@@ -113,9 +113,10 @@ A second reading of the plan found four more cases. Each is entered below with i
      - The preamplifier is built with a gain of about 5. The own row
        sndr_thresholds_inward gives the model at ff_hot with the spacing 3 sigma narrow,
        the CI run of commit 69dd357, missed there with the quantized spacing sigma of
-       2.21 mV. With the servo sigma of 1.97 mV it is met by 0.01 dB (58.01 dB, model bench
-       at ff_hot in the CI run of commit e9b5a98), so the margin stays open under
-       sndr_peak_margin.
+       2.21 mV. With the servo sigma of 1.97 mV it was met by 0.01 dB (58.01 dB, model bench
+       at ff_hot in the CI run of commit e9b5a98), and with the 1.92 mV of the servo that
+       searches each direction apart it gives 58.52 dB (the same block runs, model bench
+       with --reuse). The margin stays open under sndr_peak_margin.
    * - S2
      - A retiming latch timed for 5 mV lets about a quarter of the samples move the DAC
        edge with the signal.
@@ -163,7 +164,7 @@ below with the fix that was made and the run that now covers it.
      - A resistor-loaded preamplifier (gain about 5) on p shared by both comparators, a
        large-pair replica on the threshold taps, and larger StrongARM devices.
      - Still open. make threshold-sigma (20 samples at tt, servo thresholds) gives a
-       spacing sigma of 1.97 mV, against 0.5 to 1 mV planned (data/threshold_sigma.csv).
+       spacing sigma of 1.92 mV, against 0.5 to 1 mV planned (data/threshold_sigma.csv).
        A two-stage preamplifier (branch quantizer-two-stage) gave 1.62 mV but missed the
        peak SNDR row in one sample and was not merged (doc/failures.rst, 2.11 and 2.12).
        sndr_peak with its samples and the two own rows sndr_thresholds_inward (ff_hot) and
@@ -198,9 +199,11 @@ below with the fix that was made and the run that now covers it.
    * - F5
      - Whole-modulator runs cost 2.1 CPU s a clock, so the sign-off took 53 minutes.
      - medium
-     - Profiled. The sequencer's transistors take 65% of the time. Nothing was cut, because
-       the long decks keep the logic on transistors.
-     - doc/simulation_time.rst, and the CI time printed by .ci/run.
+     - Profiled. The sequencer's transistors took 65% of the time on the first cut and 11%
+       on the drawn core. The dc deck runs the sequencer's event-driven model at reltol
+       1e-3, wake runs at reltol 1e-3, and the quantizer bench lost an unused second
+       quantizer. The tone keeps the sequencer on kit cells and reltol 3e-4.
+     - doc/simulation_time.rst, tests/test_seq_model.py, and the CI time printed by .ci/run.
    * - F6
      - Clock to DAC of 2.90 ns at ss_hot, 3% from the limit before extraction.
      - medium

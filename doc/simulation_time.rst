@@ -97,20 +97,120 @@ whole circuit on transistors. The reltol and integration method were not loosene
 the review of the first cut showed that the one-record tone figure moves by 4 dB between
 reltol 3e-4 and 1e-4.
 
-3 Sign-off time
+3 Cost on the drawn core
+========================
+
+Since that profile the core was drawn and the preamplifiers were added. The extracted OTA
+holds 116 transistors against 32 in its schematic, because every finger of the
+common-centroid and matched devices is a device of its own, and the two preamplifiers hold
+128 rppd units. The runs below used copies of the dc deck that the sign-off of the CI run
+of commit e9b5a98 wrote at tt, run alone on one thread on the slower machine of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 26
+
+   * - Variant
+     - Span
+     - CPU time
+     - Points accepted and rejected
+   * - Deck as written, sequencer on kit cells
+     - 1.5 us
+     - 481 s
+     -
+   * - Sequencer as its event-driven model
+     - 1.5 us
+     - 430 s
+     -
+   * - Event-driven sequencer, reltol 3e-4
+     - 0.6 us
+     - 147 s
+     - 8,039 and 3,028
+   * - Event-driven sequencer, reltol 1e-3
+     - 0.6 us
+     - 97 s
+     - 5,347 and 1,805
+
+Device evaluation is 78% of the time, at 211 accepted points a clock. The sequencer now
+takes 11% of a run, not 65%, so its model alone does not bring the sign-off within the
+landing limit. A looser reltol takes a third of the points away.
+
+4 Sign-off time
 ===============
 
 The sign-off holds 17 whole-modulator transients: dc at four corners and four mismatch
-samples (9.4 us each), tone at tt (9.4 us), wake at four corners (2.8 us) and idle at four
-corners (2.5 us, in power-down). With the preamplifiers and the extracted core, the runs
-of the CI run of commit 69dd357 took 1,953 s for dc at ss_cold, 1,898 s for dc at tt,
-1,866 s for the tone and 469 s for wake at tt, each on one core of a loaded machine, which
-is 2.6 to 3.3 CPU s a clock. The whole CI run took 4,233 s on 8 cores. The sign-off starts
-the benches in the order of the locked rows, so the eight dc runs fill the cores first and
-the tone, which sets the end, starts only when the first of them is done.
+samples, tone at tt, wake at four corners and idle at four corners (in power-down). The
+runs of the CI run of commit 69dd357 took 1,953 s for dc at ss_cold, 1,898 s for dc at tt,
+1,866 s for the tone and 469 s for wake at tt, each on one core of a loaded machine, and
+the whole CI run took 4,233 s on 8 cores. In the CI run of commit e9b5a98 the same decks
+ran about 1.9 times slower, on a machine of the same kind with its cores at 2.0 GHz: dc
+took 55 to 62 minutes, dc at ff_hot passed its allowance, and the CI run of the next
+landing did not end within its 120 minutes. The sign-off starts the runs in the order of
+the locked rows: the 20 model runs, the eight dc runs, then the tone, wake, idle and
+quantizer runs.
 
-In the CI run of commit e9b5a98 the same decks ran about 1.9 times slower than in that of
-commit 69dd357, on a machine of the same kind with its cores at 2.0 GHz: dc took 55 to
-62 minutes at tt, ss_hot and ss_cold and in the four tt samples, and dc at ff_hot passed
-the bench's 70-minute allowance and was stopped. The allowances of every bench were
-doubled (dc and tone 140 minutes). At that speed a whole CI run takes over two hours.
+The decks were changed as follows, with the limits and the rows unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Deck
+     - Change
+   * - dc
+     - The sequencer is its event-driven model (build/wake_seq_model.spice, written by
+       scripts/synth_seq.py from the same yosys netlist as the kit-cell netlist), reltol is
+       1e-3, and the run ends at 9.15 us, 70 ns after the last code is read. The figure is a
+       mean over 512 codes (section 5).
+   * - wake
+     - reltol 1e-3. The figures are times and settled levels.
+   * - quantizer
+     - The loop section, a second quantizer whose thresholds no row or script read, is
+       gone. The servo now searches the rising and falling thresholds apart (failure 2.10),
+       and the run ends at 1.34 us against 1.8 us. The clock carries the sequencer's clock
+       gate as its other load. A run at tt took 250 s with ten runs on the eight cores,
+       against about 580 s.
+   * - tone, idle, model
+     - Unchanged. The tone keeps reltol 3e-4 and the sequencer on kit cells, because its
+       one-record figure moves by several dB with any change of the run (design review,
+       F4).
+
+The sequencer on kit cells is still simulated in the tone, wake and idle decks at every
+corner, and tests/test_seq_model.py checks that the model opens the reset and raises valid
+on the clock edges that the RTL sets. .ci/run gives the sign-off two jobs more than there
+are cores, so that the tone starts beside the eight dc runs and not after them.
+
+5 dc deck before and after
+=========================
+
+The table below compares the mean-code error of the dc deck at tt and in its four mismatch
+samples. The first column is the CI run of commit e9b5a98 (sequencer on kit cells, reltol
+3e-4), the second the changed deck on the same cells (``signoff sim`` of the dc bench at
+tt, run on this revision). One code of 512 is 0.00195 FS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Run
+     - Kit-cell sequencer, reltol 3e-4
+     - Event-driven sequencer, reltol 1e-3
+   * - tt
+     - 0.00195 FS
+     - 0.00195 FS
+   * - Sample 1
+     - 0.00391 FS
+     - 0.00391 FS
+   * - Sample 2
+     - 0.00781 FS
+     - 0.00195 FS
+   * - Sample 3
+     - 0.00391 FS
+     - 0.00391 FS
+   * - Sample 4
+     - 0.00391 FS
+     - 0.00195 FS
+
+The two decks differ by three codes at most, and no figure exceeds four codes (0.0078 FS)
+against the limit of 0.02 FS. The five changed runs took 41 to 43 minutes each, side by side
+with up to six other simulations on the eight cores of the slower machine.

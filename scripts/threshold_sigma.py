@@ -36,10 +36,8 @@ def figure(log, name):
 def thresholds(folder, corner, count):
     """Servo thresholds of every mismatch sample, in sample order.
 
-    The loop section's th_hi_mv and th_lo_mv are read on a p that moves by up to
-    several mV a clock, so they come in steps. The servo ends on a 16 uV step.
-    The timing section takes its taps from bench sources, so the means written
-    below are those of that section, not of qref's taps; only the spread is used.
+    The servo ends on a 16 uV step. The bench takes its taps from sources, so
+    the means written below are not those of qref's taps; only the spread is used.
     """
     logs = sorted(folder.glob(f"{corner}_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
     if len(logs) != count:

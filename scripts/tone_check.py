@@ -27,6 +27,7 @@ def write_setup(out):
     """A configuration with the probed deck at each tolerance, decks written with absolute includes."""
     template = (ROOT / "benches" / "tone_probe.sp").read_text()
     template = template.replace(".include modulator.spice", f".include {ROOT / 'benches' / 'modulator.spice'}")
+    template = template.replace(".include ../build/", f".include {ROOT / 'build'}/")
     lines = ["# written by scripts/tone_check.py", 'include = "signoff/prawakesigma.toml"', ""]
     for name, tolerance in TOLERANCES.items():
         deck = out / f"{name}.sp"

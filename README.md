@@ -47,7 +47,7 @@ The macro pins are listed below.
 
 ## 2 Results
 
-The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit 69dd357 on 2026-12-22, which ended SIGNOFF OPEN for the modulator and SIGNOFF PASS for the drawn core in 4233 s. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The model figures come from the loop model with parameters from block runs at the same corner.
+The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit 69dd357 on 2026-12-22, which ended SIGNOFF OPEN for the modulator and SIGNOFF PASS for the drawn core in 4233 s. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc deck now runs the sequencer as its event-driven model at reltol 1e-3 and the wake deck runs at reltol 1e-3 (doc/simulation_time.rst, section 4). In the run of the table every deck had the sequencer on kit cells at reltol 3e-4. The model figures come from the loop model with parameters from block runs at the same corner.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ The figures below come from the CI run (`bash .ci/run` in a fresh clone) of comm
 | Sequencer routing violations | 0 | 0 | | routed sequencer |
 | Drawn core (signoff/core.toml) | DRC 0, LVS match, loop crossing at least 120 MHz | 0, match, 174 MHz | ss_hot | extracted |
 
-The peak SNDR row is met at every corner and sample, but by 0.23 dB at ss_cold, against the 1 dB of margin the plan asks. The threshold spacing at p had a sigma of 2.21 mV in that run (20 quantizer samples at tt, `make threshold-sigma`), and 1.97 mV on the servo thresholds that the target now reads (same design, data/threshold_sigma.csv), twice what the plan allows. With 2.21 mV the two own rows with the spacing 3 sigma narrow and wide missed in that run; with 1.97 mV the model bench gives 58.01 dB at ff_hot and 58.83 dB at ss_hot (model, in the sign-off of the CI run of commit e9b5a98 on the same design). The retiming row misses in one sample because its bench finds one threshold for both directions. The 512-code tone on transistors has -60.1 dBFS of in-band noise, at the 20th percentile of 30 seeded model variants on the same record (median -57.2 dBFS, 90th percentile -54.8 dBFS, `scripts/tone_spread.py` on the codes of the same CI run). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of the tone run of that CI run.
+The peak SNDR row is met at every corner and sample, but by 0.23 dB at ss_cold, against the 1 dB of margin the plan asks. The threshold spacing at p had a sigma of 2.21 mV in that run (20 quantizer samples at tt, `make threshold-sigma`), and has 1.92 mV with the servo that now searches the rising and falling thresholds apart (same design, data/threshold_sigma.csv), twice what the plan allows. With 2.21 mV the two own rows with the spacing 3 sigma narrow and wide missed in that run; with 1.92 mV the model gives 58.52 dB at ff_hot and 58.79 dB at ss_hot (model bench with --reuse on the block runs of the CI run of commit e9b5a98, same design). The retiming row missed in one sample of that run because its bench found one threshold for both directions; the bench now searches the two thresholds apart and gives 0.055 to 0.256 ns over the four corners with four samples each (quantizer bench, `signoff sim`, one corner at a time, same design). The 512-code tone on transistors has -60.1 dBFS of in-band noise, at the 20th percentile of 30 seeded model variants on the same record (median -57.2 dBFS, 90th percentile -54.8 dBFS, `scripts/tone_spread.py` on the codes of the same CI run). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of the tone run of that CI run.
 
 ![tone run at tt](doc/tone_tt.png)
 
