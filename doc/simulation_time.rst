@@ -178,7 +178,15 @@ The decks were changed as follows, with the limits and the rows unchanged.
 The sequencer on kit cells is still simulated in the tone, wake and idle decks at every
 corner, and tests/test_seq_model.py checks that the model opens the reset and raises valid
 on the clock edges that the RTL sets. .ci/run gives the sign-off two jobs more than there
-are cores, so that the tone starts beside the eight dc runs and not after them.
+are cores, so that the tone starts beside the eight dc runs and not after them, and the
+model bench's allowance is 30 minutes (failure 3.7).
+
+With these changes the CI run of commit afb1d37 took 5,736 s on the slower machine. The 20
+model runs took the first 23 minutes, the dc runs 47 (ss_cold and ss_hot) to 69 minutes
+(ff_hot) each beside the tone,
+and the tone, at reltol 3e-4 with the sequencer on kit cells, ended the sign-off. No row
+moved against the CI run of commit e9b5a98 except through the changed benches: the tone
+gave 54.01 dB again, and the dc figures are at most two codes (0.0039 FS).
 
 5 dc deck before and after
 =========================

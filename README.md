@@ -47,17 +47,17 @@ The macro pins are listed below.
 
 ## 2 Results
 
-The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit 69dd357 on 2026-12-22, which ended SIGNOFF OPEN for the modulator and SIGNOFF PASS for the drawn core in 4233 s. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc deck now runs the sequencer as its event-driven model at reltol 1e-3 and the wake deck runs at reltol 1e-3 (doc/simulation_time.rst, section 4). In the run of the table every deck had the sequencer on kit cells at reltol 3e-4. The model figures come from the loop model with parameters from block runs at the same corner.
+The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit afb1d37 on 2026-12-23, which ended SIGNOFF OPEN for the modulator and SIGNOFF PASS for the drawn core in 5736 s. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc deck runs the sequencer as its event-driven model at reltol 1e-3 and the wake deck runs at reltol 1e-3 (doc/simulation_time.rst, section 4); the tone, wake and idle decks simulate the sequencer on kit cells. The model figures come from the loop model with parameters from block runs at the same corner.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | Peak SNDR, -3 dBFS, 1 MHz | at least 58 dB | 58.23 dB | ss_cold, mismatch sample 3 | model |
 | Peak SNDR, stretch | at least 64 dB | 58.23 dB, missed | ss_cold | model |
-| Peak SNDR, spacing 3 sigma narrow (own row) | at least 58 dB | 57.47 dB, **missed** | ff_hot | model |
-| Peak SNDR, spacing 3 sigma wide (own row) | at least 58 dB | 57.95 dB, **missed** | ss_hot | model |
+| Peak SNDR, spacing 3 sigma narrow (own row) | at least 58 dB | 58.52 dB | ff_hot | model |
+| Peak SNDR, spacing 3 sigma wide (own row) | at least 58 dB | 58.79 dB | ss_hot | model |
 | Model against transistors, DC transfer | at most 0.01 FS | not built | | |
 | Mean of 512 codes at +0.25 FS | at most 0.02 FS | 0.0039 FS | ff_hot | transistors |
-| The same with mismatch, 4 samples | at most 0.02 FS | 0.0078 FS | tt, sample 2 | transistors |
+| The same with mismatch, 4 samples | at most 0.02 FS | 0.0039 FS | tt, sample 1 | transistors |
 | SNDR of 512 codes, 125 kHz at -6 dBFS | at least 50 dB | 54.0 dB | tt | transistors |
 | Tone level | -6.5 to -5.5 dBFS | -6.11 dBFS | tt | transistors |
 | Active power | at most 2.4 mW | 0.82 mW | tt | transistors |
@@ -67,14 +67,14 @@ The figures below come from the CI run (`bash .ci/run` in a fresh clone) of comm
 | OTA unity-gain bandwidth | at least 120 MHz | 174 MHz | ss_hot | extracted ota and int1_rc |
 | OTA phase margin | at least 55 deg | 66.8 deg | ff_hot | extracted ota and int1_rc |
 | CMFB phase margin | at least 55 deg | 66.6 deg | ff_hot | extracted ota and int1_rc |
-| Clock to DAC switch at 5 mV | at most 3 ns | 2.55 ns | ss_hot | schematic |
-| Retiming margin at 0.5 mV (own row) | at least 0 ns | 0.149 ns, and -15.1 ns **missed** | ss_cold samples 4 and 3 | schematic |
+| Clock to DAC switch at 5 mV | at most 3 ns | 2.22 ns | ss_hot | schematic |
+| Retiming margin at 0.5 mV (own row) | at least 0 ns | 0.055 ns | ss_cold, sample 4 | schematic |
 | Sequencer bench failures | 0 | 0 | | RTL and gate netlist |
 | Sequencer slack, slow and fast, 5% derate | at least 0 ns | 0.247 and 0.075 ns | | routed sequencer |
 | Sequencer routing violations | 0 | 0 | | routed sequencer |
 | Drawn core (signoff/core.toml) | DRC 0, LVS match, loop crossing at least 120 MHz | 0, match, 174 MHz | ss_hot | extracted |
 
-The peak SNDR row is met at every corner and sample, but by 0.23 dB at ss_cold, against the 1 dB of margin the plan asks. The threshold spacing at p had a sigma of 2.21 mV in that run (20 quantizer samples at tt, `make threshold-sigma`), and has 1.92 mV with the servo that now searches the rising and falling thresholds apart (same design, data/threshold_sigma.csv), twice what the plan allows. With 2.21 mV the two own rows with the spacing 3 sigma narrow and wide missed in that run; with 1.92 mV the model gives 58.52 dB at ff_hot and 58.79 dB at ss_hot (model bench with --reuse on the block runs of the CI run of commit e9b5a98, same design). The retiming row missed in one sample of that run because its bench found one threshold for both directions; the bench now searches the two thresholds apart and gives 0.055 to 0.256 ns over the four corners with four samples each (quantizer bench, `signoff sim`, one corner at a time, same design). The 512-code tone on transistors has -60.1 dBFS of in-band noise, at the 20th percentile of 30 seeded model variants on the same record (median -57.2 dBFS, 90th percentile -54.8 dBFS, `scripts/tone_spread.py` on the codes of the same CI run). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of the tone run of that CI run.
+The peak SNDR row is met at every corner and sample, but by 0.23 dB at ss_cold, against the 1 dB of margin the plan asks. The threshold spacing at p has a sigma of 1.92 mV (20 quantizer samples at tt, `make threshold-sigma`, data/threshold_sigma.csv), with the servo that searches the rising and falling thresholds apart, twice what the plan allows. The retiming row missed in one sample of the CI run of commit 69dd357 because its bench then found one threshold for both directions. The 512-code tone on transistors has -60.1 dBFS of in-band noise, at the 20th percentile of 30 seeded model variants on the same record (median -57.2 dBFS, 90th percentile -54.8 dBFS, `scripts/tone_spread.py` on the codes of the CI run of commit 69dd357, whose tone gave the same 54.01 dB). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the CI run of commit afb1d37. The plot below shows the codes and the spectrum, with the fitted tone taken out, of the tone run of the CI run of commit 69dd357.
 
 ![tone run at tt](doc/tone_tt.png)
 
