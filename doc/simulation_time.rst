@@ -182,11 +182,10 @@ are cores, so that the tone starts beside the eight dc runs and not after them, 
 model bench's allowance is 30 minutes (failure 3.7).
 
 With these changes the CI run of commit afb1d37 took 5,736 s on the slower machine. The 20
-model runs took the first 23 minutes, the dc runs 47 (ss_cold and ss_hot) to 69 minutes
-(ff_hot) each beside the tone,
-and the tone, at reltol 3e-4 with the sequencer on kit cells, ended the sign-off. No row
-moved against the CI run of commit e9b5a98 except through the changed benches: the tone
-gave 54.01 dB again, and the dc figures are at most two codes (0.0039 FS).
+model runs took the first 23 minutes, the dc runs took 47 (ss_cold and ss_hot) to 69
+minutes (ff_hot) each beside the tone, and the tone, at reltol 3e-4 with the sequencer on
+kit cells, ended the sign-off. The tone gave 54.01 dB, as in the CI run of commit 69dd357,
+and no dc figure exceeds two codes (0.0039 FS).
 
 5 dc deck before and after
 =========================
