@@ -78,7 +78,7 @@ def measures(clocks):
         lines.append(f".meas tran {name:<14s} trig v(clk_pin) val={{vddd/2}} td={(at - 1e-9) * 1e9:.3f}n rise=1 "
                      f"targ v({node}) val={{vddd/2}} td={(at - 0.05e-9) * 1e9:.3f}n {how}=1")
 
-    for unit, base in UNITS:
+    for unit, _ in UNITS:
         for _, name in OVERDRIVES:
             for side in "ab":
                 timed(f"t{unit}_{name}_{side}", f"xqt.xc{unit}.sq", labels[f"{unit}_{name}_{side}"], "cross")
@@ -94,18 +94,20 @@ def measures(clocks):
     return lines
 
 
+def nested(function, names):
+    """function(function(a, b), c) and so on, since .meas takes two arguments a call."""
+    text = names[0]
+    for name in names[1:]:
+        text = f"{function}({text}, {name})"
+    return text
+
+
 def figures():
     def latest(names):
-        text = names[0]
-        for name in names[1:]:
-            text = f"max({text}, {name})"
-        return text
+        return nested("max", names)
 
     def earliest(names):
-        text = names[0]
-        for name in names[1:]:
-            text = f"min({text}, {name})"
-        return text
+        return nested("min", names)
 
     units = [unit for unit, _ in UNITS]
     dac = [f"d{unit}_{gate}_{leg}_{side}" for unit in units for side in "ab" for gate in ("gp", "gn") for leg in ("p", "n")]

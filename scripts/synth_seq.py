@@ -190,7 +190,8 @@ def write_model(netlist_json: Path, out: Path) -> int:
     lines = []
     used = {"d_inverter"}
     for instance, cell in instances(module):
-        pins = {pin: DIGITAL.get(net(bits[0]), net(bits[0])) for pin, bits in cell["connections"].items()}
+        nets = {pin: net(bits[0]) for pin, bits in cell["connections"].items()}
+        pins = {pin: DIGITAL.get(name, name) for pin, name in nets.items()}
         pins.update({"_and": f"{instance}_and", "_or": f"{instance}_or", "_enable": f"{instance}_enable"})
         for part, template in enumerate(GATE_MODELS[cell["type"]]):
             primitive, body = template.split(" ", 1)
