@@ -55,7 +55,8 @@ typ: build
 corners: build
 	$(SIGNOFF) run $(CONFIG) -j $(CORES)
 
-model:
+# the 65536-clock loop model at the worst corner, with parameters from its block runs
+model: build
 	$(PYTHON) scripts/model_run.py
 
 # outside CI: dc, wake and the model at the corners where supply, temperature and passives cross
@@ -78,8 +79,11 @@ signoff: build
 
 # RUN names the sign-off run whose figures the datasheet shows
 RUN ?= the sign-off run in build/signoff/prawakesigma
+BLOCK_RUNS = $(wildcard build/signoff/core build/signoff/quantizer)
 datasheet:
-	$(PYTHON) scripts/datasheet.py build/signoff/prawakesigma doc/datasheet.rst --run "$(RUN)"
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/prawakesigma doc --run "$(RUN)"
+	$(PYTHON) scripts/datasheet.py build/signoff/prawakesigma doc/datasheet.rst --run "$(RUN)" --plots \
+		--blocks $(BLOCK_RUNS) --readme README.md
 
 # ------------------------------------------------------------------ tests
 test:

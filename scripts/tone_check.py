@@ -21,6 +21,9 @@ READ_DELAY = 0.8 * TS
 TONE_HZ = 125e3
 BAND_BINS = round(1e6 * RECORD * TS)
 TOLERANCES = {"tone_probe": "3e-4", "tone_probe_fine": "1e-4"}
+# allowance of each run in minutes: the tone bench's own at 3e-4, and about twice that at 1e-4,
+# which takes about twice the time points
+MINUTES = {"tone_probe": 140, "tone_probe_fine": 280}
 
 
 def write_setup(out):
@@ -32,7 +35,8 @@ def write_setup(out):
     for name, tolerance in TOLERANCES.items():
         deck = out / f"{name}.sp"
         deck.write_text(template.replace("option reltol=3e-4", f"option reltol={tolerance}"))
-        lines += ["[[bench]]", f'name    = "{name}"', f'deck    = "{deck.relative_to(ROOT)}"', "minutes = 90", ""]
+        lines += ["[[bench]]", f'name    = "{name}"', f'deck    = "{deck.relative_to(ROOT)}"',
+                  f"minutes = {MINUTES[name]}", ""]
     config = out / "check.toml"
     config.write_text("\n".join(lines))
     return config

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
-from prawakesigma import loop, measure, model, spread  # noqa: E402
+from prawakesigma import blocks as block_runs, loop, measure, model, spread  # noqa: E402
 
 BAND_HZ = 1e6
 
@@ -41,7 +41,6 @@ def main():
     parser.add_argument("--sigma", type=Path, default=ROOT / "data" / "threshold_sigma.csv")
     arguments = parser.parse_args()
     try:
-        import model_bench
         record = spread.Record()
         codes = measure.read_codes(arguments.codes, record.count)
         if arguments.phase is None:
@@ -52,7 +51,7 @@ def main():
         circuit, density = circuit_from(arguments)
         sigma = loop.read_threshold_sigma(arguments.sigma)
         noise, percentiles = spread.tone_spread(circuit, record, density, sigma, variants=arguments.variants)
-    except (loop.CellError, measure.MeasureError, model_bench.BenchError, OSError) as error:
+    except (loop.CellError, measure.MeasureError, block_runs.BlockError, OSError) as error:
         print(f"tone_spread: {error}", file=sys.stderr)
         return 1
 

@@ -47,3 +47,26 @@ def test_garbled_value_fails(tmp_path):
     write_values(tmp_path / "run", ["wake_time,tt,fast,us,schematic"])
     done = run(tmp_path / "run", tmp_path / "d.rst")
     assert done.returncode != 0 and "not a number" in done.stderr
+
+
+def test_readme_table_replaced(tmp_path):
+    write_values(tmp_path / "run", ["wake_time,tt,1.5,us,schematic", "wake_time,ss_cold,0.5,us,schematic"])
+    readme = tmp_path / "README.md"
+    readme.write_text("before\n<!-- results table: written by scripts/datasheet.py -->\nstale row\n"
+                      "<!-- end of results table -->\nafter\n")
+    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "run"), str(tmp_path / "d.rst"), "--run", "a test run",
+                           "--readme", str(readme)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    text = readme.read_text()
+    assert "stale row" not in text and text.startswith("before\n") and text.endswith("after\n")
+    assert "| Power-down release to the first valid code | at most 2 | 1.5 | us | tt |" in text
+
+
+def test_readme_without_markers_fails(tmp_path):
+    write_values(tmp_path / "run", ["wake_time,tt,1.5,us,schematic"])
+    readme = tmp_path / "README.md"
+    readme.write_text("no table here\n")
+    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "run"), str(tmp_path / "d.rst"), "--run", "a test run",
+                           "--readme", str(readme)], capture_output=True, text=True)
+    assert done.returncode != 0 and "markers" in done.stderr
+    assert readme.read_text() == "no table here\n"

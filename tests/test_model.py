@@ -11,12 +11,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from prawakesigma import blocks
 from prawakesigma.loop import LoopInputs
 from prawakesigma.model import Circuit, Timing, simulate, tone_sndr
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
-import model_bench  # noqa: E402
 
 COUNT = 16384
 
@@ -80,24 +79,24 @@ def test_hysteresis_moves_the_decision(design):
 def test_printed_values(tmp_path):
     log = tmp_path / "block.log"
     log.write_text("a = 1.5e-3\nb = -2\n")
-    assert model_bench.printed(log, ["a", "b"]) == {"a": 1.5e-3, "b": -2.0}
+    assert blocks.printed(log, ["a", "b"]) == {"a": 1.5e-3, "b": -2.0}
     log.write_text("a = 1.5e-3\n")
-    with pytest.raises(model_bench.BenchError):
-        model_bench.printed(log, ["a", "b"])
+    with pytest.raises(blocks.BlockError):
+        blocks.printed(log, ["a", "b"])
     log.write_text("a = 1.5e-3\nb = nan\n")
-    with pytest.raises(model_bench.BenchError):
-        model_bench.printed(log, ["a", "b"])
+    with pytest.raises(blocks.BlockError):
+        blocks.printed(log, ["a", "b"])
     log.write_text("a = 1\nb = 2\nError: no such vector x\n")
-    with pytest.raises(model_bench.BenchError):
-        model_bench.printed(log, ["a", "b"])
+    with pytest.raises(blocks.BlockError):
+        blocks.printed(log, ["a", "b"])
 
 
 def test_crossing_directions():
     time = np.arange(5.0)
     signal = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
-    assert model_bench.crossing(time, signal, 0.5, "rise") == pytest.approx(0.5)
-    assert model_bench.crossing(time, signal, 0.5, "fall") == pytest.approx(1.5)
-    assert model_bench.crossing(time, np.zeros(5), 0.5, None) is None
+    assert blocks.crossing(time, signal, 0.5, "rise") == pytest.approx(0.5)
+    assert blocks.crossing(time, signal, 0.5, "fall") == pytest.approx(1.5)
+    assert blocks.crossing(time, np.zeros(5), 0.5, None) is None
 
 
 def run_bench(folder, *arguments):

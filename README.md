@@ -49,30 +49,39 @@ The macro pins are listed below.
 
 The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit afb1d37 on 2026-12-23, which ended SIGNOFF OPEN for the modulator and SIGNOFF PASS for the drawn core in 5736 s. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc deck runs the sequencer as its event-driven model at reltol 1e-3 and the wake deck runs at reltol 1e-3 (doc/simulation_time.rst, section 4); the tone, wake and idle decks simulate the sequencer on kit cells. The model figures come from the loop model with parameters from block runs at the same corner.
 
-| Row | Limit | Figure | Where | Source |
-|---|---|---|---|---|
-| Peak SNDR, -3 dBFS, 1 MHz | at least 58 dB | 58.23 dB | ss_cold, mismatch sample 3 | model |
-| Peak SNDR, stretch | at least 64 dB | 58.23 dB, missed | ss_cold | model |
-| Peak SNDR, spacing 3 sigma narrow (own row) | at least 58 dB | 58.52 dB | ff_hot | model |
-| Peak SNDR, spacing 3 sigma wide (own row) | at least 58 dB | 58.79 dB | ss_hot | model |
-| Model against transistors, DC transfer | at most 0.01 FS | not built | | |
-| Mean of 512 codes at +0.25 FS | at most 0.02 FS | 0.0039 FS | ff_hot | transistors |
-| The same with mismatch, 4 samples | at most 0.02 FS | 0.0039 FS | tt, sample 1 | transistors |
-| SNDR of 512 codes, 125 kHz at -6 dBFS | at least 50 dB | 54.0 dB | tt | transistors |
-| Tone level | -6.5 to -5.5 dBFS | -6.11 dBFS | tt | transistors |
-| Active power | at most 2.4 mW | 0.82 mW | tt | transistors |
-| Wake time | at most 2 us | 1.040 us | ss_hot | transistors |
-| Settling margin before the reset opens (own row) | at least 0 ns | 540 ns | ss_hot | transistors |
-| Power-down current | at most 2 uA | 0.66 uA | ff_hot | transistors |
-| OTA unity-gain bandwidth | at least 120 MHz | 174 MHz | ss_hot | extracted ota and int1_rc |
-| OTA phase margin | at least 55 deg | 66.8 deg | ff_hot | extracted ota and int1_rc |
-| CMFB phase margin | at least 55 deg | 66.6 deg | ff_hot | extracted ota and int1_rc |
-| Clock to DAC switch at 5 mV | at most 3 ns | 2.22 ns | ss_hot | schematic |
-| Retiming margin at 0.5 mV (own row) | at least 0 ns | 0.055 ns | ss_cold, sample 4 | schematic |
-| Sequencer bench failures | 0 | 0 | | RTL and gate netlist |
-| Sequencer slack, slow and fast, 5% derate | at least 0 ns | 0.247 and 0.075 ns | | routed sequencer |
-| Sequencer routing violations | 0 | 0 | | routed sequencer |
-| Drawn core (signoff/core.toml) | DRC 0, LVS match, loop crossing at least 120 MHz | 0, match, 174 MHz | ss_hot | extracted |
+<!-- results table: written by scripts/datasheet.py -->
+
+| Row | Limit | Figure | Unit | Where | Source |
+|---|---|---|---|---|---|
+| Peak SNDR over 1 MHz at -3 dBFS, loop model with parameters from block runs | at least 58 | 58.23 | dB | ss_cold sample 3 | model |
+| Stretch: peak SNDR over 1 MHz at -3 dBFS, loop model | at least 64 | 58.23 | dB | ss_cold | model |
+| Largest mean-code difference between model and transistors over the DC transfer | at most 0.01 | not measured | FS |   |   |
+| Mean of 512 codes against a +0.25 FS DC input | at most 0.02 | 0.00391 | FS | ff_hot | schematic, ota and int1_rc extracted |
+| Mean of 512 codes against a +0.25 FS DC input, fixed-seed mismatch | at most 0.02 | 0.00391 | FS | tt sample 1 | schematic, ota and int1_rc extracted |
+| SNDR over 1 MHz of 512 codes, 125 kHz tone at -6 dBFS | at least 50 | 54.01 | dB | tt | schematic, ota and int1_rc extracted |
+| Output tone level of 512 codes for a -6 dBFS, 125 kHz input | at least -6.5 and at most -5.5 | -6.105 | dBFS | tt | schematic, ota and int1_rc extracted |
+| Active power from VDDA, VDDD, the bias source and the references | at most 2.4 | 0.8228 | mW | tt | schematic, ota and int1_rc extracted |
+| Power-down release to the first valid code | at most 2 | 1.04 | us | ss_hot | schematic, ota and int1_rc extracted |
+| Power-down current from VDDA, VDDD and the bench bias source, clock running | at most 2 | 0.6556 | uA | ff_hot | schematic, ota and int1_rc extracted |
+| OTA unity-gain bandwidth, loaded as in the first integrator | at least 120 | 174 | MHz | ss_hot | schematic, ota and int1_rc extracted |
+| OTA differential loop phase margin, loaded as in the first integrator | at least 55 | 66.8 | deg | ff_hot | schematic, ota and int1_rc extracted |
+| Common-mode feedback loop phase margin | at least 55 | 66.62 | deg | ff_hot | schematic, ota and int1_rc extracted |
+| Clock edge to DAC switch edge at 5 mV overdrive | at most 3 | 2.216 | ns | ss_hot | schematic, ota and int1_rc extracted |
+| Failures of the self-checking sequencer bench and reset test | at most 0 | 0 |   |   | RTL and gate netlist |
+| Worst sequencer slack at the slow corner with 5% derate | at least 0 | 0.247 | ns |   | routed sequencer |
+| Worst sequencer slack at the fast corner with 5% derate | at least 0 | 0.0747 | ns |   | routed sequencer |
+| Routing violations of the sequencer | at most 0 | 0 |   |   | routed sequencer |
+| VDDA current, OTA output common mode, thresholds and vcm settled within 2% before the integrator reset opens | at least 0 | 539.8 | ns | ss_hot | schematic, ota and int1_rc extracted |
+| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma narrow | at least 58 | 58.52 | dB | ff_hot | model |
+| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma wide | at least 58 | 58.79 | dB | ss_hot | model |
+| Retiming clock edge less the latest comparator decision at 0.5 mV overdrive at p, both comparators and directions | at least 0 | 0.05527 | ns | ss_cold sample 4 | schematic, ota and int1_rc extracted |
+| int1_rc: DRC violations | none | no violation |   |   | extracted layout |
+| ota: DRC violations | none | no violation |   |   | extracted layout |
+| int1_rc: LVS against the schematic | match | 10 devices and 9 ports match |   |   | extracted layout |
+| ota: LVS against the schematic | match | 42 devices and 9 ports match |   |   | extracted layout |
+| Differential loop crossing of the drawn OTA in the drawn first integrator | at least 120 | 174 | MHz | ss_hot | extracted layout |
+
+<!-- end of results table -->
 
 The peak SNDR row is met at every corner and sample, but by 0.23 dB at ss_cold, against the 1 dB of margin the plan asks. The threshold spacing at p has a sigma of 1.92 mV (20 quantizer samples at tt, `make threshold-sigma`, data/threshold_sigma.csv), with the servo that searches the rising and falling thresholds apart, twice what the plan allows. The retiming row missed in one sample of the CI run of commit 69dd357 because its bench then found one threshold for both directions. The 512-code tone on transistors has -60.1 dBFS of in-band noise, at the 20th percentile of 30 seeded model variants on the same record (median -57.2 dBFS, 90th percentile -54.8 dBFS, `scripts/tone_spread.py` on the codes of the CI run of commit 69dd357, whose tone gave the same 54.01 dB). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the CI run of commit afb1d37. The plot below shows the codes and the spectrum, with the fitted tone taken out, of the tone run of the CI run of commit 69dd357.
 
@@ -97,7 +106,7 @@ The make targets are listed below.
 |---|---|
 | `make typ` | whole modulator at tt with a 125 kHz, -6 dBFS tone over 512 clocks, bitstream and spectrum in build/typ/tone.png |
 | `make corners` | `signoff run`: every bench at the four corners and the fixed-seed mismatch samples |
-| `make model` | loop model over 65536 clocks with the design values (the sign-off model bench takes its values from block runs) |
+| `make model` | model bench at ss_cold, the worst corner of the last CI run: block runs, then the loop model over 65536 clocks, its SNDR and the in-band noise estimate from .noise (`scripts/model_run.py --design` runs the design values) |
 | `make wake` | cocotb bench of the sequencer and its reset test in Icarus (also `make seq-bench`) |
 | `make seq-flow` | stock OpenROAD flow of the sequencer on sg13g2_stdcell |
 | `make core` | draws the OTA and the first integrator (build/gds) and runs their DRC, LVS, extraction and loop row (signoff/core.toml) |
@@ -110,7 +119,7 @@ The make targets are listed below.
 | `make threshold-sigma` | quantizer bench at tt with 20 fixed-seed mismatch samples, threshold spread into data/threshold_sigma.csv |
 | `make crossings` | dc, wake and the model bench once at the seven crossing corners of doc/crossings.rst, outside CI |
 | `make tone-check` | the tone at tt with DAC1, virtual grounds and references probed, at reltol 3e-4 and 1e-4, outside CI |
-| `make datasheet` | doc/datasheet.rst from the last sign-off run (name the run with RUN=...) |
+| `make datasheet` | doc/datasheet.rst, its plots in doc/ and the results table of this README, from the last sign-off run in build/signoff (name the run with RUN=...) |
 | `make test` | the Python tests |
 | `make pending` | prints the open items |
 
