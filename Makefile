@@ -8,12 +8,12 @@ CONFIG  := signoff/prawakesigma.toml
 CORES   ?= $(shell nproc)
 SIMJOBS ?= 2
 
-.PHONY: all build tables gds core layout-plot loop corner-blocks centre typ corners crossings tone-check threshold-sigma model wake signoff datasheet test pending clean
+.PHONY: all build tables gds core layout-plot loop corner-blocks centre typ corners crossings agreement tone-check threshold-sigma model wake signoff datasheet test pending clean
 
 all: build
 
 # ------------------------------------------------------------------ build
-build: tables build/wake_seq.spice build/wake_seq_model.spice build/quantizer_servo.spice gds
+build: tables build/wake_seq.spice build/wake_seq_model.spice build/quantizer_servo.spice gds lvs-schematics
 
 tables: build/tables/inverter_delay.csv
 
@@ -27,7 +27,9 @@ loop:
 	$(PYTHON) scripts/loop_design.py
 
 # ------------------------------------------------------------------ layout
-gds: build/gds/ota.gds build/gds/int1_rc.gds
+QUANTIZER_GDS := build/gds/clkdly.gds build/gds/preamp.gds build/gds/comparator.gds build/gds/dac1.gds
+
+gds: build/gds/ota.gds build/gds/int1_rc.gds $(QUANTIZER_GDS)
 
 build/gds/ota.gds build/gds/int1_rc.gds &: layout/core.py cells/ota.spice cells/int1_rc.spice
 	$(PYTHON) layout/core.py build/gds
@@ -35,8 +37,28 @@ build/gds/ota.gds build/gds/int1_rc.gds &: layout/core.py cells/ota.spice cells/
 core: gds
 	$(SIGNOFF) run signoff/core.toml
 
+.PHONY: quantizer-gds quantizer lvs-schematics
+quantizer-gds: $(QUANTIZER_GDS)
+
+# The drawn quantizer cells are still simulated from their schematics in the
+# modulator's sign-off, with estimated wire loads. LVS takes copies without them,
+# since the extraction holds the real ones.
+LVS_SCHEMATICS := build/lvs/clkdly.spice build/lvs/comparator.spice build/lvs/dac1.spice
+lvs-schematics: $(LVS_SCHEMATICS)
+
+build/lvs/%.spice: cells/%.spice
+	@mkdir -p build/lvs
+	grep -v -i '^X[^ ]* .* cparasitic ' $< > $@
+
+$(QUANTIZER_GDS) &: layout/quantizer.py layout/core.py cells/clkdly.spice cells/preamp.spice cells/comparator.spice cells/dac1.spice
+	$(PYTHON) layout/quantizer.py build/gds
+
+quantizer: gds
+	$(SIGNOFF) run signoff/quantizer.toml
+
 layout-plot: gds
 	$(PYTHON) scripts/plot_layout.py build/gds/ota.gds build/gds/int1_rc.gds doc/core_layout.png
+	$(PYTHON) scripts/plot_layout.py $(QUANTIZER_GDS) doc/quantizer_layout.png
 
 # Model bench at each corner (one at a time, two simulator processes), then the centred values
 corner-blocks: build
@@ -62,6 +84,11 @@ model: build
 # outside CI: dc, wake and the model at the corners where supply, temperature and passives cross
 crossings: build
 	$(PYTHON) scripts/crossings.py -j $(CORES)
+
+# outside CI: model against transistors at three DC inputs, and the tone against model variants at tt
+CORNER ?= tt
+agreement: build
+	$(PYTHON) scripts/agreement_run.py --corner $(CORNER)
 
 # outside CI: the tone at tt with DAC1, virtual ground and references probed, reltol 3e-4 and 1e-4
 tone-check: build
