@@ -110,14 +110,16 @@ The make targets are listed below.
 | `make wake` | cocotb bench of the sequencer and its reset test in Icarus (also `make seq-bench`) |
 | `make seq-flow` | stock OpenROAD flow of the sequencer on sg13g2_stdcell |
 | `make core` | draws the OTA and the first integrator (build/gds) and runs their DRC, LVS, extraction and loop row (signoff/core.toml) |
-| `make gds` | the GDS of ota and int1_rc from layout/core.py, also part of `make build` |
-| `make layout-plot` | doc/core_layout.png from the GDS |
+| `make quantizer` | draws clkdly, the comparator, dac1 and the preamplifier (layout/quantizer.py) and runs their DRC, LVS, extraction and clock-to-DAC row (signoff/quantizer.toml) |
+| `make gds` | the GDS of ota and int1_rc from layout/core.py and of the quantizer path from layout/quantizer.py, also part of `make build` |
+| `make layout-plot` | doc/core_layout.png and doc/quantizer_layout.png from the GDS |
 | `make tables` | gm/ID tables of sg13_lv and delay tables of the kit inverters, in build/tables |
 | `make loop` | prints the loop component values of the design equations |
 | `make corner-blocks` | model bench at tt, ss_hot, ss_cold and ff_hot, block figures into data/corner_blocks.csv |
 | `make centre` | `make corner-blocks`, then the centred loop values and each scenario's model SNDR |
 | `make threshold-sigma` | quantizer bench at tt with 20 fixed-seed mismatch samples, threshold spread into data/threshold_sigma.csv |
 | `make crossings` | dc, wake and the model bench once at the seven crossing corners of doc/crossings.rst, outside CI |
+| `make agreement` | the agreement bench outside the sign-off at CORNER (default tt): the whole modulator at -0.5, +0.125 and +0.5 FS against the loop model with block parameters, and at tt the tone against 30 seeded model variants |
 | `make tone-check` | the tone at tt with DAC1, virtual grounds and references probed, at reltol 3e-4 and 1e-4, outside CI |
 | `make datasheet` | doc/datasheet.rst, its plots in doc/ and the results table of this README, from the last sign-off run in build/signoff (name the run with RUN=...) |
 | `make test` | the Python tests |
