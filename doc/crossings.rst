@@ -17,6 +17,8 @@ the three shortest block benches (ota_loop, quantizer and idle) at nominal devic
 without mismatch samples. The vdda and vddd supplies are equal at every corner. The runs
 were made on the cells of commit e34ad6e, before clkdly was shortened and the dac2 switches
 were cut in commit e033b0c, so the quantizer figures here are those of the longer delay.
+The model, dc and wake benches were run at the same crossings on the present cells by
+``make crossings`` (sections 5 to 7).
 
 .. list-table::
    :header-rows: 1
@@ -324,19 +326,21 @@ corners, against 14 to 83 mV elsewhere.
 5 Loop model at the crossings
 =============================
 
-The model bench was run once at each crossing on the cells of commit 533fde2 (preamplifier
-quantizer, recentred loop, resonator, drawn ota and int1_rc), nominal devices, with::
+``make crossings`` ran the model, dc and wake benches once at each crossing, on the cells
+of this revision (unchanged since commit 8361ac4), nominal devices, with::
 
-   signoff sim build/crossings/crossings.toml model --corner NAME,... --samples 0 -j 3
+   signoff sim build/crossings/crossings.toml dc wake model --corner NAME,... --samples 0 -j 6
 
 where build/crossings/crossings.toml is the configuration that scripts/crossings.py writes.
-The dc and wake benches of make crossings were not run. The table below gives the model's
-SNDR at -3 dBFS, the two threshold rows of the project (spacing 3 sigma narrow and wide,
-sigma 2.21 mV), the thresholds at p and the DAC edge after the sampling edge.
+Every run gave its figures. The command exits with status 1 because the inward threshold
+row misses at two crossings. The table below gives the model's SNDR at -3 dBFS, the two
+threshold rows of the project (spacing 3 sigma narrow and wide, spacing sigma 1.92 mV),
+the thresholds at p, the DAC edge after the sampling edge and the number of clocks, of
+65536, whose DAC edge came after the retimed delay.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 20 11 11 11 12 12 11 12
 
    * - Corner
      - SNDR (dB)
@@ -345,73 +349,188 @@ sigma 2.21 mV), the thresholds at p and the DAC edge after the sampling edge.
      - Upper threshold (mV)
      - Lower threshold (mV)
      - DAC edge (ns)
+     - Late edges
    * - Limit
      - >= 58
      - >= 58
      - >= 58
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
    * - ff_hot_low
      - 58.12
-     - 55.22
-     - 60.86
+     - 55.76
+     - 60.34
      - 8.29
      - -8.14
      - 1.99
+     - 0
    * - ff_cold_low
      - 60.39
-     - 57.79
-     - 61.51
+     - 58.15
+     - 61.57
      - 11.90
      - -11.84
      - 1.86
+     - 0
    * - ss_cold_high
      - 59.84
-     - 60.55
-     - 58.59
+     - 60.72
+     - 58.35
      - 12.59
      - -12.57
      - 2.03
+     - 0
    * - ss_cold_fastpas
      - 58.63
-     - 56.41
-     - 59.74
+     - 56.98
+     - 59.85
      - 12.66
      - -12.65
      - 2.32
+     - 271
    * - ff_hot_slowpas
      - 60.36
-     - 62.30
-     - 60.47
+     - 62.09
+     - 60.10
      - 11.03
      - -10.89
      - 1.92
+     - 0
    * - tt_cold
      - 61.83
-     - 60.86
-     - 61.32
+     - 61.13
+     - 61.25
      - 12.63
      - -12.58
      - 1.95
+     - 0
    * - tt_hot
      - 61.60
-     - 59.05
-     - 61.00
+     - 59.95
+     - 61.41
      - 11.22
      - -11.14
      - 2.09
+     - 0
 
-Every crossing meets 58 dB without mismatch, but ff_hot_low only by 0.12 dB. There the
-thresholds at p fall to 8.3 mV, because the replica preamplifier's gain does not track the
-gain of the preamplifier on p at low supply and high temperature. The inward row misses at
-ff_hot_low, ff_cold_low and ss_cold_fastpas, as it does at the locked ff_hot corner.
+The peak SNDR row holds at every crossing, and is lowest at ff_hot_low (58.12 dB), where
+fast transistors at low supply give the smallest preamplifier gain and thresholds of 8.3 mV
+at p. The inward row misses at ff_hot_low (55.76 dB) and ss_cold_fastpas (56.98 dB), and
+passes at ff_cold_low by 0.15 dB. The outward row holds everywhere, lowest at ss_cold_high
+(58.35 dB). At ss_cold_fastpas 271 DAC edges came after the retimed delay, because a
+decision at 0.1 mV there takes 2.46 ns against 2.36 ns at 5 mV.
 
-6 Results
+6 Mean code at the crossings
+============================
+
+The dc bench reads 512 codes of the whole modulator on transistors at +0.25 FS. The table
+below gives the mean and its error against the specification's limit of 0.02 FS. One
+code of 512 is 0.00195 FS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Mean code (FS)
+     - Error (FS)
+   * - Limit
+     - 
+     - <= 0.02
+   * - ff_hot_low
+     - 0.24609
+     - 0.00391
+   * - ff_cold_low
+     - 0.24609
+     - 0.00391
+   * - ss_cold_high
+     - 0.24805
+     - 0.00195
+   * - ss_cold_fastpas
+     - 0.24609
+     - 0.00391
+   * - ff_hot_slowpas
+     - 0.25000
+     - 0.00000
+   * - tt_cold
+     - 0.24805
+     - 0.00195
+   * - tt_hot
+     - 0.24805
+     - 0.00195
+
+Every crossing meets the limit by at least 0.016 FS, as the locked corners do.
+
+7 Wake-up at the crossings
+==========================
+
+The wake bench releases power-down with the clock running. The table below gives the time
+to the first valid code, the project's own settling margin (the time from the settling of
+the VDDA current, the OTA output common mode, the thresholds and vcm to the opening of the
+integrator reset) and the settling times of the current and the common mode, each from the
+release of pd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Corner
+     - Wake time (us)
+     - Settling margin (ns)
+     - VDDA current settled (us)
+     - OTA common mode settled (us)
+   * - Limit
+     - <= 2
+     - >= 0
+     - 
+     - 
+   * - ff_hot_low
+     - 1.0397
+     - 774.9
+     - 0.087
+     - 0.249
+   * - ff_cold_low
+     - 1.0397
+     - 763.9
+     - 0.081
+     - 0.258
+   * - ss_cold_high
+     - 1.0397
+     - 526.1
+     - 0.267
+     - 0.489
+   * - ss_cold_fastpas
+     - 1.0402
+     - 770.0
+     - 0.094
+     - 0.239
+   * - ff_hot_slowpas
+     - 1.0395
+     - 486.4
+     - 0.314
+     - 0.537
+   * - tt_cold
+     - 1.0397
+     - 644.8
+     - 0.189
+     - 0.373
+   * - tt_hot
+     - 1.0397
+     - 605.9
+     - 0.225
+     - 0.418
+
+Every crossing meets the 2 us limit with the same 64-clock reset, and the smallest settling
+margin is 486 ns at ff_hot_slowpas, where slow passives settle the common mode last.
+
+8 Results
 =========
 
 No crossing corner misses a limit of the specification, and no bench failed to simulate.
-The open points are listed below.
+The project's inward threshold row misses at two crossings. The open points are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -419,21 +538,24 @@ The open points are listed below.
 
    * - Point
      - Status
-   * - pd_current at ss_cold_high, ss_cold_fastpas and ss_cold
-     - Not judged, because the figure is below 1 nA and signoff takes it for a unit error.
-       The idle bench entry needs as_printed for pd_current_ua.
-   * - Clock to DAC budget of 2.5 ns
-     - Exceeded at ss_cold_fastpas (2.75 ns) and at the locked ss_cold (2.88 ns). The 3 ns
-       limit is met.
-   * - Model warnings
-     - The r3_cmc resistor model warns that a terminal voltage exceeds vmax in the DAC
-       resistors in every quantizer run (the locked ss_cold included) and in the idle runs
-       at ff_hot_slowpas, tt_cold and tt_hot. The runs completed, and the cause was not
-       investigated.
-   * - Corners not run
-     - The dc, tone and wake benches were not run at the crossings, so the mean_code and
-       wake rows are not covered by this document. make crossings runs dc, wake and the
-       model bench at the seven crossing corners (scripts/crossings.py), and only its model
-       part was run on the present cells (section 5). Sections 2 to 4 are of the first cut.
+   * - Inward threshold row at ff_hot_low and ss_cold_fastpas
+     - 55.76 and 56.98 dB against 58 dB (section 5). The row is held at the locked ff_hot
+       corner only. It is part of the open margin of the peak SNDR row (signoff/pending,
+       sndr_peak_margin) and of the threshold spread (comparator_offset).
    * - Thresholds at ff_hot_low
      - 8.3 mV at p against about 11 mV, and the model gives 58.12 dB (section 5).
+   * - pd_current at ss_cold_high, ss_cold_fastpas and ss_cold
+     - In the first-cut runs of section 4 signoff took the figure below 1 nA for a unit
+       error. The idle bench entry now lists pd_current_ua in as_printed, and the idle bench
+       was not run again at the crossings.
+   * - Clock to DAC budget of 2.5 ns
+     - Exceeded at ss_cold_fastpas (2.75 ns) and at the locked ss_cold (2.88 ns) in the
+       first cut (section 3). The quantizer bench was not run again at the crossings.
+   * - Model warnings
+     - The r3_cmc resistor model warned that a terminal voltage exceeds vmax in the DAC
+       resistors in every quantizer run of the first cut and in the idle runs at
+       ff_hot_slowpas, tt_cold and tt_hot. The runs completed, and the cause was not
+       investigated.
+   * - Benches of the first cut
+     - Sections 2 to 4 (ota_loop, quantizer and idle) are of the first cut and were not run
+       again on the present cells.

@@ -54,8 +54,9 @@ names the run that covers it, and says plainly where that run does not exist yet
      - high
      - Load at p at most 0.5 pF per side, inside the loop fit and the model.
      - The model bench fits the load at p from the cells (384 to 447 fF per side over the
-       corners, in the CI run of e033b0c). The comparison of model and transistors (row
-       model_agreement) is open.
+       corners, in the CI run of e033b0c). The agreement bench gives 0.0039 FS between
+       model and transistors at tt (make agreement on the cells of commit bf5aeb6). It is not
+       in the sign-off, for CI time, so the row model_agreement is open.
    * - R5
      - With a floating C3, comparator kickback moves the common mode of p but not of the
        threshold taps, so the thresholds shift.
@@ -140,7 +141,11 @@ A second reading of the plan found four more cases. Each is entered below with i
        are never drawn.
      - high
      - Draw them and run the quantizer bench on their extracted netlists.
-     - Open. clk_to_dac stays in signoff/pending until the layout exists.
+     - signoff/quantizer.toml draws clkdly, the comparators and dac1 and gives 2.911 ns at
+       ss_cold extracted (signoff run on commit bf5aeb6). In the modulator's configuration
+       the drawn path gives 3.10 ns at ss_hot and 55.47 dB from the model at ss_cold, so the
+       modulator's sign-off keeps the schematics and clk_to_dac_extracted is open
+       (doc/failures.rst, 2.14).
 
 3 Review of the first cut
 =========================
@@ -194,8 +199,11 @@ below with the fix that was made and the run that now covers it.
      - scripts/tone_spread.py runs 30 seeded model variants on the transistor record, and
        make tone-check probes DAC1 charge, virtual ground and references at reltol 3e-4 and
        1e-4.
-     - Spread of the tone of the CI run of commit 69dd357 in the README. make tone-check was not run in this
-       revision.
+     - The own row tone_agreement of the agreement bench: the transistor tone lies at the
+       30th percentile of 30 seeded model variants, 5.32 dB below their 90th percentile
+       (make agreement at tt on the cells of commit bf5aeb6, outside the sign-off). make
+       tone-check ran its probed tone at reltol 3e-4 on this revision, and its 1e-4 run is
+       listed under tone_check in signoff/pending.
    * - F5
      - Whole-modulator runs cost 2.1 CPU s a clock, so the sign-off took 53 minutes.
      - medium
@@ -210,7 +218,9 @@ below with the fix that was made and the run that now covers it.
      - clkdly shortened to four stages, larger retiming inverter, driver and DAC1 input
        inverters.
      - Quantizer bench, clk_to_dac and the own row retime_margin at every corner with four
-       samples, the CI run of commit 69dd357. The extracted path is not drawn yet.
+       samples, the CI run of commit 69dd357. The drawn path gives 2.911 ns at ss_cold in
+       signoff/quantizer.toml and 3.10 ns at ss_hot in the modulator's configuration
+       (S4).
    * - F7
      - The tone plot showed the window's main lobe below 600 kHz.
      - low
@@ -245,7 +255,9 @@ more against the specification. Its findings and their state are listed below.
    * - V3
      - One 512-code record is a lottery against a 3 dB agreement row.
      - The transistor record is held against 30 seeded model variants.
-     - scripts/tone_spread.py on the tone codes of the CI run of commit 69dd357. The agreement bench is not built.
+     - scripts/tone_spread.py on the tone codes of the CI run of commit 69dd357, and the own
+       row tone_agreement of the agreement bench (5.32 dB at tt, make agreement on the cells
+       of commit bf5aeb6), which is outside the sign-off.
    * - V4
      - One-sided threshold rows miss the slow corner.
      - Two own rows: spacing 3 sigma narrow at ff_hot, 3 sigma wide at ss_hot.
@@ -253,4 +265,6 @@ more against the specification. Its findings and their state are listed below.
    * - V5
      - The agreement bench's inner runs would oversubscribe the cores.
      - Its inner runs count against the sign-off cores.
-     - Open until the agreement bench is built.
+     - The bench starts its three DC runs, its block decks and, at tt, its tone together,
+       five processes at most. It is run by make agreement with one bench run at a time,
+       and is not in the sign-off (doc/simulation_time.rst, section 6).

@@ -221,3 +221,18 @@ tt, run on this revision). One code of 512 is 0.00195 FS.
 The two decks differ by three codes at most, and no figure exceeds four codes (0.0078 FS)
 against the limit of 0.02 FS. The five changed runs took 41 to 43 minutes each, side by side
 with up to six other simulations on the eight cores of the slower machine.
+
+6 Agreement bench
+=================
+
+The agreement bench (scripts/agreement_bench.py) runs, at each corner, the whole
+modulator on transistors at -0.5, +0.125 and +0.5 FS for 256 codes each (the dc deck
+ending at 5.2 us), the three block decks of the model bench, and at tt the tone deck once
+more. All of them start together. In the run of ``make agreement`` at tt on this revision,
+beside about ten other simulations on the eight cores, the three DC runs took 43 to 45
+minutes and the tone 100 minutes of wall time, and the block decks 18 minutes. Alone, one
+DC run of 256 codes costs about 27 CPU minutes on this machine, so the bench would add
+about 90 CPU minutes at each of the four corners and 75 more for the tone at tt, about
+400 CPU minutes in all. The sign-off already needs about 700 CPU minutes, so CI with the
+bench would take about 140 minutes on 8 cores against its landing limit of 120. The bench
+is therefore run outside the sign-off, and its rows stay open in signoff/pending.

@@ -75,6 +75,7 @@ The figures below come from the CI run (`bash .ci/run` in a fresh clone) of comm
 | Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma narrow | at least 58 | 58.52 | dB | ff_hot | model |
 | Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma wide | at least 58 | 58.79 | dB | ss_hot | model |
 | Retiming clock edge less the latest comparator decision at 0.5 mV overdrive at p, both comparators and directions | at least 0 | 0.05527 | ns | ss_cold sample 4 | schematic, ota and int1_rc extracted |
+| 90th percentile of the in-band noise of 30 seeded model variants on the tone record, less that of the transistors | at least -3 | not measured | dB |   |   |
 | int1_rc: DRC violations | none | no violation |   |   | extracted layout |
 | ota: DRC violations | none | no violation |   |   | extracted layout |
 | int1_rc: LVS against the schematic | match | 10 devices and 9 ports match |   |   | extracted layout |
@@ -83,7 +84,7 @@ The figures below come from the CI run (`bash .ci/run` in a fresh clone) of comm
 
 <!-- end of results table -->
 
-The peak SNDR row is met at every corner and sample, but by 0.23 dB at ss_cold, against the 1 dB of margin the plan asks. The threshold spacing at p has a sigma of 1.92 mV (20 quantizer samples at tt, `make threshold-sigma`, data/threshold_sigma.csv), with the servo that searches the rising and falling thresholds apart, twice what the plan allows. The retiming row missed in one sample of the CI run of commit 69dd357 because its bench then found one threshold for both directions. The 512-code tone on transistors has -60.1 dBFS of in-band noise, at the 20th percentile of 30 seeded model variants on the same record (median -57.2 dBFS, 90th percentile -54.8 dBFS, `scripts/tone_spread.py` on the codes of the CI run of commit 69dd357, whose tone gave the same 54.01 dB). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the CI run of commit afb1d37. The plot below shows the codes and the spectrum, with the fitted tone taken out, of the tone run of the CI run of commit 69dd357.
+The peak SNDR row is met at every corner and sample, but by 0.23 dB at ss_cold, against the 1 dB of margin the plan asks. The threshold spacing at p has a sigma of 1.92 mV (20 quantizer samples at tt, `make threshold-sigma`, data/threshold_sigma.csv), with the servo that searches the rising and falling thresholds apart, twice what the plan allows. The retiming row missed in one sample of the CI run of commit 69dd357 because its bench then found one threshold for both directions. The 512-code tone on transistors has -60.1 dBFS of in-band noise, at the 20th percentile of 30 seeded model variants on the same record (median -57.2 dBFS, 90th percentile -54.8 dBFS, `scripts/tone_spread.py` on the codes of the CI run of commit 69dd357, whose tone gave the same 54.01 dB). Two results come from runs outside that CI run, on this revision. The agreement bench (`make agreement` at tt) gives 0.0039 FS between the model and the transistors at -0.5, +0.125 and +0.5 FS, against 0.01 FS, and puts the transistor tone at the 30th percentile of its 30 model variants, 5.32 dB below their 90th percentile. It is not part of the sign-off because it would take CI past its landing limit, so both rows stay open. The drawn quantizer path (clkdly, comparators, dac1) passes its own sign-off, signoff/quantizer.toml, with 2.911 ns from clock to DAC at ss_cold. With those layouts in the whole modulator the delay at ss_hot is 3.10 ns and the model at ss_cold gives 55.47 dB, so the modulator's sign-off still simulates the three cells on their schematics (doc/failures.rst, 2.14). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the CI run of commit afb1d37. The plot below shows the codes and the spectrum, with the fitted tone taken out, of the tone run of the CI run of commit 69dd357.
 
 ![tone run at tt](doc/tone_tt.png)
 
@@ -127,4 +128,4 @@ The make targets are listed below.
 
 ## 5 Documents
 
-`doc/design_review.rst` holds the findings of the plan reviews and the run that covers each, and `doc/failures.rst` keeps each design failure met, with its cause and fix. `doc/core_layout.png` shows the drawn OTA and first integrator, drawn from their GDS by `make layout-plot`.
+`doc/design_review.rst` holds the findings of the plan reviews and the run that covers each, and `doc/failures.rst` keeps each design failure met, with its cause and fix. `doc/core_layout.png` and `doc/quantizer_layout.png` show the drawn OTA and first integrator and the drawn quantizer path, plotted from their GDS by `make layout-plot`. `doc/crossings.rst` holds the runs at the crossing corners.
