@@ -202,8 +202,13 @@ below with the fix that was made and the run that now covers it.
      - The own row tone_agreement of the agreement bench: the transistor tone lies at the
        30th percentile of 30 seeded model variants, 5.32 dB below their 90th percentile
        (make agreement at tt on the cells of commit bf5aeb6, outside the sign-off). make
-       tone-check ran its probed tone at reltol 3e-4 on this revision, and its 1e-4 run is
-       listed under tone_check in signoff/pending.
+       tone-check on the cells of commit bf5aeb6 gives 54.01 dB at reltol 3e-4 and 52.11 dB
+       at 1e-4 (in-band noise -60.12 and -58.17 dBFS); the codes of the two runs agree up
+       to clock 116 of 512 and then part, and both records lie below the median of the
+       model variants (-57.09 dBFS). The DAC1 charge error per transition (0.18% and 0.14%
+       of the charge of one clock), the virtual-ground peak (26.2 mV) and the reference ripple
+       (2.5 mV peak to peak) are
+       the same in both runs.
    * - F5
      - Whole-modulator runs cost 2.1 CPU s a clock, so the sign-off took 53 minutes.
      - medium
