@@ -205,10 +205,9 @@ below with the fix that was made and the run that now covers it.
        tone-check on the cells of commit bf5aeb6 gives 54.01 dB at reltol 3e-4 and 52.11 dB
        at 1e-4 (in-band noise -60.12 and -58.17 dBFS); the codes of the two runs agree up
        to clock 116 of 512 and then part, and both records lie below the median of the
-       model variants (-57.09 dBFS). The DAC1 charge error per transition (0.18% and 0.14%
-       of the charge of one clock), the virtual-ground peak (26.2 mV) and the reference ripple
-       (2.5 mV peak to peak) are
-       the same in both runs.
+       model variants (-57.09 dBFS). The DAC1 charge error per transition is 0.18% and 0.14%
+       of the charge of one clock, and the virtual-ground peak (26.2 mV) and the reference
+       ripple (2.5 mV peak to peak) agree within 1% between the runs.
    * - F5
      - Whole-modulator runs cost 2.1 CPU s a clock, so the sign-off took 53 minutes.
      - medium
