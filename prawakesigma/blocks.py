@@ -100,6 +100,16 @@ def crossing(time, signal, level, direction):
 
 
 # ------------------------------------------------------------------ all blocks
+def corner_conditions(folder):
+    """Temperature and vddd from the corner header that signoff wrote for the run."""
+    text = (folder / "header.spice").read_text()
+    temperature = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
+    vddd = re.search(r"^\.param\s+vddd\s*=\s*(\S+)", text, re.MULTILINE)
+    if not temperature or not vddd:
+        raise BlockError(f"{folder}: no .temp or vddd in the header")
+    return float(temperature.group(1)), float(vddd.group(1))
+
+
 def block_figures(folder, temperature, vddd, note=print):
     blocks = passives(folder)
     blocks.update(integrator(folder, temperature, blocks["rin"], blocks["rdac1"]))

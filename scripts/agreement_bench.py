@@ -38,40 +38,40 @@ class AgreementError(RuntimeError):
 
 
 # ------------------------------------------------------------------ transistor decks
+def label(level_fs):
+    return f"{level_fs:+.3f}".replace("+", "p").replace("-", "m").replace(".", "p")
+
+
 def dc_deck(folder, header, netlist, level_fs):
-    """The dc deck at another input and record length, with absolute includes."""
-    text = (BENCHES / "dc.sp").read_text()
+    """The dc deck at another input and record length."""
+    template = BENCHES / "dc.sp"
+    text = template.read_text()
     side = level_fs * FULL_SCALE / 2
+    name = f"dc_{label(level_fs)}"
     replaced = {
         "Vsp     sp      0  0.6625": f"Vsp     sp      0  {0.6 + side:.6f}",
         "Vsn     sn      0  0.5375": f"Vsn     sn      0  {0.6 - side:.6f}",
         ".tran 1n 9.15u": f".tran 1n {DC_STOP_US}u",
-        ".include modulator.spice": f".include {BENCHES / 'modulator.spice'}",
-        ".include ../build/": f".include {ROOT / 'build'}/",
+        "wrdata dc.dat": f"wrdata {name}.dat",
     }
     for old, new in replaced.items():
         if old not in text:
             raise AgreementError(f"benches/dc.sp has no line '{old}'")
         text = text.replace(old, new)
-    name = f"dc_{level_fs:+.3f}".replace("+", "p").replace("-", "m").replace(".", "_")
-    text = text.replace("wrdata dc.dat", f"wrdata {name}.dat")
-    lines = text.split("\n")
-    title = f"prawakesigma agreement: mean of {CODES} codes at {level_fs:+.3f} FS"
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([title, f".include {header}", f".include {netlist}"] + lines[1:]))
+    deck.write_text(model_bench.deck_text(template, header, netlist, text,
+                                          f"prawakesigma agreement: mean of {CODES} codes at {level_fs:+.3f} FS"))
     return deck
 
 
 def tone_deck(folder, header, netlist):
-    text = (BENCHES / "tone.sp").read_text()
-    text = text.replace(".include modulator.spice", f".include {BENCHES / 'modulator.spice'}")
-    text = text.replace(".include ../build/", f".include {ROOT / 'build'}/")
+    template = BENCHES / "tone.sp"
+    text = template.read_text()
     if "wrdata tone.dat" not in text:
         raise AgreementError("benches/tone.sp writes no tone.dat")
-    text = text.replace("wrdata tone.dat", "wrdata tone_agreement.dat")
-    lines = text.split("\n")
     deck = folder / "tone_agreement.sp"
-    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]))
+    deck.write_text(model_bench.deck_text(template, header, netlist, text.replace("wrdata tone.dat",
+                                                                                   "wrdata tone_agreement.dat")))
     return deck
 
 
@@ -136,9 +136,8 @@ def main():
             transistor = float(transistor_codes(deck, vddd, CODES)[0].mean())
             model = model_mean(circuit, level, density)
             errors.append(abs(model - transistor))
-            label = f"{level:+.3f}".replace("+", "p").replace("-", "m").replace(".", "p")
-            print(f"transistor_mean_{label} = {transistor:.5f}")
-            print(f"model_mean_{label} = {model:.5f}")
+            print(f"transistor_mean_{label(level)} = {transistor:.5f}")
+            print(f"model_mean_{label(level)} = {model:.5f}")
         if tone:
             codes, first_edge = transistor_codes(tone, vddd, TONE_CODES)
             transistor, percentiles, share = tone_gap(circuit, density, codes, first_edge)

@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -35,22 +34,9 @@ def bench_folder(corner, runs=RUNS):
     return folder
 
 
-def corner_conditions(folder):
-    """Temperature and vddd from the corner header that signoff wrote for the run."""
-    text = (folder / "header.spice").read_text()
-    temperature = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
-    vddd = re.search(r"^\.param\s+vddd\s*=\s*(\S+)", text, re.MULTILINE)
-    if not temperature or not vddd:
-        raise block_runs.BlockError(f"{folder}: no .temp or vddd in the header")
-    return float(temperature.group(1)), float(vddd.group(1))
-
-
 def blocks_of(folder):
-    temperature, vddd = corner_conditions(folder)
-    blocks = block_runs.passives(folder)
-    blocks.update(block_runs.integrator(folder, temperature, blocks["rin"], blocks["rdac1"]))
-    steps = {"hi": blocks["dac2"][1, 0] - blocks["dac2"][0, 0], "lo": blocks["dac2"][0, 1] - blocks["dac2"][0, 0]}
-    blocks.update(block_runs.quantizer(folder, vddd, steps))
+    temperature, vddd = block_runs.corner_conditions(folder)
+    blocks = block_runs.block_figures(folder, temperature, vddd)
     row = {name: blocks[name] for name in loop.BLOCK_FIGURES if name in blocks}
 
     # DAC edge of each unit and direction at the largest overdrive. Rise and fall differ by tens

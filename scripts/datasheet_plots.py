@@ -5,9 +5,7 @@
 
 import argparse
 import csv
-import importlib.util
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -16,6 +14,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench as bench  # noqa: E402
 from prawakesigma import blocks as block_runs, measure  # noqa: E402
 from prawakesigma.loop import FULL_SCALE, TS  # noqa: E402
 from prawakesigma.model import simulate, tone_sndr  # noqa: E402
@@ -23,9 +23,7 @@ from prawakesigma.model import simulate, tone_sndr  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-# ------------------------------------------------------------------ corners and records
-SUPPLY = {"tt": 1.20, "ss_hot": 1.08, "ss_cold": 1.08, "ff_hot": 1.32}
-TEMPERATURE = {"tt": 27, "ss_hot": 85, "ss_cold": 0, "ff_hot": 85}
+# ------------------------------------------------------------------ records
 LEVELS_DBFS = np.r_[np.arange(-80.0, -7.0, 4.0), np.arange(-6.0, 0.1, 1.0)]
 DC_INPUTS_FS = np.linspace(-0.5, 0.5, 21)
 DC_CLOCKS = 4096
@@ -35,13 +33,6 @@ DPI = 90
 
 class PlotError(RuntimeError):
     pass
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "scripts" / "model_bench.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
 
 
 def values_of(run):
@@ -62,33 +53,31 @@ def worst_model_place(values):
 class ModelCorner:
     """The loop model that the model bench builds from the block runs of one place, with its record."""
 
-    def __init__(self, bench, run, place):
-        corner = place.split("_sample_")[0]
+    def __init__(self, run, place):
         folder = run / "spec" / "model" / place
         if not folder.is_dir():
             raise PlotError(f"{folder}: no block runs of the model bench")
-        blocks = block_runs.block_figures(folder, TEMPERATURE[corner], SUPPLY[corner])
-        self.bench = bench
+        blocks = block_runs.block_figures(folder, *block_runs.corner_conditions(folder))
         self.place = place.replace("_sample_", " sample ")
         self.circuit = bench.circuit_of(blocks)
         self.density = blocks["noise_power"] / bench.BAND_HZ
 
     def tone(self, level):
-        return tone_sndr(self.circuit, level, self.bench.RECORD, self.bench.BAND_HZ, self.bench.JITTER_RMS,
-                         self.density, self.bench.NOISE_SEED)
+        return tone_sndr(self.circuit, level, bench.RECORD, bench.BAND_HZ, bench.JITTER_RMS,
+                         self.density, bench.NOISE_SEED)
 
     def mean_code(self, level_fs):
         vin = np.full(DC_SETTLE + DC_CLOCKS, level_fs * FULL_SCALE)
-        run = simulate(self.circuit, vin, self.bench.JITTER_RMS, self.density, self.bench.NOISE_SEED)
+        run = simulate(self.circuit, vin, bench.JITTER_RMS, self.density, bench.NOISE_SEED)
         return run.codes[DC_SETTLE:].mean()
 
 
 # ------------------------------------------------------------------ plots
 def spectrum_plot(model, label, path):
-    count = model.bench.RECORD
-    sndr, run = model.tone(model.bench.LEVEL_DBFS)
+    count = bench.RECORD
+    sndr, run = model.tone(bench.LEVEL_DBFS)
     if not math.isfinite(sndr):
-        raise PlotError(f"{model.place}: no SNDR at {model.bench.LEVEL_DBFS} dBFS")
+        raise PlotError(f"{model.place}: no SNDR at {bench.LEVEL_DBFS} dBFS")
     window = np.hanning(count)
     spectrum = np.abs(np.fft.rfft(run.codes * window)) / window.sum() * 2
     frequency = np.arange(len(spectrum)) / (count * TS)
@@ -132,11 +121,8 @@ def level_plot(models, label, path):
 def dc_points(run):
     points = []
     for post in sorted((run / "spec" / "dc").glob("*/post.log")):
-        text = post.read_text()
-        found = re.search(r"^mean_code = (\S+)$", text, re.MULTILINE)
-        if not found:
-            raise PlotError(f"{post}: no mean_code line")
-        points.append((post.parent.name.replace("_sample_", " sample "), float(found.group(1))))
+        mean = block_runs.printed(post, ["mean_code"])["mean_code"]
+        points.append((post.parent.name.replace("_sample_", " sample "), mean))
     if not points:
         raise PlotError(f"{run}: no dc bench runs")
     return points
@@ -200,9 +186,8 @@ def main():
     args = parser.parse_args()
     try:
         values = values_of(args.run_folder)
-        bench = load_bench()
-        worst = ModelCorner(bench, args.run_folder, worst_model_place(values))
-        typical = ModelCorner(bench, args.run_folder, "tt")
+        worst = ModelCorner(args.run_folder, worst_model_place(values))
+        typical = ModelCorner(args.run_folder, "tt")
         label = f"from {args.run}"
         out = args.output_folder
         sndr = spectrum_plot(worst, label, out / "model_spectrum.png")

@@ -49,18 +49,24 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def write_deck(name, folder, header, netlist):
-    """The block deck with the corner header and the cells after its title line."""
-    template = DECKS / f"{name}.sp"
-    lines = template.read_text().split("\n")
+def deck_text(template, header, netlist, text=None, title=None):
+    """A deck with the corner header and the cells after its title line, and its includes made absolute.
+
+    text is the template's text, changed by the caller, and title replaces its title line.
+    """
+    lines = (template.read_text() if text is None else text).split("\n")
     body = []
     for line in lines[1:]:
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and (template.parent / words[1]).exists():
             line = f".include {(template.parent / words[1]).resolve()}"
         body.append(line)
+    return "\n".join([title or lines[0], f".include {header}", f".include {netlist}"] + body)
+
+
+def write_deck(name, folder, header, netlist):
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body))
+    deck.write_text(deck_text(DECKS / f"{name}.sp", header, netlist))
     return deck
 
 

@@ -4,13 +4,13 @@
 # ==============================================================================
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from prawakesigma.blocks import BlockError, printed  # noqa: E402
 from prawakesigma.loop import LoopInputs  # noqa: E402
 from prawakesigma.model import Circuit, tone_sndr  # noqa: E402
 
@@ -36,17 +36,11 @@ def corner(name, out):
         print("model_run: the model bench failed", file=sys.stderr)
         return 1
     log = ROOT / out / "spec" / "model" / name / "command.log"
-    if not log.is_file():
-        print(f"model_run: {log} is missing", file=sys.stderr)
+    try:
+        figures = printed(log, ("sndr_db", "noise_dbfs", "th_hi_mv", "th_lo_mv", "tau_ns"))
+    except BlockError as error:
+        print(f"model_run: {error}", file=sys.stderr)
         return 1
-    text = log.read_text()
-    figures = {}
-    for key in ("sndr_db", "noise_dbfs", "th_hi_mv", "th_lo_mv", "tau_ns"):
-        found = re.search(rf"^{key} = (\S+)$", text, re.MULTILINE)
-        if not found:
-            print(f"model_run: {log} has no {key} line", file=sys.stderr)
-            return 1
-        figures[key] = float(found.group(1))
     print(f"\nloop model at {name}, 65536 clocks at -3 dBFS, parameters from block runs at {name}")
     print(f"  SNDR over 1 MHz       {figures['sndr_db']:8.2f} dB")
     print(f"  in-band noise         {figures['noise_dbfs']:8.2f} dBFS, an estimate from .noise of the first integrator")

@@ -308,3 +308,14 @@ def test_quantizer_run_files_must_be_there(tmp_path):
     (tmp_path / "quantizer.log").write_text("preamp_delay = 2.0e-8\npreamp_gain = 5.0\n")
     with pytest.raises(blocks.BlockError, match="preamplifier delay"):
         blocks.quantizer(tmp_path, VDDD, DAC2_STEPS)
+
+
+def test_corner_conditions_from_header(tmp_path):
+    (tmp_path / "header.spice").write_text(".lib x\n.temp 85\n.param vddd = 1.08\n")
+    assert blocks.corner_conditions(tmp_path) == (85.0, 1.08)
+
+
+def test_corner_conditions_without_vddd_fail(tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 85\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.corner_conditions(tmp_path)
