@@ -332,7 +332,9 @@ of this revision (unchanged since commit 8361ac4), nominal devices, with::
    signoff sim build/crossings/crossings.toml dc wake model --corner NAME,... --samples 0 -j 6
 
 where build/crossings/crossings.toml is the configuration that scripts/crossings.py writes.
-Every run gave its figures. The command exits with status 1 because the inward threshold
+The transistor runs simulate ota and int1_rc from their extracted layouts and every other
+cell on its schematic with estimated wire loads, and the model takes its parameters from
+block runs on the same netlists. Every run gave its figures. The command exits with status 1 because the inward threshold
 row misses at two crossings. The table below gives the model's SNDR at -3 dBFS, the two
 threshold rows of the project (spacing 3 sigma narrow and wide, spacing sigma 1.92 mV),
 the thresholds at p, the DAC edge after the sampling edge and the number of clocks, of
