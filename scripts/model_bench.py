@@ -70,6 +70,14 @@ def write_deck(name, folder, header, netlist):
     return deck
 
 
+def block_runs(folder, header, netlist, vddd):
+    """Write the three block decks into folder and run them one after the other."""
+    (folder / "quantizer_stimulus.spice").write_text(stimulus(vddd))
+    for name in ("passives", "int1", "quantizer"):
+        deck = write_deck(name, folder, header, netlist)
+        finish(deck, *start(deck))
+
+
 def start(deck):
     log = open(deck.with_suffix(".log"), "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
@@ -190,14 +198,7 @@ def main():
         if not arguments.reuse:
             header = Path(env["SIGNOFF_HEADER"]).resolve()
             netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
-            (folder / "quantizer_stimulus.spice").write_text(stimulus(vddd))
-            decks = {name: write_deck(name, folder, header, netlist) for name in ("quantizer", "passives", "int1")}
-
-            # The transient runs alongside the two short decks, two processes at most
-            long_run = start(decks["quantizer"])
-            for name in ("passives", "int1"):
-                finish(decks[name], *start(decks[name]))
-            finish(decks["quantizer"], *long_run)
+            block_runs(folder, header, netlist, vddd)
 
         blocks = block_figures(folder, temperature, vddd)
         density = blocks["noise_power"] / BAND_HZ
