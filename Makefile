@@ -85,7 +85,7 @@ model: build
 crossings: build
 	$(PYTHON) scripts/crossings.py -j $(CORES)
 
-# outside CI: model against transistors at three DC inputs, and the tone against model variants at tt
+# outside CI: model against transistors on the DC staircase at one corner
 CORNER ?= tt
 agreement: build
 	$(PYTHON) scripts/agreement_run.py --corner $(CORNER)
@@ -96,9 +96,9 @@ tone-check: build
 
 wake: seq-bench
 
-# 20 fixed-seed mismatch samples of the quantizer bench at tt
+# 20 fixed-seed mismatch samples of the model bench's quantizer at tt
 threshold-sigma: build
-	$(SIGNOFF) sim $(CONFIG) quantizer --corner tt --samples 20 -j $(SIMJOBS) --out build/threshold_sigma
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 20 -j $(SIMJOBS) --out build/threshold_sigma
 	$(PYTHON) scripts/threshold_sigma.py build/threshold_sigma data/threshold_sigma.csv
 
 signoff: build

@@ -6,8 +6,8 @@ prawakesigma dc: mean of 512 codes at +0.25 FS
 .include modulator.spice
 
 * The sequencer is its event-driven model here, since it is static once valid
-* has risen and its kit cells cost a tenth of the run. The tone, wake and idle
-* decks simulate it on transistors.
+* has risen and its kit cells cost a tenth of the run. The wake and idle decks,
+* which measure it, simulate it on transistors.
 .include ../build/wake_seq_model.spice
 
 * ------------------------------------------------------------------ stimulus

@@ -52,23 +52,33 @@ def average_power(data, start, stop, vdd, vddd):
 
 
 # ------------------------------------------------------------------ benches
-def tone(args):
-    vddd = supply()
-    data = waves("tone")
+def tone_report(folder, vddd, vdd, tone_hz):
+    """Print the figures of the tone deck's record in folder and write its codes.
+
+    Returns the codes and the time of the clock edge of the first one.
+    """
+    data = measure.read_wrdata(folder / "tone.dat")
     start = record_start(data, vddd)
     codes = measure.sample_codes(data, vddd, start, RECORD, READ_DELAY)
     edges = measure.rising_edges(measure.column(data, "time"), measure.column(data, "clk"), vddd / 2)
-    first = edges[edges >= start][0]
+    first = float(edges[edges >= start][0])
 
     # The input sine started at zero phase at t = 0
-    cycles = round(args.tone_hz * RECORD * TS)
-    phase = 2 * math.pi * args.tone_hz * first
+    cycles = round(tone_hz * RECORD * TS)
+    phase = 2 * math.pi * tone_hz * first
     sndr, level = measure.tone_figures(codes, cycles, round(BAND_HZ * RECORD * TS), phase)
-    power = average_power(data, first, first + RECORD * TS, float(os.environ.get("SIGNOFF_VDD", vddd)), vddd)
+    power = average_power(data, first, first + RECORD * TS, vdd, vddd)
     print(f"sndr_db = {sndr:.3f}")
     print(f"tone_dbfs = {level:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    np.savetxt(Path(os.environ.get("SIGNOFF_DIR", ".")) / "tone_codes.txt", codes, fmt="%d")
+    np.savetxt(folder / "tone_codes.txt", codes, fmt="%d")
+    return codes, first
+
+
+def tone(args):
+    vddd = supply()
+    tone_report(Path(os.environ.get("SIGNOFF_DIR", ".")), vddd, float(os.environ.get("SIGNOFF_VDD", vddd)),
+                args.tone_hz)
 
 
 def dc(args):

@@ -4,7 +4,11 @@ prawakesigma tone: 125 kHz at -6 dBFS, 512 codes
 * ==============================================================================
 
 .include modulator.spice
-.include ../build/wake_seq.spice
+
+* The sequencer is its event-driven model, as in the dc deck. The deck keeps
+* the reltol of 3e-4 from the configuration, because one 512-code record
+* moves by several dB with the simulator's tolerance.
+.include ../build/wake_seq_model.spice
 
 * ------------------------------------------------------------------ stimulus
 * 0.125 V per side is 0.25 V differential peak, -6 dBFS of the 0.5 V full scale

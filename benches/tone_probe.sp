@@ -4,7 +4,9 @@ prawakesigma tone_probe: tone run with the loop's inner nodes saved
 * ==============================================================================
 
 .include modulator.spice
-.include ../build/wake_seq.spice
+
+* The sequencer is its event-driven model, as in the tone deck
+.include ../build/wake_seq_model.spice
 
 * ------------------------------------------------------------------ stimulus
 Vsp     sp      0  sin(0.6  0.125 125k 0 0 0)

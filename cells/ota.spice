@@ -3,7 +3,9 @@
 * ==============================================================================
 * Sizes come from the gm/ID tables build/tables/{nmos,pmos}_{tt,ss_cold,ff_hot}.csv.
 * Every NMOS current source is a whole number of units of the bias diode
-* (w=5u l=1u, 10 uA, gm/ID 14 at L=1u in nmos_tt.csv).
+* (w=5u l=1u, 10 uA, gm/ID 14 at L=1u in nmos_tt.csv), and the loads are units
+* of the CMFB diode. Each unit is a finger of its own, because the kit's model
+* gives a wider finger a lower threshold and the mirror ratio would follow it.
 
 .subckt ota inp inn outp outn vcm nbias pd vdda vss
 
@@ -16,7 +18,7 @@ XMpdn  pd_n    pd      vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1  as=0.102p ad
 * cell. In power-down the pair stays on from the input common mode, and the
 * L=1u tail alone leaks 0.65 uA at ff_hot, so it is stacked on an off switch.
 XM5    tail    nbias   tail_f vss  sg13_lv_nmos w=40u  l=1u    ng=8  as=9.1p   ad=7.6p   ps=53.64u pd=43.04u
-XMf1   tail_f  pd_n    vss   vss  sg13_lv_nmos w=20u  l=0.13u ng=2  as=6.8p   ad=3.8p   ps=41.36u pd=20.76u
+XMf1   tail_f  pd_n    vss   vss  sg13_lv_nmos w=20u  l=0.13u ng=1  as=6.8p   ad=6.8p   ps=40.68u pd=40.68u
 * Input pair, 40 um^2 each for 1 mV offset sigma. gm/ID 24 at L=0.5u (nmos_tt.csv)
 * leaves the tail 0.25 V at ss_cold.
 XM1    stage1n inp     tail  vss  sg13_lv_nmos w=80u  l=0.5u  ng=8  as=18.2p  ad=15.2p  ps=103.6u pd=83.04u
@@ -28,18 +30,19 @@ XM4    stage1p cmfb    vdda  vdda sg13_lv_pmos w=16u  l=0.75u ng=4  as=4.24p  ad
 
 * ------------------------------------------------------------------ second stage
 * 150 uA, gm/ID 10 at L=0.25u (pmos_tt.csv)
-XM6    outp    stage1n vdda  vdda sg13_lv_pmos w=30u  l=0.25u ng=6  as=7.2p   ad=5.7p   ps=42.88u pd=32.28u
-XM7    outn    stage1p vdda  vdda sg13_lv_pmos w=30u  l=0.25u ng=6  as=7.2p   ad=5.7p   ps=42.88u pd=32.28u
+XM6    outp    stage1n vdda  vdda sg13_lv_pmos w=30u  l=0.25u ng=2  as=10.2p  ad=5.7p   ps=61.36u pd=30.76u
+XM7    outn    stage1p vdda  vdda sg13_lv_pmos w=30u  l=0.25u ng=2  as=10.2p  ad=5.7p   ps=61.36u pd=30.76u
 * Cascoded 15-unit sinks. The NMOS gm/gds is only about 34 at L=1u
 * (nmos_tt.csv), and without the cascode A0 falls to 44 dB at ss_hot.
 XM8    sinkp   nbias   vss   vss  sg13_lv_nmos w=75u  l=1u    ng=15 as=15p    ad=15p    ps=86u    pd=86u
-XM10   outp    vcasc   sinkp vss  sg13_lv_nmos w=72u  l=0.5u  ng=6  as=17.28p ad=13.68p ps=98.88u pd=74.28u
+XM10   outp    vcasc   sinkp vss  sg13_lv_nmos w=72u  l=0.5u  ng=2  as=24.48p ad=13.68p ps=145.36u pd=72.76u
 XM9    sinkn   nbias   vss   vss  sg13_lv_nmos w=75u  l=1u    ng=15 as=15p    ad=15p    ps=86u    pd=86u
-XM11   outn    vcasc   sinkn vss  sg13_lv_nmos w=72u  l=0.5u  ng=6  as=17.28p ad=13.68p ps=98.88u pd=74.28u
+XM11   outn    vcasc   sinkn vss  sg13_lv_nmos w=72u  l=0.5u  ng=2  as=24.48p ad=13.68p ps=145.36u pd=72.76u
 
 * ------------------------------------------------------------------ cascode bias
-* vcasc is one 10 uA diode of w=1u l=1u, which leaves the sinks 0.18 V at
-* ss_cold and lets the outputs fall to 0.37 V at ff_hot.
+* vcasc is one 10 uA diode of w=1u l=1u. At the ota_loop operating point of the
+* extracted core it leaves the sinks 0.20 V at ss_cold, and the cascodes leave
+* saturation with the outputs below 0.42 V at ff_hot.
 XM16   pcasc   nbias   casc_f vss sg13_lv_nmos w=5u   l=1u    ng=1  as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
 XMf2   casc_f  pd_n    vss   vss  sg13_lv_nmos w=2.5u l=0.13u ng=1  as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
 XM17   pcasc   pcasc   vdda  vdda sg13_lv_pmos w=4u   l=0.75u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u

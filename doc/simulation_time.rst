@@ -222,8 +222,8 @@ The two decks differ by three codes at most, and no figure exceeds four codes (0
 against the limit of 0.02 FS. The five changed runs took 41 to 43 minutes each, side by side
 with up to six other simulations on the eight cores of the slower machine.
 
-6 Agreement bench
-=================
+6 First agreement bench
+=======================
 
 The agreement bench (scripts/agreement_bench.py) runs, at each corner, the whole
 modulator on transistors at -0.5, +0.125 and +0.5 FS for 256 codes each (the dc deck
@@ -236,3 +236,141 @@ about 90 CPU minutes at each of the four corners and 75 more for the tone at tt,
 400 CPU minutes in all. The sign-off already needs about 700 CPU minutes, so CI with the
 bench would take about 140 minutes on 8 cores against its landing limit of 120. The bench
 is therefore run outside the sign-off, and its rows stay open in signoff/pending.
+
+The bench was rebuilt for the sign-off (section 8).
+
+7 Model bench quantizer deck
+============================
+
+The model bench's quantizer deck is the one quantizer run of the modulator's sign-off. It
+gives the thresholds at p, the DAC edges against the overdrive and the DAC2 lag for the
+model, and since this revision also clock to DAC (from the 50% point of the clock pin to
+the latest DAC1 switch gate at 5 mV) and the retiming margin (clkd less the latest SR latch
+decision at 0.5 mV), at every corner and sample. The quantizer bench (benches/quantizer.sp)
+serves signoff/quantizer.toml alone. The deck was shortened as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Item
+     - Before
+     - After
+   * - Rising and falling searches
+     - 12 and 12 halving steps
+     - 9 (last step 31 uV) and 7 (last step 16 uV)
+   * - Overdrive sequence
+     - 0.1, 1, 5 and 50 mV
+     - 0.1, 0.5, 1, 5 and 50 mV
+   * - Clocks
+     - 131
+     - 107
+   * - Time step
+     - at most 100 ps
+     - at most 0.5 ns
+   * - Waveforms written
+     - 11, 6.8 MB
+     - 21 (the nodes that are read), 6.5 MB
+   * - Points accepted and rejected at ss_cold
+     - 31,472 and 4,815
+     - 15,627 and 4,383
+
+The table below gives the figures at ss_cold on the same cells, without mismatch. The
+first column is the deck as it was, the second the shortened deck with the clock driven as
+before, and the third the deck as signed off, which also clocks the comparators through the
+kit and2 clock gate with the sequencer's clock gate as its other load, as in the modulator
+(doc/failures.rst, 2.15). Clock to DAC is not given in the first two, because their clock
+pin is not the modulator's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure at ss_cold
+     - Deck as it was
+     - Shortened, same clock
+     - As signed off
+   * - Thresholds at p, hi and lo
+     - 13.320 and -13.299 mV
+     - 13.296 and -13.312 mV
+     - 12.235 and -12.251 mV
+   * - Hysteresis, hi
+     - -0.649 mV
+     - -0.679 mV
+     - -0.673 mV
+   * - DAC1 edge after the sampling edge, 0.1, 1, 5 and 50 mV
+     - 2.598, 2.574, 2.572 and 2.574 ns
+     - 2.600, 2.574, 2.573 and 2.573 ns
+     - 2.800, 2.793, 2.789 and 2.795 ns
+   * - Excess loop delay tau
+     - 2.526 ns
+     - 2.526 ns
+     - 2.748 ns
+   * - DAC2 lag
+     - 3.032 ns
+     - 3.047 ns
+     - 3.080 ns
+   * - Clock to DAC
+     -
+     -
+     - 2.040 ns
+   * - Retiming margin
+     -
+     - 0.076 ns
+     - 0.147 ns
+
+The shortened deck leaves the thresholds within 0.03 mV, the edges within 3 ps and the
+DAC2 lag within 15 ps (0.5%). A time step of at most 2 ns gave 6% fewer points and moved
+the DAC2 lag by 1%, and reltol 1e-3 moved the edges by 23 to 28 ps, so neither was taken.
+The figures come from ``signoff sim`` of the model bench at ss_cold and copies of its deck
+run with ``rusage all`` on this revision's cells before the DAC drivers were resized,
+beside five to seven other simulations. Under that load the deck took 206 s before and
+191 s after (both analysis times), and with a 2 ns step 131 s. Alone it was not timed.
+
+8 Agreement bench
+=================
+
+The agreement bench (scripts/agreement_bench.py) runs at every corner in the sign-off. It
+runs its own block decks (the model bench's passives, int1 and quantizer decks), then one
+whole-modulator transient from the dc deck with a DC staircase: -0.45 FS until 16
+settling codes and 256 codes after valid have been read, a 4 ns step 5.8 ns after clock
+344, and +0.45 FS for 16 settling codes and 256 codes, 617 clocks in all. The loop model
+runs the same staircase clock for clock after a 64-clock preroll, and the bench prints
+the largest difference of the two levels' means. Every simulation runs after the
+previous one, because signoff counts a command bench as one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Transistors, -0.45 and +0.45 FS
+     - Model, -0.45 and +0.45 FS
+     - Difference
+     - CPU time of the bench
+   * - tt
+     - -0.44922 and 0.44531
+     - -0.44531 and 0.44531
+     - 0.00391 FS
+     - 23.1 min
+   * - ss_hot
+     - -0.44922 and 0.44922
+     - -0.44922 and 0.44922
+     - 0 FS
+     - 21.5 min
+   * - ss_cold
+     - -0.44922 and 0.45312
+     - -0.44922 and 0.44922
+     - 0.00391 FS
+     - 23.4 min
+   * - ff_hot
+     - -0.44141 and 0.44531
+     - -0.44141 and 0.44531
+     - 0 FS
+     - 24.9 min
+
+tt and ff_hot ran on the cells before the DAC drivers were resized and before the model
+bench's quantizer deck took the clock gate, ss_hot and ss_cold on this revision, each with
+``signoff sim`` beside two to six other simulations. The transient costs about 2.15 CPU s a
+clock at ff_hot, so the 512 recorded codes alone take about 18 minutes, and the bench misses
+its budget of 20 CPU minutes a corner by a few minutes under load.

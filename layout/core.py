@@ -407,11 +407,10 @@ def ota():
                           b, a, b, a, end], "vdda")
     layout.add_row(row)
 
-    # second stage ABBA, reference diode, cascode bias mirror, power-down clamps
-    a = device(d, "M6", "outp stage1n vdda", 2)
-    b = device(d, "M7", "outn stage1p vdda", 2)
+    # second stage, reference diode, cascode bias mirror, power-down clamps
     row = Block("ota_stage2")
-    mos_row(row, "pmos", [a, b, b, a,
+    mos_row(row, "pmos", [device(d, "M6", "outp stage1n vdda"),
+                          device(d, "M7", "outn stage1p vdda"),
                           device(d, "M25", "cmref cmref vdda"),
                           device(d, "M17", "pcasc pcasc vdda"),
                           device(d, "M18", "vcasc pcasc vdda"),

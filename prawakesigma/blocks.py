@@ -20,33 +20,36 @@ class BlockError(RuntimeError):
 
 
 # ------------------------------------------------------------------ quantizer schedule
-SEARCH_STEPS = 12
+SEARCH_STEPS = 9             # rising search, ends on a 31 uV step
+FALL_STEPS = 7               # falling search, ends on a 16 uV step
 FIRST_STEP = 8e-3             # V, so the first search spans 16 mV either side of the design threshold
 SECOND_STEP = 1e-3            # V, the falling search starts from the rising threshold
-OVERDRIVES_MV = (0.1, 1.0, 5.0, 50.0)
+OVERDRIVES_MV = (0.1, 0.5, 1.0, 5.0, 50.0)
+CLOCK_TO_DAC_MV = 5.0         # overdrive of the clock-to-DAC figure
+RETIME_MV = 0.5               # overdrive of the retiming margin
 # Overdrive in mV for each clock after the search, with the transition it measures. Every
 # small overdrive follows a 50 mV decision of the other sign. Each 50 mV decision is held for a
 # second clock, because DAC2 takes more than a period to reach half its step at the slow corners.
 SEQUENCE = [(-50, None), (50, "rise"), (50, None), (-50, "fall"), (-50, None), (5, "rise"), (50, None),
             (-5, "fall"), (-50, None), (1, "rise"), (50, None), (-1, "fall"), (-50, None), (0.1, "rise"),
-            (50, None), (-0.1, "fall"), (-50, None)]
+            (50, None), (-0.1, "fall"), (-50, None), (0.5, "rise"), (50, None), (-0.5, "fall"), (-50, None)]
 
 
 def phase_start(unit):
     """First clock of the search and sequence of one comparator. The lo comparator follows the hi one."""
-    return 0 if unit == "hi" else 4 * SEARCH_STEPS + len(SEQUENCE) + 1
+    return 0 if unit == "hi" else 2 * (SEARCH_STEPS + FALL_STEPS) + len(SEQUENCE) + 1
 
 
 def trial_clocks(unit):
     """Clock index and first step of every search trial. Each trial follows a far decision."""
     base = phase_start(unit)
     trials = [(base + 2 * step + 1, FIRST_STEP / 2 ** step) for step in range(SEARCH_STEPS)]
-    trials += [(base + 2 * (SEARCH_STEPS + step) + 1, SECOND_STEP / 2 ** step) for step in range(SEARCH_STEPS)]
+    trials += [(base + 2 * (SEARCH_STEPS + step) + 1, SECOND_STEP / 2 ** step) for step in range(FALL_STEPS)]
     return trials
 
 
 def sequence_start(unit):
-    return phase_start(unit) + 4 * SEARCH_STEPS
+    return phase_start(unit) + 2 * (SEARCH_STEPS + FALL_STEPS)
 
 
 # ------------------------------------------------------------------ simulator logs
@@ -216,7 +219,9 @@ def quantizer(folder, vddd, dac2_steps, note=print):
     if not 0 < preamp["preamp_delay"] < TS:
         raise BlockError(f"quantizer: preamplifier delay of {preamp['preamp_delay']:.3g} s")
     waves = measure.read_wrdata(folder / "quantizer.dat")
-    return quantizer_figures(waves, preamp, vddd, dac2_steps, note)
+    figures = quantizer_figures(waves, preamp, vddd, dac2_steps, note)
+    figures.update(quantizer_timing(waves, vddd, note))
+    return figures
 
 
 def quantizer_figures(waves, preamp, vddd, dac2_steps, note=print):
@@ -227,28 +232,76 @@ def quantizer_figures(waves, preamp, vddd, dac2_steps, note=print):
     figures = {"preamp_delay": preamp["preamp_delay"], "preamp_gain": preamp["preamp_gain"]}
     timing = {}
     lags = []
+    skews = []
     p = measure.column(waves, "p")
     for unit, start in (("hi", 0.011), ("lo", -0.011)):
         found = servo_thresholds(time, edges, p, measure.column(waves, f"s{unit}"), unit, start)
         figures[f"th_{unit}"] = (found["rise"] + found["fall"]) / 2
         figures[f"hysteresis_{unit}"] = found["rise"] - found["fall"]
-        delays, unit_lags = edge_delays(waves, edges, unit, found, vddd, figures["preamp_delay"], dac2_steps, note)
+        delays, unit_lags, dac2_edges = edge_delays(waves, edges, unit, found, vddd, figures["preamp_delay"],
+                                                    dac2_steps, note)
         lags += unit_lags
         for direction, points in delays.items():
             points.sort()
             timing[(unit, direction)] = Timing(np.array([value for value, _ in points]),
                                                np.array([delay for _, delay in points]))
 
+        # Rise against fall at 50 mV, for DAC1 and DAC2 alike
+        skews.append(timing[(unit, "fall")].delay[-1] - timing[(unit, "rise")].delay[-1])
+        skews.append(dac2_edges["fall"] - dac2_edges["rise"])
+
     note(f"note: preamplifier delay {figures['preamp_delay'] * 1e9:.3f} ns and gain {figures['preamp_gain']:.2f}"
          " at 1 MHz, small signal with the comparators in reset; the delay is in every DAC edge")
     figures["timing"] = timing
     figures["tau"] = float(np.mean([timing[key].delay[-1] for key in timing]))
     figures["tau2"] = max(float(np.mean(lags)), 0.0) / math.log(2)
+    figures["edge_skew"] = max(skews, key=abs)
     for value in OVERDRIVES_MV:
         near = [delay for key in timing for overdrive, delay in zip(timing[key].overdrive, timing[key].delay)
                 if abs(overdrive - value * 1e-3) < 0.5 * value * 1e-3]
         if near:
             figures[f"edge_{value:g}mv"] = max(near)
+    return figures
+
+
+def quantizer_timing(waves, vddd, note=print):
+    """Clock pin to the latest DAC1 switch gate at 5 mV, and clkd less the latest decision at 0.5 mV.
+
+    Both follow a 50 mV decision of the other sign, for each comparator and direction, as the
+    loop sees them. A retiming point lost to kickback leaves the margin out rather than at zero.
+    """
+    time = measure.column(waves, "time")
+    pins = measure.rising_edges(time, measure.column(waves, "clk_pin"), vddd / 2)
+    if len(pins) < sequence_start("lo") + len(SEQUENCE):
+        raise BlockError(f"quantizer: {len(pins)} clock pin edges")
+    clkd = measure.column(waves, "xq.clkd")
+    to_dac, margins = [], []
+    for unit in ("hi", "lo"):
+        gates = [measure.column(waves, f"xd1{unit[0]}.{gate}_{unit}{leg}") for gate in ("gp", "gn") for leg in "pn"]
+        decision = measure.column(waves, f"xq.xc{unit}.sq")
+        for position, (overdrive, direction) in enumerate(SEQUENCE):
+            if direction is None or abs(overdrive) not in (CLOCK_TO_DAC_MV, RETIME_MV):
+                continue
+            begin = pins[sequence_start(unit) + position]
+            window = (time >= begin - 0.05e-9) & (time < begin + TS)
+            times = time[window]
+            if abs(overdrive) == CLOCK_TO_DAC_MV:
+                crossings = [crossing(times, gate[window], vddd / 2, None) for gate in gates]
+                if None in crossings:
+                    raise BlockError(f"quantizer: a DAC1 switch gate of {unit} did not switch at {overdrive} mV")
+                to_dac.append(max(crossings) - begin)
+                continue
+            decided = crossing(times, decision[window], vddd / 2, None)
+            retimed = crossing(times, clkd[window], vddd / 2, "rise")
+            if retimed is None:
+                raise BlockError(f"quantizer: clkd did not rise after clock {sequence_start(unit) + position}")
+            if decided is None:
+                note(f"note: {unit} made no {direction} decision at {overdrive} mV, so the retiming margin is left out")
+                continue
+            margins.append(retimed - decided)
+    figures = {"clk_to_dac": max(to_dac)}
+    if len(margins) == 4:
+        figures["retime_margin"] = min(margins)
     return figures
 
 
@@ -283,6 +336,7 @@ def edge_delays(waves, edges, unit, found, vddd, preamp_delay, dac2_steps, note=
     dac2 = measure.column(waves, f"i2{unit}")
     delays = {"rise": [], "fall": []}
     lags = []
+    dac2_edges = {}
     for position, (overdrive, direction) in enumerate(SEQUENCE):
         if direction is None:
             continue
@@ -315,4 +369,5 @@ def edge_delays(waves, edges, unit, found, vddd, preamp_delay, dac2_steps, note=
             if dac2_edge is None:
                 raise BlockError(f"quantizer: DAC2 unit {unit} did not reach half its step in two periods")
             lags.append(dac2_edge - dac_edge)
-    return delays, lags
+            dac2_edges[direction] = dac2_edge - begin + preamp_delay
+    return delays, lags, dac2_edges

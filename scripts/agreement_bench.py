@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# agreement_bench.py  Loop model against transistors at one corner
+# agreement_bench.py  Loop model against transistors on a DC staircase
 # ==============================================================================
 
 import argparse
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -15,92 +13,125 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
-from prawakesigma import measure, spread  # noqa: E402
+from prawakesigma import measure  # noqa: E402
 from prawakesigma.blocks import BlockError, block_figures  # noqa: E402
-from prawakesigma.loop import FULL_SCALE, TS, CellError, read_threshold_sigma  # noqa: E402
+from prawakesigma.loop import FULL_SCALE, TS, CellError  # noqa: E402
 from prawakesigma.model import simulate  # noqa: E402
 
-BENCHES = ROOT / "benches"
+TEMPLATE = ROOT / "benches" / "dc.sp"
+DECK = "agreement"
 
-# ------------------------------------------------------------------ records
-INPUTS_FS = (-0.5, 0.125, 0.5)
+# ------------------------------------------------------------------ staircase
+LEVELS_FS = (-0.45, 0.45)
+SETTLE = 16
 CODES = 256
 READ_DELAY = 0.8 * TS
 PREROLL = 64              # model clocks ahead of the first code, as the reset holds the loop at zero
-DC_STOP_US = 5.2          # valid near 1.09 us, 256 codes after it
-TONE_CODES = 512
-TONE_HZ = 125e3
-VARIANTS = 30
+FIRST_EDGE = 5.05e-9      # 50% point of the first rising clock edge in dc.sp
+STEP_AFTER = 344          # valid rises on edge 69 and the first level ends on edge 340, so valid may slip 3 clocks
+STEP_DELAY = 5.8e-9       # ramp start after that edge, clear of the decision and the DAC edges
+STEP_RAMP = 4e-9
+TAIL = 7.5e-9
 
 
 class AgreementError(RuntimeError):
     pass
 
 
-# ------------------------------------------------------------------ transistor decks
 def label(level_fs):
     return f"{level_fs:+.3f}".replace("+", "p").replace("-", "m").replace(".", "p")
 
 
-def dc_deck(folder, header, netlist, level_fs):
-    """The dc deck at another input and record length."""
-    template = BENCHES / "dc.sp"
-    text = template.read_text()
-    side = level_fs * FULL_SCALE / 2
-    name = f"dc_{label(level_fs)}"
+def edge(index):
+    return FIRST_EDGE + index * TS
+
+
+def step_time():
+    return edge(STEP_AFTER) + STEP_DELAY + STEP_RAMP / 2
+
+
+def stop_time():
+    last = STEP_AFTER + SETTLE + CODES
+    return edge(last) + READ_DELAY + TAIL
+
+
+# ------------------------------------------------------------------ code picking
+def level_codes(times, codes, step, settle=SETTLE, count=CODES):
+    """Codes of the two levels of a staircase record, each count codes after settle codes.
+
+    times are the clock edges of the codes, the first level's starting at valid, and step is
+    the time of the input step. Codes between the first level's record and the step are left
+    out, and so are those after the second level's record.
+    """
+    times = np.asarray(times, dtype=float)
+    codes = np.asarray(codes)
+    if times.ndim != 1 or codes.shape != times.shape:
+        raise measure.MeasureError("codes and edge times differ in shape")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("edge times do not increase")
+    if not np.all(np.isin(codes, (-1, 0, 1))):
+        raise measure.MeasureError("codes must be -1, 0 or +1")
+    before = codes[times < step]
+    after = codes[times > step]
+    for name, part in (("before", before), ("after", after)):
+        if len(part) < settle + count:
+            raise measure.MeasureError(f"{len(part)} codes {name} the step, {settle + count} needed")
+    return before[settle:settle + count], after[settle:settle + count]
+
+
+# ------------------------------------------------------------------ transistor deck
+def source(name, node, sign):
+    first, second = (0.6 + sign * level * FULL_SCALE / 2 for level in LEVELS_FS)
+    start = step_time() - STEP_RAMP / 2
+    return (f"{name:<7} {node:<7} 0  pwl(0 {first:.6f} {start * 1e9:.4f}n {first:.6f} "
+            f"{(start + STEP_RAMP) * 1e9:.4f}n {second:.6f})")
+
+
+def deck(folder, header, netlist):
+    text = TEMPLATE.read_text()
     replaced = {
-        "Vsp     sp      0  0.6625": f"Vsp     sp      0  {0.6 + side:.6f}",
-        "Vsn     sn      0  0.5375": f"Vsn     sn      0  {0.6 - side:.6f}",
-        ".tran 1n 9.15u": f".tran 1n {DC_STOP_US}u",
-        "wrdata dc.dat": f"wrdata {name}.dat",
+        "Vsp     sp      0  0.6625": source("Vsp", "sp", +1),
+        "Vsn     sn      0  0.5375": source("Vsn", "sn", -1),
+        ".tran 1n 9.15u": f".tran 1n {stop_time() * 1e9:.2f}n",
+        "wrdata dc.dat": f"wrdata {DECK}.dat",
     }
     for old, new in replaced.items():
         if old not in text:
-            raise AgreementError(f"benches/dc.sp has no line '{old}'")
+            raise AgreementError(f"{TEMPLATE.relative_to(ROOT)} has no line '{old}'")
         text = text.replace(old, new)
-    deck = folder / f"{name}.sp"
-    deck.write_text(model_bench.deck_text(template, header, netlist, text,
-                                          f"prawakesigma agreement: mean of {CODES} codes at {level_fs:+.3f} FS"))
-    return deck
+
+    # comments of the template that no longer hold
+    stale = ("* 62.5 mV per side", "* The mean of 512 codes", "* takes a third fewer", "* code is read near")
+    text = "\n".join(line for line in text.split("\n") if not line.startswith(stale))
+
+    path = folder / f"{DECK}.sp"
+    title = f"prawakesigma agreement: {LEVELS_FS[0]:+.2f} FS then {LEVELS_FS[1]:+.2f} FS, {CODES} codes each"
+    path.write_text(model_bench.deck_text(TEMPLATE, header, netlist, text, title))
+    return path
 
 
-def tone_deck(folder, header, netlist):
-    template = BENCHES / "tone.sp"
-    text = template.read_text()
-    if "wrdata tone.dat" not in text:
-        raise AgreementError("benches/tone.sp writes no tone.dat")
-    deck = folder / "tone_agreement.sp"
-    deck.write_text(model_bench.deck_text(template, header, netlist, text.replace("wrdata tone.dat",
-                                                                                   "wrdata tone_agreement.dat")))
-    return deck
-
-
-def transistor_codes(deck, vddd, count):
-    waves = measure.read_wrdata(deck.with_suffix(".dat"))
+def transistor_record(path, vddd):
+    """Edge times and codes from the first code after valid to the last code the run holds."""
+    waves = measure.read_wrdata(path)
+    time = measure.column(waves, "time")
     start = measure.first_time(waves, "valid", vddd / 2) - READ_DELAY
-    codes = measure.sample_codes(waves, vddd, start, count, READ_DELAY)
-    edges = measure.rising_edges(measure.column(waves, "time"), measure.column(waves, "clk"), vddd / 2)
-    return codes, float(edges[edges >= start][0])
+    edges = measure.rising_edges(time, measure.column(waves, "clk"), vddd / 2)
+    edges = edges[(edges >= start) & (edges + READ_DELAY <= time[-1])]
+    codes = measure.sample_codes(waves, vddd, start, len(edges), READ_DELAY)
+    return edges, codes
 
 
 # ------------------------------------------------------------------ model
-def model_mean(circuit, level_fs, density):
-    vin = np.full(PREROLL + CODES, level_fs * FULL_SCALE)
+def model_record(circuit, density, before, after):
+    """Codes of the loop model on the same staircase, clock for clock after its preroll."""
+    vin = np.concatenate([np.full(PREROLL + before, LEVELS_FS[0] * FULL_SCALE),
+                          np.full(after, LEVELS_FS[1] * FULL_SCALE)])
     run = simulate(circuit, vin, model_bench.JITTER_RMS, density, model_bench.NOISE_SEED)
-    return float(run.codes[PREROLL:].mean())
-
-
-def tone_gap(circuit, density, codes, first_edge):
-    record = spread.Record(count=TONE_CODES, tone_hz=TONE_HZ, phase=2 * math.pi * TONE_HZ * first_edge)
-    transistor = measure.in_band_noise_dbfs(codes, record.cycles, record.band_bins, record.phase)
-    sigma = read_threshold_sigma(model_bench.THRESHOLD_SIGMA)
-    noise, percentiles = spread.tone_spread(circuit, record, density, sigma, variants=VARIANTS,
-                                            jitter_rms=model_bench.JITTER_RMS)
-    return transistor, percentiles, spread.rank(transistor, noise)
+    return np.arange(before + after) * TS, run.codes[PREROLL:], (before - 0.5) * TS
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Loop model against transistors at the corner")
+    parser = argparse.ArgumentParser(description="Loop model against transistors on a DC staircase")
     parser.add_argument("--reuse", action="store_true", help="read the runs already in SIGNOFF_DIR")
     arguments = parser.parse_args()
     try:
@@ -108,52 +139,34 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         vddd = float(env["SIGNOFF_VDDD"])
         temperature = float(env["SIGNOFF_TEMP"])
-        typical = os.environ.get("SIGNOFF_CORNER") == "tt"
         header = Path(env["SIGNOFF_HEADER"]).resolve()
         netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
-        dc_decks = {level: dc_deck(folder, header, netlist, level) for level in INPUTS_FS}
-        tone = tone_deck(folder, header, netlist) if typical else None
-        if not arguments.reuse:
-            (folder / "quantizer_stimulus.spice").write_text(model_bench.stimulus(vddd))
-            blocks_decks = {name: model_bench.write_deck(name, folder, header, netlist)
-                            for name in ("quantizer", "passives", "int1")}
 
-            # Every long run starts at once, the two short block decks one after the other
-            long_runs = [(deck, *model_bench.start(deck)) for deck in [*dc_decks.values(), blocks_decks["quantizer"]]]
-            if tone:
-                long_runs.append((tone, *model_bench.start(tone)))
-            for name in ("passives", "int1"):
-                model_bench.finish(blocks_decks[name], *model_bench.start(blocks_decks[name]))
-            for deck, process, log in long_runs:
-                model_bench.finish(deck, process, log)
+        # One simulation at a time, since signoff counts a command bench as one core
+        staircase = deck(folder, header, netlist)
+        if not arguments.reuse:
+            model_bench.block_runs(folder, header, netlist, vddd)
+            model_bench.finish(staircase, *model_bench.start(staircase))
 
         blocks = block_figures(folder, temperature, vddd)
         density = blocks["noise_power"] / model_bench.BAND_HZ
         circuit = model_bench.circuit_of(blocks)
 
-        errors = []
-        for level, deck in dc_decks.items():
-            transistor = float(transistor_codes(deck, vddd, CODES)[0].mean())
-            model = model_mean(circuit, level, density)
-            errors.append(abs(model - transistor))
-            print(f"transistor_mean_{label(level)} = {transistor:.5f}")
-            print(f"model_mean_{label(level)} = {model:.5f}")
-        if tone:
-            codes, first_edge = transistor_codes(tone, vddd, TONE_CODES)
-            transistor, percentiles, share = tone_gap(circuit, density, codes, first_edge)
+        times, codes = transistor_record(staircase.with_suffix(".dat"), vddd)
+        step = step_time()
+        transistor = level_codes(times, codes, step)
+        before, after = int(np.sum(times < step)), int(np.sum(times > step))
+        model = level_codes(*model_record(circuit, density, before, after))
     except (AgreementError, BlockError, CellError, measure.MeasureError, OSError, ValueError) as error:
         print(f"agreement_bench: {error}", file=sys.stderr)
         return 1
 
+    errors = []
+    for level, measured, modelled in zip(LEVELS_FS, transistor, model):
+        errors.append(abs(modelled.mean() - measured.mean()))
+        print(f"transistor_mean_{label(level)} = {measured.mean():.5f}")
+        print(f"model_mean_{label(level)} = {modelled.mean():.5f}")
     print(f"dc_transfer_error_fs = {max(errors):.5f}")
-    if tone:
-        print("* in-band noise of the 512-code tone at -6 dBFS against seeded model variants, each with")
-        print("* its thresholds and time constants drawn within their sigma and the model's noise on")
-        print(f"tone_noise_dbfs = {transistor:.3f}")
-        print(f"model_p90_dbfs = {percentiles[90]:.3f}")
-        print(f"model_median_dbfs = {percentiles[50]:.3f}")
-        print(f"tone_rank_pct = {share:.1f}")
-        print(f"tone_noise_headroom_db = {percentiles[90] - transistor:.3f}")
     return 0
 
 

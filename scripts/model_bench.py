@@ -38,6 +38,8 @@ SEARCH_OPEN = 5e-9            # servo window after each clock edge
 SEARCH_RAMP = 0.2e-9
 SEARCH_FLAT = 2.8e-9
 OFFSET_AT = 2.5e-9            # overdrive steps change this long after the previous edge
+TRAN_STEP = 0.5e-9            # also the largest step, so the DAC2 lag is read to about 1%
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 # ------------------------------------------------------------------ decks
@@ -124,12 +126,13 @@ def stimulus(vddd):
     stop = edge(sequence_start("lo") + len(SEQUENCE)) + 1e-9
     return "\n".join([
         "* written by scripts/model_bench.py",
+        f".include {STANDARD_CELLS}",
         f"Vclk clk_src 0 pulse(0 {vddd} {CLOCK_DELAY * 1e9:.4f}n 100p 100p {TS / 2 * 1e9 - 0.1:.4f}n {TS * 1e9:.4f}n)",
         pwl("Vratehi", "rate_hi", rates["hi"]),
         pwl("Vratelo", "rate_lo", rates["lo"]),
         pwl("Vsel", "sel", select),
         pwl("Voff", "off", offset),
-        f".tran 50p {stop * 1e9:.3f}n 0 100p",
+        f".tran {TRAN_STEP * 1e9:g}n {stop * 1e9:.3f}n",
         "",
     ])
 
@@ -157,6 +160,9 @@ def report(blocks, sndr, run, extra=()):
     lines = [
         ("sndr_db", sndr),
         *extra,
+        ("clk_to_dac_ns", blocks["clk_to_dac"] * 1e9),
+        *((("retime_margin_ns", blocks["retime_margin"] * 1e9),) if "retime_margin" in blocks else ()),
+        ("edge_skew_ps", blocks["edge_skew"] * 1e12),
         ("tau_ns", blocks["tau"] * 1e9),
         ("th_hi_mv", blocks["th_hi"] * 1e3),
         ("th_lo_mv", blocks["th_lo"] * 1e3),

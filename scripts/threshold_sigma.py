@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# threshold_sigma.py  Threshold spread from the quantizer mismatch run
+# threshold_sigma.py  Threshold spread from the model bench mismatch run
 # ==============================================================================
 
 import argparse
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-COMMAND = "signoff sim signoff/prawakesigma.toml quantizer --corner tt --samples 20 --out build/threshold_sigma"
+COMMAND = "signoff sim signoff/prawakesigma.toml model --corner tt --samples 20 --out build/threshold_sigma"
 SAMPLES = 20
 
 
@@ -34,15 +34,14 @@ def figure(log, name):
 
 
 def thresholds(folder, corner, count):
-    """Servo thresholds of every mismatch sample, in sample order.
+    """Thresholds at p of every mismatch sample, in sample order, each the mean of its rising and falling one.
 
-    The servo ends on a 16 uV step. The bench takes its taps from sources, so
-    the means written below are not those of qref's taps; only the spread is used.
+    The model bench's servo ends on a 31 uV step for the rising threshold and a 16 uV step for the falling one.
     """
-    logs = sorted(folder.glob(f"{corner}_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    logs = sorted(folder.glob(f"{corner}_sample_*/command.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
     if len(logs) != count:
         raise SigmaError(f"{folder}: {len(logs)} sample runs at {corner}, {count} expected")
-    return np.array([[figure(log, "servo_hi_mv"), figure(log, "servo_lo_mv")] for log in logs])
+    return np.array([[figure(log, "th_hi_mv"), figure(log, "th_lo_mv")] for log in logs])
 
 
 def statistics(values):
@@ -65,14 +64,14 @@ def write(path, rows):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Threshold spread from the quantizer mismatch run")
+    parser = argparse.ArgumentParser(description="Threshold spread from the model bench mismatch run")
     parser.add_argument("run", type=Path, help="the output folder of the signoff sim command")
     parser.add_argument("csv", type=Path)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     arguments = parser.parse_args()
     try:
-        values = thresholds(arguments.run / "spec" / "quantizer", arguments.corner, arguments.samples)
+        values = thresholds(arguments.run / "spec" / "model", arguments.corner, arguments.samples)
     except (SigmaError, OSError) as error:
         print(f"threshold_sigma: {error}", file=sys.stderr)
         return 1

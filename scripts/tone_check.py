@@ -21,8 +21,8 @@ READ_DELAY = 0.8 * TS
 TONE_HZ = 125e3
 BAND_BINS = round(1e6 * RECORD * TS)
 TOLERANCES = {"tone_probe": "3e-4", "tone_probe_fine": "1e-4"}
-# allowance of each run in minutes: the tone bench's own at 3e-4, and about twice that at 1e-4,
-# which takes about twice the time points
+# allowance of each run in minutes, about twice as long at 1e-4, which takes about twice the
+# time points
 MINUTES = {"tone_probe": 140, "tone_probe_fine": 280}
 
 

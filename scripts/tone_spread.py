@@ -32,10 +32,10 @@ def circuit_from(arguments):
 
 def main():
     parser = argparse.ArgumentParser(description="Transistor tone record against seeded model variants")
-    parser.add_argument("codes", type=Path, help="tone_codes.txt written by the tone bench's post")
+    parser.add_argument("codes", type=Path, help="tone_codes.txt written by the tone bench")
     parser.add_argument("--blocks", type=Path, default=ROOT / "data" / "corner_blocks.csv")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--run", type=Path, help="model bench run folder, in place of --blocks")
+    parser.add_argument("--run", type=Path, help="model or tone bench run folder, in place of --blocks")
     parser.add_argument("--phase", type=float, help="input phase at the first code, rad; from the codes if left out")
     parser.add_argument("--variants", type=int, default=30)
     parser.add_argument("--sigma", type=Path, default=ROOT / "data" / "threshold_sigma.csv")

@@ -254,7 +254,7 @@ def test_dac_edges_against_overdrive():
     figures = quantizer_figures(quantizer_waves(), notes)
     preamp = PREAMP["preamp_delay"]
     for (unit, direction), timing in figures["timing"].items():
-        assert list(timing.overdrive) == pytest.approx([0.1e-3, 1e-3, 5e-3, 50e-3], abs=1e-9)
+        assert list(timing.overdrive) == pytest.approx([0.1e-3, 0.5e-3, 1e-3, 5e-3, 50e-3], abs=1e-9)
         assert timing.delay[-1] == pytest.approx(DELAY[direction] + 2e-12 + preamp, abs=1e-13)
     assert figures["tau"] == pytest.approx(1.7e-9 + 2e-12 + preamp, abs=1e-13)
     assert figures["edge_0.1mv"] == pytest.approx(1.8e-9 + 1e-9 + preamp, abs=1e-13)
@@ -264,10 +264,16 @@ def test_dac_edges_against_overdrive():
                      " in reset; the delay is in every DAC edge"]
 
 
+def test_edge_skew_is_fall_less_rise_with_its_sign(monkeypatch):
+    assert quantizer_figures(quantizer_waves())["edge_skew"] == pytest.approx(0.2e-9, abs=1e-13)
+    monkeypatch.setitem(DELAY, "rise", 1.85e-9)
+    assert quantizer_figures(quantizer_waves())["edge_skew"] == pytest.approx(-0.05e-9, abs=1e-13)
+
+
 def test_smallest_overdrive_lost_to_kickback_is_left_out():
     notes = []
     figures = quantizer_figures(quantizer_waves(actual={("hi", 13): -0.05e-3}), notes)
-    assert list(figures["timing"]["hi", "rise"].overdrive) == pytest.approx([1e-3, 5e-3, 50e-3], abs=1e-9)
+    assert list(figures["timing"]["hi", "rise"].overdrive) == pytest.approx([0.5e-3, 1e-3, 5e-3, 50e-3], abs=1e-9)
     assert notes[0] == "note: hi rise at 0.1 mV left out, p was -0.050 mV from the threshold"
 
 
@@ -308,6 +314,96 @@ def test_quantizer_run_files_must_be_there(tmp_path):
     (tmp_path / "quantizer.log").write_text("preamp_delay = 2.0e-8\npreamp_gain = 5.0\n")
     with pytest.raises(blocks.BlockError, match="preamplifier delay"):
         blocks.quantizer(tmp_path, VDDD, DAC2_STEPS)
+
+
+# ------------------------------------------------------------------ clock to DAC and retiming
+PIN_LEAD = 0.06e-9
+GATES = [f"xd1{unit[0]}.{gate}_{unit}{leg}" for unit in ("hi", "lo") for gate in ("gp", "gn") for leg in "pn"]
+
+
+def timing_waves(gate_delay=None, decision_delay=None, silent=()):
+    """Pin, clkd, SR latch and DAC1 gate waves whose delays from the pin edge are known.
+
+    gate_delay and decision_delay map (wave, position) to a delay; the rest take 2.0 ns and
+    1.4 ns, and clkd rises 1.6 ns after every pin edge.
+    """
+    gate_delay, decision_delay = gate_delay or {}, decision_delay or {}
+    clocks = blocks.sequence_start("lo") + len(blocks.SEQUENCE) + 1
+    time = np.arange(0, edge_at(clocks), STEP / 5)
+    pins = [edge_at(clock) - PIN_LEAD for clock in range(clocks)]
+    waves = {"time": time}
+    waves["clk_pin"] = ramps(time, 0.0, [(pin + shift, level) for pin in pins
+                                         for shift, level in ((0.0, VDDD), (TS / 2, 0.0))])
+    waves["xq.clkd"] = ramps(time, 0.0, [(pin + shift, level) for pin in pins
+                                         for shift, level in ((1.6e-9, VDDD), (TS / 2 + 1.6e-9, 0.0))])
+    for unit in ("hi", "lo"):
+        start = blocks.sequence_start(unit)
+        steps = [(position, overdrive > 0) for position, (overdrive, direction) in enumerate(blocks.SEQUENCE) if direction]
+        names = [name for name in GATES if name.endswith(unit + "p") or name.endswith(unit + "n")]
+        for name in names + [f"xq.xc{unit}.sq"]:
+            default = 1.4e-9 if name.endswith(".sq") else 2.0e-9
+            delays = decision_delay if name.endswith(".sq") else gate_delay
+            changes = [(pins[start + position] + delays.get((name, position), default), VDDD * high)
+                       for position, high in steps]
+            waves[name] = ramps(time, 0.0, [] if name in silent else changes)
+    return waves
+
+
+def position_of(overdrive):
+    return next(index for index, (value, _) in enumerate(blocks.SEQUENCE) if value == overdrive)
+
+
+def test_clock_to_dac_is_the_latest_gate_at_5mv():
+    late = {("xd1l.gn_lon", position_of(-5)): 2.3e-9, ("xd1h.gp_hip", position_of(5)): 2.2e-9,
+            ("xd1h.gp_hip", position_of(1)): 2.9e-9}
+    figures = blocks.quantizer_timing(timing_waves(gate_delay=late), VDDD)
+    assert figures["clk_to_dac"] == pytest.approx(2.3e-9, abs=2e-12)
+    swapped = {("xd1l.gn_lon", position_of(-5)): 2.2e-9, ("xd1h.gp_hip", position_of(5)): 2.3e-9}
+    assert blocks.quantizer_timing(timing_waves(gate_delay=swapped), VDDD)["clk_to_dac"] == pytest.approx(2.3e-9, abs=2e-12)
+
+
+def test_retiming_margin_is_the_latest_decision_at_half_a_millivolt():
+    late = {("xq.xclo.sq", position_of(-0.5)): 1.55e-9, ("xq.xchi.sq", position_of(0.5)): 1.5e-9,
+            ("xq.xchi.sq", position_of(0.1)): 1.7e-9}
+    figures = blocks.quantizer_timing(timing_waves(decision_delay=late), VDDD)
+    assert figures["retime_margin"] == pytest.approx(0.05e-9, abs=2e-12)
+    swapped = {("xq.xclo.sq", position_of(-0.5)): 1.5e-9, ("xq.xchi.sq", position_of(0.5)): 1.55e-9}
+    assert blocks.quantizer_timing(timing_waves(decision_delay=swapped), VDDD)["retime_margin"] == pytest.approx(0.05e-9, abs=2e-12)
+
+
+def test_decision_after_clkd_gives_a_negative_margin():
+    late = {("xq.xchi.sq", position_of(-0.5)): 1.75e-9}
+    assert blocks.quantizer_timing(timing_waves(decision_delay=late), VDDD)["retime_margin"] == pytest.approx(-0.15e-9, abs=2e-12)
+
+
+def test_lost_retiming_decision_leaves_the_margin_out():
+    notes = []
+    waves = timing_waves()
+    start = blocks.sequence_start("lo") + position_of(-0.5)
+    # the -0.5 mV fall is the last decision of the sequence, so the latch simply stays high
+    waves["xq.xclo.sq"] = np.where(waves["time"] < edge_at(start) - 1e-9, waves["xq.xclo.sq"], VDDD)
+    figures = blocks.quantizer_timing(waves, VDDD, notes.append)
+    assert "retime_margin" not in figures
+    assert notes == ["note: lo made no fall decision at -0.5 mV, so the retiming margin is left out"]
+
+
+def test_silent_dac_gate_fails():
+    with pytest.raises(blocks.BlockError, match="did not switch"):
+        blocks.quantizer_timing(timing_waves(silent=("xd1h.gn_hin",)), VDDD)
+
+
+def test_short_timing_run_fails():
+    waves = timing_waves()
+    kept = waves["time"] < edge_at(60)
+    with pytest.raises(blocks.BlockError, match="clock pin edges"):
+        blocks.quantizer_timing({name: values[kept] for name, values in waves.items()}, VDDD)
+
+
+def test_timing_without_its_waves_fails():
+    waves = timing_waves()
+    del waves["xq.clkd"]
+    with pytest.raises(measure.MeasureError, match="no waveform"):
+        blocks.quantizer_timing(waves, VDDD)
 
 
 def test_corner_conditions_from_header(tmp_path):

@@ -16,10 +16,10 @@ def sample_logs(folder, high, low, corner="tt"):
     for number, (value_high, value_low) in enumerate(zip(high, low), start=1):
         run = folder / f"{corner}_sample_{number}"
         run.mkdir(parents=True)
-        (run / "run.log").write_text(
-            f"tdec_5mv_ns         =  1.41815e+00\n"
-            f"servo_hi_mv         =  {value_high}\n"
-            f"servo_lo_mv         =  {value_low}\n")
+        (run / "command.log").write_text(
+            f"sndr_db = 59.1\n"
+            f"th_hi_mv = {value_high}\n"
+            f"th_lo_mv = {value_low}\n")
 
 
 # ------------------------------------------------------------------ known answers
@@ -74,8 +74,8 @@ def test_garbled_value_fails(tmp_path):
 
 def test_missing_figure_fails(tmp_path):
     sample_logs(tmp_path, [11.0, 12.0], [-11.0, -11.0])
-    log = tmp_path / "tt_sample_2" / "run.log"
-    log.write_text(log.read_text().replace("servo_lo_mv", "servo_lox"))
+    log = tmp_path / "tt_sample_2" / "command.log"
+    log.write_text(log.read_text().replace("th_lo_mv", "th_lox"))
     with pytest.raises(threshold_sigma.SigmaError):
         threshold_sigma.thresholds(tmp_path, "tt", 2)
 

@@ -26,7 +26,12 @@ Vrefn    refn_src  0  0.35
 Rrefp    refp_src  vrefp  2
 Rrefn    refn_src  vrefn  2
 Vzero    zero      0  0
-Rclk     clk_src   clk  50
+Vpdn     pd_n      0  {vddd}
+Rclk     clk_src   clk_pin  50
+Xgate    clk       clk_pin  pd_n vddd 0 sg13g2_and2_1
+
+* The sequencer's clock gate is the other load on the gated clock
+Xseqclk  seq_gclk  clk      0    vddd 0 sg13g2_lgcp_1
 Xsrc     ibias     zero vbsup 0 bench_bias
 Xbias    ibias     zero nbias vdda 0 bias
 
@@ -74,7 +79,10 @@ Vd2hn    d2hn  0  0.6
 Vd2lp    d2lp  0  0.6
 Vd2ln    d2ln  0  0.6
 
-.save v(clk) v(qhi) v(qlo) v(shi) v(slo) v(pp) v(pn) v(thp) v(thn) v(xq.ap) v(xq.an)
+.save v(clk_pin) v(clk) v(qhi) v(qlo) v(shi) v(slo) v(pp) v(pn) v(xq.ap) v(xq.an)
++ v(xq.clkd) v(xq.xchi.sq) v(xq.xclo.sq)
++ v(xd1h.gp_hip) v(xd1h.gn_hip) v(xd1h.gp_hin) v(xd1h.gn_hin)
++ v(xd1l.gp_lop) v(xd1l.gn_lop) v(xd1l.gp_lon) v(xd1l.gn_lon)
 + i(vd1hp) i(vd1hn) i(vd1lp) i(vd1ln) i(vd2hp) i(vd2hn) i(vd2lp) i(vd2ln)
 
 .control
@@ -84,10 +92,9 @@ let i1hi = i(vd1hn) - i(vd1hp)
 let i1lo = i(vd1ln) - i(vd1lp)
 let i2hi = i(vd2hn) - i(vd2hp)
 let i2lo = i(vd2ln) - i(vd2lp)
-let taps = v(thp) - v(thn)
 set wr_singlescale
 set wr_vecnames
-wrdata quantizer.dat v(clk) v(qhi) v(qlo) v(shi) v(slo) p i1hi i1lo i2hi i2lo taps
+wrdata quantizer.dat v(clk_pin) v(clk) v(qhi) v(qlo) v(shi) v(slo) p i1hi i1lo i2hi i2lo v(xq.clkd) v(xq.xchi.sq) v(xq.xclo.sq) v(xd1h.gp_hip) v(xd1h.gn_hip) v(xd1h.gp_hin) v(xd1h.gn_hin) v(xd1l.gp_lop) v(xd1l.gn_lop) v(xd1l.gp_lon) v(xd1l.gn_lon)
 
 * preamplifier delay at 1 MHz, from p to the outputs of the p preamplifier,
 * with the comparators in reset
