@@ -22,6 +22,11 @@ Vpd     pd_src  0  pwl(0 {vddd} 50n {vddd} 51n 0)
 * takes a third fewer time points than the 3e-4 of the other decks. The last
 * code is read near 9.08 us.
 .option reltol=1e-3
+
+* KLU in place of the sparse solver. At ff_hot the sparse factorisation took five
+* times as long as at tt and KLU halved the run with the same time points. The
+* whole-modulator decks hold no .noise, which KLU breaks.
+.options klu
 .tran 1n 9.15u
 .save v(clk) v(d_hi) v(d_lo) v(valid)
 

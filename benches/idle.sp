@@ -14,6 +14,10 @@ Vsn     sn      0  0.6
 Vpd     pd_src  0  {vddd}
 Vclk    clk_src 0  pulse(0 {vddd} 5n 100p 100p 7.7125n 15.625n 96)
 
+* KLU in place of the sparse solver. At ff_hot the sparse factorisation took five
+* times as long as at tt and KLU halved the run with the same time points. The
+* whole-modulator decks hold no .noise, which KLU breaks.
+.options klu
 .tran 1n 2.5u
 .save v(clk) v(ibias) i(vvdda) i(vvddd) i(vbsup) i(vrefp) i(vrefn)
 

@@ -14,6 +14,10 @@ Vsn     sn      0  sin(0.6 -0.125 125k 0 0 0)
 Vclk    clk_src 0  pulse(0 {vddd} 5n 100p 100p 7.7125n 15.625n)
 Vpd     pd_src  0  pwl(0 {vddd} 50n {vddd} 51n 0)
 
+* KLU in place of the sparse solver. At ff_hot the sparse factorisation took five
+* times as long as at tt and KLU halved the run with the same time points. The
+* whole-modulator decks hold no .noise, which KLU breaks.
+.options klu
 .tran 1n 9.4u
 .save v(clk) v(d_hi) v(d_lo) v(valid) v(vrefp) v(vrefn)
 + v(xdut.vgp) v(xdut.vgn) v(xdut.xp) v(xdut.xn) v(xdut.pp) v(xdut.pn) v(xdut.thp) v(xdut.thn)

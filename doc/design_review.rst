@@ -54,9 +54,8 @@ names the run that covers it, and says plainly where that run does not exist yet
      - high
      - Load at p at most 0.5 pF per side, inside the loop fit and the model.
      - The model bench fits the load at p from the cells (384 to 447 fF per side over the
-       corners, in the CI run of e033b0c). The agreement bench gives 0.0039 FS between
-       model and transistors at tt (make agreement on the cells of commit bf5aeb6). It is not
-       in the sign-off, for CI time, so the row model_agreement is open.
+       corners, in the CI run of e033b0c). The agreement bench runs at every corner in the
+       sign-off, CI_RUN_AGREEMENT.
    * - R5
      - With a floating C3, comparator kickback moves the common mode of p but not of the
        threshold taps, so the thresholds shift.
@@ -199,9 +198,10 @@ below with the fix that was made and the run that now covers it.
      - scripts/tone_spread.py runs 30 seeded model variants on the transistor record, and
        make tone-check probes DAC1 charge, virtual ground and references at reltol 3e-4 and
        1e-4.
-     - The own row tone_agreement of the agreement bench: the transistor tone lies at the
-       30th percentile of 30 seeded model variants, 5.32 dB below their 90th percentile
-       (make agreement at tt on the cells of commit bf5aeb6, outside the sign-off). make
+     - The own row tone_agreement of the tone bench, in the sign-off since this revision
+       (CI_RUN_TONE). Before, on the cells of commit bf5aeb6 outside the sign-off, the
+       transistor tone lay at the 30th percentile of 30 seeded model variants, 5.32 dB
+       below their 90th percentile. make
        tone-check on the cells of commit bf5aeb6 gives 54.01 dB at reltol 3e-4 and 52.11 dB
        at 1e-4 (in-band noise -60.12 and -58.17 dBFS); the codes of the two runs agree up
        to clock 116 of 512 and then part, and both records lie below the median of the
@@ -214,7 +214,8 @@ below with the fix that was made and the run that now covers it.
      - Profiled. The sequencer's transistors took 65% of the time on the first cut and 11%
        on the drawn core. The dc deck runs the sequencer's event-driven model at reltol
        1e-3, wake runs at reltol 1e-3, and the quantizer bench lost an unused second
-       quantizer. The tone keeps the sequencer on kit cells and reltol 3e-4.
+       quantizer. The tone runs the event-driven sequencer at reltol 3e-4 since this
+       revision.
      - doc/simulation_time.rst, tests/test_seq_model.py, and the CI time printed by .ci/run.
    * - F6
      - Clock to DAC of 2.90 ns at ss_hot, 3% from the limit before extraction.
@@ -260,8 +261,7 @@ more against the specification. Its findings and their state are listed below.
      - One 512-code record is a lottery against a 3 dB agreement row.
      - The transistor record is held against 30 seeded model variants.
      - scripts/tone_spread.py on the tone codes of the CI run of commit 69dd357, and the own
-       row tone_agreement of the agreement bench (5.32 dB at tt, make agreement on the cells
-       of commit bf5aeb6), which is outside the sign-off.
+       row tone_agreement of the tone bench in the sign-off (CI_RUN_TONE).
    * - V4
      - One-sided threshold rows miss the slow corner.
      - Two own rows: spacing 3 sigma narrow at ff_hot, 3 sigma wide at ss_hot.
@@ -269,6 +269,60 @@ more against the specification. Its findings and their state are listed below.
    * - V5
      - The agreement bench's inner runs would oversubscribe the cores.
      - Its inner runs count against the sign-off cores.
-     - The bench starts its three DC runs, its block decks and, at tt, its tone together,
-       five processes at most. It is run by make agreement with one bench run at a time,
-       and is not in the sign-off (doc/simulation_time.rst, section 6).
+     - The agreement, tone and model benches run their simulations one after the other,
+       and .ci/run gives the sign-offs no more jobs than there are cores
+       (doc/simulation_time.rst, section 10).
+
+5 Review of the third landing
+=============================
+
+The third landing (shared preamplifier and replica, centred loop with resonator, drawn OTA
+core and drawn clock-to-DAC path) was reviewed with runs of its own, and the revised plan
+that followed was read once more. The findings and the runs that now cover them are listed
+below. Findings G2 to G5 and G7 and W1 and W2 belong to the drawn quantizer path and the
+low-level response, which are still open (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - DAC edges 45 to 115 ps earlier after a rising decision than after a falling one,
+       NRZ inter-symbol error of 2.1 to 3.7 dB.
+     - high
+     - The q pull-up of the retiming latch's driver narrowed from 4 to 1.85 um, so a rising
+       q waits as long as a falling one, which waits for clkdb (doc/failures.rst, 2.16).
+     - A four-corner edge bench gives 3.9 to 8.3 ps for DAC1 and -5.9 to -5.4 ps for DAC2
+       on the schematic, and the model bench's quantizer deck 2.6 to 9.0 ps for DAC1 and
+       2.0 to -12.9 ps for DAC2, whose edge it reads at half the slow DAC2 step after a
+       history that differs between the directions (signoff sim at the four corners on
+       this revision). The model bench prints the larger of the two as edge_skew_ps at
+       every corner and sample, and sndr_peak carries the samples. The row on the extracted path is still open
+       (clk_to_dac_extracted).
+   * - G6
+     - CI took 6045 s of its 7200 s, with 14 simulations on 8 cores.
+     - high
+     - A CPU table by bench (doc/simulation_time.rst, section 10), no more simulations than
+       cores in .ci/run, one quantizer transient in the model bench, the agreement bench
+       on one DC staircase, the tone on the event-driven sequencer at reltol 3e-4.
+     - CI_RUN_G6
+   * - G8
+     - The tone agreement row needed a second whole tone run outside the sign-off.
+     - low
+     - The tone bench is a command bench that runs its own block decks and 30 seeded
+       model variants after the transistor tone, about 3 CPU minutes more, so the row
+       tone_agreement gates in the sign-off.
+     - CI_RUN_G8
+   * - W4
+     - The CPU table did not close: the quantizer deck took 3 minutes, block decks were
+       not counted, dc ran longer at ff_hot.
+     - medium
+     - The quantizer bench left the modulator's configuration, and the locked row
+       clk_to_dac reads the model bench. The block decks are counted with the benches that
+       run them.
+     - CI_RUN_W4

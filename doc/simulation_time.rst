@@ -374,3 +374,153 @@ bench's quantizer deck took the clock gate, ss_hot and ss_cold on this revision,
 ``signoff sim`` beside two to six other simulations. The transient costs about 2.15 CPU s a
 clock at ff_hot, so the 512 recorded codes alone take about 18 minutes, and the bench misses
 its budget of 20 CPU minutes a corner by a few minutes under load.
+
+9 Tone deck and drawn core
+==========================
+
+The tone deck runs the sequencer's event-driven model at reltol 3e-4, as the dc deck does at
+1e-3, and the wake and idle decks keep the kit cells because they measure the sequencer.
+The tone bench is a command bench (scripts/tone_bench.py) that runs the tone, then its own
+block decks and 30 seeded model variants on the same record, so that the row
+tone_agreement gates in the sign-off. The table below gives the tone at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 23 23 23
+
+   * - Figure at tt
+     - Kit-cell sequencer
+     - Event-driven sequencer
+     - Event-driven, equal DAC edges
+   * - SNDR
+     - 54.01 dB
+     - 50.90 dB
+     - 58.61 dB
+   * - Tone level
+     - -6.105 dBFS
+     - -6.054 dBFS
+     - -6.087 dBFS
+   * - Active power
+     - 0.8228 mW
+     - 0.8231 mW
+     - 0.8282 mW
+   * - In-band noise, transistors
+     - -60.12 dBFS
+     - -56.95 dBFS
+     - -64.70 dBFS
+   * - Headroom to the variants' 90th percentile
+     - 5.32 dB
+     - 1.69 dB
+     - 11.36 dB
+   * - CPU time of the transient
+     - not timed
+     - 1800 s
+     - 1699 s
+
+The first column is the CI run of commit afb1d37 with the headroom from make agreement on
+the same cells, the second and third are ``signoff sim`` of the tone bench on this
+revision's cells before and after the DAC drivers were resized (doc/failures.rst, 2.16),
+each beside two to six other simulations. On the same cells the event-driven sequencer
+moved the one-record figure by 3.1 dB, the sensitivity of a single 512-code record that
+design review finding F4 describes. The block decks of the bench took 162 to 171 CPU s.
+
+The OTA core was redrawn with the cascodes, the second-stage devices and the tail footer
+switch in fewer, wider fingers, which took the extracted OTA from 116 to 99 transistors.
+The mirrors keep one finger per unit of their reference diode (doc/failures.rst, 1.9). On
+2.0 us of the dc deck at tt, run side by side under the same load, that saved about 3%
+(260.7 against 268.8 CPU s; the old deck took 227.1 s alone), so the drawn core still costs
+most of the 47% that the review measured against its schematic.
+
+10 CPU budget and the sign-off's schedule
+=========================================
+
+The table below gives each bench's runs in the CI run of commit 656e87c (``bash .ci/run``
+in a fresh clone, 4129 s). Each figure is the wall time of one run, from the first to the
+last file written in its folder (scripts/run_times.py, which .ci/run prints). No more
+simulations than cores ran at any time, so a run's wall time is close to its CPU time on a
+fully loaded machine, which is about 15% above its time alone (section 9). The planned
+column is the budget of the plan, each run alone at its slowest corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 26 14 14 16
+
+   * - Bench
+     - Runs
+     - Minutes a run
+     - Sum
+     - Planned sum
+     - Slowest run
+   * - dc
+     - 8
+     - 15.8 to 18.6, ff_hot 35.6
+     - 159.8
+     - 136
+     - ff_hot
+   * - agreement, its block decks included
+     - 4
+     - 20.1 to 21.8, ff_hot 32.2
+     - 95.8
+     - 80
+     - ff_hot
+   * - tone, its block decks and variants included
+     - 1
+     - 36.5
+     - 36.5
+     - 31
+     - tt
+   * - wake
+     - 4
+     - 6.4 to 7.0, ff_hot 10.4
+     - 30.7
+     - 24
+     - ff_hot
+   * - idle
+     - 4
+     - 1.1 to 1.7
+     - 5.6
+     - 12
+     - ff_hot
+   * - model
+     - 20
+     - 2.4 to 2.7
+     - 50.7
+     - 53
+     - ff_hot
+   * - ota_loop, seq_bench, seq_flow
+     - 6
+     - 0.0 to 1.0
+     - 1.4
+     - 12
+     - seq_flow
+   * - Sum of the modulator's runs
+     - 47
+     -
+     - 380.5
+     - 348
+     -
+
+The planted faults of the modulator's configuration (four ota_loop runs, one model run at
+ff_hot and the sequencer bench) took 164 s at the end of its sign-off, and the drawn-block
+sign-offs (signoff/core.toml and signoff/quantizer.toml, one after the other on one core)
+ended within the first 14 minutes of the CI run. The sign-off's CPU time is therefore about
+400 minutes, against the 380 of the plan.
+
+signoff starts the modulator's runs in the order of the locked rows on the jobs it is given,
+seven here: the 20 model runs, the four agreement runs, the eight dc runs, then the tone,
+wake, idle and the rest. The tone, the longest run, started 29.5 minutes into the CI run and
+ended it 36.5 minutes later, and dc at ff_hot, started at 23 minutes, ended at 59. The CI run
+took 69 minutes against the 55 planned. A machine twice as slow would take about 138
+minutes, past the landing limit of 120.
+
+Every whole-modulator deck runs about twice as long at ff_hot as at the other corners. On
+2.0 us of the dc deck from that CI run, run with ``rusage all`` beside one other simulation,
+tt took 220.4 s (19,125 points accepted, 6,522 rejected, 92,744 iterations) and ff_hot 381.5
+s (20,156, 7,185 and 100,744). The points and iterations differ by under 10%, but the matrix
+factor time is 160.7 s at ff_hot against 32.0 s at tt, and the ff_hot run warns of a
+singular matrix at a node of the DAC2 resistor chain (xdut.xdac2.rlop5), which the tt run
+does not. The cause was not found in this revision. The same ff_hot deck with KLU in place of
+the sparse solver took 182.4 s with the same points (20,156 and 7,184) and 10.7 s of
+factorisation, so every whole-modulator deck (dc, and through it the agreement bench, tone,
+wake and idle) now sets ``.options klu``. None of them holds a .noise analysis, which KLU
+breaks. The CI run of the next commit gives the sign-off's time with KLU (section 11).

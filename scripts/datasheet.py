@@ -132,7 +132,9 @@ def electrical_rows(rows, values, drawn):
             body.append([label, bound, "not measured", unit, "", ""])
             continue
         source = SOURCE.get(found[0][2], found[0][2])
-        if name.startswith(("sndr", "model")):
+        if name.endswith("_agreement"):
+            source = f"model against the {source}" + (f", {' and '.join(drawn)} extracted" if drawn else "")
+        elif name.startswith("sndr"):
             source = "model"
         elif name == "seq_bench":
             source = "RTL and gate netlist"

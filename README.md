@@ -4,7 +4,7 @@ prawakesigma is a second-order continuous-time delta-sigma modulator with a 3-le
 
 ## 1 Design
 
-The loop filter uses active-passive integration. An active-RC integrator on a two-stage Miller OTA with resistive common-mode feedback drives a passive RC integrator, whose node p feeds two StrongARM comparators with thresholds at plus and minus 11 mV. Each comparator output is retimed on a delayed clock, so the DAC edges come a fixed time after the sampling edge, and drives one unit of each DAC. DAC1 is an NRZ tri-level resistive DAC into the virtual ground, and DAC2 is a weak switched-resistor DAC into p that absorbs the excess loop delay. A wake-up sequencer holds the integrators in reset for 64 clocks after power-down is released and then raises valid.
+The loop filter uses active-passive integration. An active-RC integrator on a two-stage Miller OTA with resistive common-mode feedback drives a passive RC integrator, whose node p feeds two StrongARM comparators with thresholds at plus and minus 11 mV. Each comparator output is retimed on a delayed clock, so the DAC edges come a fixed time after the sampling edge, and drives one unit of each DAC. The retiming latch's output driver is sized so that a rising and a falling decision switch DAC1 within 9 ps of each other at the four corners on the schematic, which keeps the NRZ DAC nearly free of inter-symbol error (DAC2, whose edge is read at half its slow step, within 13 ps). DAC1 is an NRZ tri-level resistive DAC into the virtual ground, and DAC2 is a weak switched-resistor DAC into p that absorbs the excess loop delay. A wake-up sequencer holds the integrators in reset for 64 clocks after power-down is released and then raises valid.
 
 ```
             Rin               R3                          +-> comparator hi --> retime --+--> d_hi
@@ -53,34 +53,41 @@ The figures below come from the CI run (`bash .ci/run` in a fresh clone) of comm
 
 | Row | Limit | Figure | Unit | Where | Source |
 |---|---|---|---|---|---|
-| Peak SNDR over 1 MHz at -3 dBFS, loop model with parameters from block runs | at least 58 | 58.23 | dB | ss_cold sample 3 | model |
-| Stretch: peak SNDR over 1 MHz at -3 dBFS, loop model | at least 64 | 58.23 | dB | ss_cold | model |
-| Largest mean-code difference between model and transistors over the DC transfer | at most 0.01 | not measured | FS |   |   |
+| Peak SNDR over 1 MHz at -3 dBFS, loop model with parameters from block runs | at least 58 | 59.84 | dB | ss_cold sample 4 | model |
+| Stretch: peak SNDR over 1 MHz at -3 dBFS, loop model | at least 64 | 62 | dB | ss_hot | model |
+| Largest mean-code difference between model and transistors over the DC transfer | at most 0.01 | 0.00391 | FS | ss_cold | model against the schematic, ota and int1_rc extracted |
 | Mean of 512 codes against a +0.25 FS DC input | at most 0.02 | 0.00391 | FS | ff_hot | schematic, ota and int1_rc extracted |
-| Mean of 512 codes against a +0.25 FS DC input, fixed-seed mismatch | at most 0.02 | 0.00391 | FS | tt sample 1 | schematic, ota and int1_rc extracted |
-| SNDR over 1 MHz of 512 codes, 125 kHz tone at -6 dBFS | at least 50 | 54.01 | dB | tt | schematic, ota and int1_rc extracted |
-| Output tone level of 512 codes for a -6 dBFS, 125 kHz input | at least -6.5 and at most -5.5 | -6.105 | dBFS | tt | schematic, ota and int1_rc extracted |
-| Active power from VDDA, VDDD, the bias source and the references | at most 2.4 | 0.8228 | mW | tt | schematic, ota and int1_rc extracted |
+| Mean of 512 codes against a +0.25 FS DC input, fixed-seed mismatch | at most 0.02 | 0.00781 | FS | tt sample 3 | schematic, ota and int1_rc extracted |
+| SNDR over 1 MHz of 512 codes, 125 kHz tone at -6 dBFS | at least 50 | 58.61 | dB | tt | schematic, ota and int1_rc extracted |
+| Output tone level of 512 codes for a -6 dBFS, 125 kHz input | at least -6.5 and at most -5.5 | -6.087 | dBFS | tt | schematic, ota and int1_rc extracted |
+| Active power from VDDA, VDDD, the bias source and the references | at most 2.4 | 0.8282 | mW | tt | schematic, ota and int1_rc extracted |
 | Power-down release to the first valid code | at most 2 | 1.04 | us | ss_hot | schematic, ota and int1_rc extracted |
-| Power-down current from VDDA, VDDD and the bench bias source, clock running | at most 2 | 0.6556 | uA | ff_hot | schematic, ota and int1_rc extracted |
-| OTA unity-gain bandwidth, loaded as in the first integrator | at least 120 | 174 | MHz | ss_hot | schematic, ota and int1_rc extracted |
-| OTA differential loop phase margin, loaded as in the first integrator | at least 55 | 66.8 | deg | ff_hot | schematic, ota and int1_rc extracted |
-| Common-mode feedback loop phase margin | at least 55 | 66.62 | deg | ff_hot | schematic, ota and int1_rc extracted |
-| Clock edge to DAC switch edge at 5 mV overdrive | at most 3 | 2.216 | ns | ss_hot | schematic, ota and int1_rc extracted |
+| Power-down current from VDDA, VDDD and the bench bias source, clock running | at most 2 | 0.6447 | uA | ff_hot | schematic, ota and int1_rc extracted |
+| OTA unity-gain bandwidth, loaded as in the first integrator | at least 120 | 173.9 | MHz | ss_hot | schematic, ota and int1_rc extracted |
+| OTA differential loop phase margin, loaded as in the first integrator | at least 55 | 66.73 | deg | ff_hot | schematic, ota and int1_rc extracted |
+| Common-mode feedback loop phase margin | at least 55 | 66.28 | deg | ff_hot | schematic, ota and int1_rc extracted |
+| Clock edge to DAC switch edge at 5 mV overdrive | at most 3 | 2.171 | ns | ss_hot | schematic, ota and int1_rc extracted |
 | Failures of the self-checking sequencer bench and reset test | at most 0 | 0 |   |   | RTL and gate netlist |
 | Worst sequencer slack at the slow corner with 5% derate | at least 0 | 0.247 | ns |   | routed sequencer |
 | Worst sequencer slack at the fast corner with 5% derate | at least 0 | 0.0747 | ns |   | routed sequencer |
 | Routing violations of the sequencer | at most 0 | 0 |   |   | routed sequencer |
-| VDDA current, OTA output common mode, thresholds and vcm settled within 2% before the integrator reset opens | at least 0 | 539.8 | ns | ss_hot | schematic, ota and int1_rc extracted |
-| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma narrow | at least 58 | 58.52 | dB | ff_hot | model |
-| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma wide | at least 58 | 58.79 | dB | ss_hot | model |
-| Retiming clock edge less the latest comparator decision at 0.5 mV overdrive at p, both comparators and directions | at least 0 | 0.05527 | ns | ss_cold sample 4 | schematic, ota and int1_rc extracted |
-| 90th percentile of the in-band noise of 30 seeded model variants on the tone record, less that of the transistors | at least -3 | not measured | dB |   |   |
+| VDDA current, OTA output common mode, thresholds and vcm settled within 2% before the integrator reset opens | at least 0 | 540 | ns | ss_hot | schematic, ota and int1_rc extracted |
+| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma narrow | at least 58 | 59.27 | dB | ff_hot | model |
+| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma wide | at least 58 | 61.98 | dB | ss_hot | model |
+| Retiming clock edge less the latest comparator decision at 0.5 mV overdrive at p, both comparators and directions | at least 0 | 0.1192 | ns | ss_cold sample 1 | schematic, ota and int1_rc extracted |
+| 90th percentile of the in-band noise of 30 seeded model variants on the tone record, less that of the transistors | at least -3 | 11.36 | dB | tt | model against the schematic, ota and int1_rc extracted |
 | int1_rc: DRC violations | none | no violation |   |   | extracted layout |
 | ota: DRC violations | none | no violation |   |   | extracted layout |
 | int1_rc: LVS against the schematic | match | 10 devices and 9 ports match |   |   | extracted layout |
 | ota: LVS against the schematic | match | 42 devices and 9 ports match |   |   | extracted layout |
-| Differential loop crossing of the drawn OTA in the drawn first integrator | at least 120 | 174 | MHz | ss_hot | extracted layout |
+| Differential loop crossing of the drawn OTA in the drawn first integrator | at least 120 | 173.9 | MHz | ss_hot | extracted layout |
+| clkdly: DRC violations | none | no violation |   |   | extracted layout |
+| comparator: DRC violations | none | no violation |   |   | extracted layout |
+| dac1: DRC violations | none | no violation |   |   | extracted layout |
+| clkdly: LVS against the schematic | match | 12 devices and 4 ports match |   |   | extracted layout |
+| comparator: LVS against the schematic | match | 48 devices and 11 ports match |   |   | extracted layout |
+| dac1: LVS against the schematic | match | 50 devices and 9 ports match |   |   | extracted layout |
+| Clock edge to DAC switch edge at 5 mV overdrive, with the drawn comparators, delayed clock and DAC1 | at most 3 | 2.88 | ns | ss_cold | extracted layout |
 
 <!-- end of results table -->
 
@@ -107,7 +114,7 @@ The make targets are listed below.
 |---|---|
 | `make typ` | whole modulator at tt with a 125 kHz, -6 dBFS tone over 512 clocks, bitstream and spectrum in build/typ/tone.png |
 | `make corners` | `signoff run`: every bench at the four corners and the fixed-seed mismatch samples |
-| `make model` | model bench at ss_cold, the worst corner of the last CI run: block runs, then the loop model over 65536 clocks, its SNDR and the in-band noise estimate from .noise (`scripts/model_run.py --design` runs the design values) |
+| `make model` | model bench at ss_cold: block runs, then the loop model over 65536 clocks, its SNDR and the in-band noise estimate from .noise (`scripts/model_run.py --design` runs the design values) |
 | `make wake` | cocotb bench of the sequencer and its reset test in Icarus (also `make seq-bench`) |
 | `make seq-flow` | stock OpenROAD flow of the sequencer on sg13g2_stdcell |
 | `make core` | draws the OTA and the first integrator (build/gds) and runs their DRC, LVS, extraction and loop row (signoff/core.toml) |
@@ -118,9 +125,9 @@ The make targets are listed below.
 | `make loop` | prints the loop component values of the design equations |
 | `make corner-blocks` | model bench at tt, ss_hot, ss_cold and ff_hot, block figures into data/corner_blocks.csv |
 | `make centre` | `make corner-blocks`, then the centred loop values and each scenario's model SNDR |
-| `make threshold-sigma` | quantizer bench at tt with 20 fixed-seed mismatch samples, threshold spread into data/threshold_sigma.csv |
+| `make threshold-sigma` | model bench at tt with 20 fixed-seed mismatch samples, threshold spread into data/threshold_sigma.csv |
 | `make crossings` | dc, wake and the model bench once at the seven crossing corners of doc/crossings.rst, outside CI |
-| `make agreement` | the agreement bench outside the sign-off at CORNER (default tt): the whole modulator at -0.5, +0.125 and +0.5 FS against the loop model with block parameters, and at tt the tone against 30 seeded model variants |
+| `make agreement` | the agreement bench of the sign-off at one CORNER (default tt): the whole modulator on a DC staircase of -0.45 and +0.45 FS against the loop model with block parameters |
 | `make tone-check` | the tone at tt with DAC1, virtual grounds and references probed, at reltol 3e-4 and 1e-4, outside CI |
 | `make datasheet` | doc/datasheet.rst, its plots in doc/ and the results table of this README, from the last sign-off run in build/signoff (name the run with RUN=...) |
 | `make test` | the Python tests |
