@@ -55,7 +55,7 @@ names the run that covers it, and says plainly where that run does not exist yet
      - Load at p at most 0.5 pF per side, inside the loop fit and the model.
      - The model bench fits the load at p from the cells (384 to 447 fF per side over the
        corners, in the CI run of e033b0c). The agreement bench runs at every corner in the
-       sign-off, CI_RUN_AGREEMENT.
+       sign-off, with 0.00391 FS at worst (ff_hot and ss_cold) in the CI run of commit 656e87c.
    * - R5
      - With a floating C3, comparator kickback moves the common mode of p but not of the
        threshold taps, so the thresholds shift.
@@ -182,8 +182,10 @@ below with the fix that was made and the run that now covers it.
        chosen for the best worst case over corners, RC spread and delay spread.
      - Fit and scenarios printed by make centre, from data/corner_blocks.csv. The model
        bench gives 61.6, 59.4, 58.2 and 60.6 dB at tt, ss_hot, ss_cold and ff_hot without
-       mismatch (signoff sim on the cells of commit 1d58295). The worst corner stays below 59 dB, so
-       the row is open.
+       mismatch (signoff sim on the cells of commit 1d58295). With equal DAC edges and the
+       clock gate in the model's quantizer deck the CI run of commit 656e87c gives 62.0 to
+       63.4 dB without mismatch and 59.84 dB at worst (ss_cold sample 4), so the 1 dB of
+       margin is met.
    * - F3
      - The int1 deck of the model bench left the OTA open at DC, so an offset saturated it
        in mismatch samples.
@@ -199,7 +201,8 @@ below with the fix that was made and the run that now covers it.
        make tone-check probes DAC1 charge, virtual ground and references at reltol 3e-4 and
        1e-4.
      - The own row tone_agreement of the tone bench, in the sign-off since this revision
-       (CI_RUN_TONE). Before, on the cells of commit bf5aeb6 outside the sign-off, the
+       (11.36 dB of headroom at tt in the CI run of commit 656e87c, the transistor tone at the
+       33rd percentile of the variants). Before, on the cells of commit bf5aeb6 outside the sign-off, the
        transistor tone lay at the 30th percentile of 30 seeded model variants, 5.32 dB
        below their 90th percentile. make
        tone-check on the cells of commit bf5aeb6 gives 54.01 dB at reltol 3e-4 and 52.11 dB
@@ -222,8 +225,9 @@ below with the fix that was made and the run that now covers it.
      - medium
      - clkdly shortened to four stages, larger retiming inverter, driver and DAC1 input
        inverters.
-     - Quantizer bench, clk_to_dac and the own row retime_margin at every corner with four
-       samples, the CI run of commit 69dd357. The drawn path gives 2.911 ns at ss_cold in
+     - clk_to_dac and the own row retime_margin at every corner with four samples, from the
+       quantizer bench in the CI run of commit 69dd357 and from the model bench's quantizer
+       run since commit 656e87c (2.171 ns at ss_hot, 0.119 ns at ss_cold sample 1). The drawn path gives 2.911 ns at ss_cold in
        signoff/quantizer.toml and 3.10 ns at ss_hot in the modulator's configuration
        (S4).
    * - F7
@@ -261,7 +265,8 @@ more against the specification. Its findings and their state are listed below.
      - One 512-code record is a lottery against a 3 dB agreement row.
      - The transistor record is held against 30 seeded model variants.
      - scripts/tone_spread.py on the tone codes of the CI run of commit 69dd357, and the own
-       row tone_agreement of the tone bench in the sign-off (CI_RUN_TONE).
+       row tone_agreement of the tone bench in the sign-off (11.36 dB of headroom at tt in the CI run of commit 656e87c, the transistor tone at the
+       33rd percentile of the variants).
    * - V4
      - One-sided threshold rows miss the slow corner.
      - Two own rows: spacing 3 sigma narrow at ff_hot, 3 sigma wide at ss_hot.
@@ -310,14 +315,17 @@ low-level response, which are still open (signoff/pending).
      - A CPU table by bench (doc/simulation_time.rst, section 10), no more simulations than
        cores in .ci/run, one quantizer transient in the model bench, the agreement bench
        on one DC staircase, the tone on the event-driven sequencer at reltol 3e-4.
-     - CI_RUN_G6
+     - CPU table in doc/simulation_time.rst, section 10: 380.5 CPU minutes of the
+       modulator's runs and 4129 s of CI in the CI run of commit 656e87c, against 380 and
+       55 minutes planned, so G6 stays open (ci_time in signoff/pending). KLU in the
+       whole-modulator decks since (section 11).
    * - G8
      - The tone agreement row needed a second whole tone run outside the sign-off.
      - low
      - The tone bench is a command bench that runs its own block decks and 30 seeded
        model variants after the transistor tone, about 3 CPU minutes more, so the row
        tone_agreement gates in the sign-off.
-     - CI_RUN_G8
+     - tone_agreement, 11.36 dB at tt in the CI run of commit 656e87c.
    * - W4
      - The CPU table did not close: the quantizer deck took 3 minutes, block decks were
        not counted, dc ran longer at ff_hot.
@@ -325,4 +333,6 @@ low-level response, which are still open (signoff/pending).
      - The quantizer bench left the modulator's configuration, and the locked row
        clk_to_dac reads the model bench. The block decks are counted with the benches that
        run them.
-     - CI_RUN_W4
+     - clk_to_dac (2.171 ns at ss_hot) and retime_margin (0.119 ns at ss_cold sample 1) from
+       the model bench in the CI run of commit 656e87c. The CPU table in
+       doc/simulation_time.rst, section 10.

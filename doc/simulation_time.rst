@@ -373,7 +373,9 @@ tt and ff_hot ran on the cells before the DAC drivers were resized and before th
 bench's quantizer deck took the clock gate, ss_hot and ss_cold on this revision, each with
 ``signoff sim`` beside two to six other simulations. The transient costs about 2.15 CPU s a
 clock at ff_hot, so the 512 recorded codes alone take about 18 minutes, and the bench misses
-its budget of 20 CPU minutes a corner by a few minutes under load.
+its budget of 20 CPU minutes a corner by a few minutes under load. In the CI run of commit
+656e87c, on the resized DAC drivers, the bench gave 0.00391 FS at ff_hot and ss_cold and 0 FS
+at ss_hot and tt, and took 20.1 to 21.8 minutes a run, 32.2 at ff_hot (section 10).
 
 9 Tone deck and drawn core
 ==========================

@@ -47,7 +47,7 @@ The macro pins are listed below.
 
 ## 2 Results
 
-The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit afb1d37 on 2026-12-23, which ended SIGNOFF OPEN for the modulator and SIGNOFF PASS for the drawn core in 5736 s. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc deck runs the sequencer as its event-driven model at reltol 1e-3 and the wake deck runs at reltol 1e-3 (doc/simulation_time.rst, section 4); the tone, wake and idle decks simulate the sequencer on kit cells. The model figures come from the loop model with parameters from block runs at the same corner.
+The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit 656e87c on 2026-12-23, which ended SIGNOFF PASS for the modulator, the drawn core and the drawn quantizer path in 4129 s. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc and tone decks run the sequencer as its event-driven model, dc at reltol 1e-3 and the tone at 3e-4, and the wake and idle decks simulate it on kit cells (doc/simulation_time.rst, sections 4 and 9). The model figures come from the loop model with parameters from block runs at the same corner, and the model bench's quantizer run also gives clock to DAC and the retiming margin.
 
 <!-- results table: written by scripts/datasheet.py -->
 
@@ -91,7 +91,7 @@ The figures below come from the CI run (`bash .ci/run` in a fresh clone) of comm
 
 <!-- end of results table -->
 
-The peak SNDR row is met at every corner and sample, but by 0.23 dB at ss_cold, against the 1 dB of margin the plan asks. The threshold spacing at p has a sigma of 1.92 mV (20 quantizer samples at tt, `make threshold-sigma`, data/threshold_sigma.csv), with the servo that searches the rising and falling thresholds apart, twice what the plan allows. The retiming row missed in one sample of the CI run of commit 69dd357 because its bench then found one threshold for both directions. The 512-code tone on transistors has -60.1 dBFS of in-band noise, at the 20th percentile of 30 seeded model variants on the same record (median -57.2 dBFS, 90th percentile -54.8 dBFS, `scripts/tone_spread.py` on the codes of the CI run of commit 69dd357, whose tone gave the same 54.01 dB). Two results come from runs outside that CI run, on this revision. The agreement bench (`make agreement` at tt) gives 0.0039 FS between the model and the transistors at -0.5, +0.125 and +0.5 FS, against 0.01 FS, and puts the transistor tone at the 30th percentile of its 30 model variants, 5.32 dB below their 90th percentile. It is not part of the sign-off because it would take CI past its landing limit, so both rows stay open. The drawn quantizer path (clkdly, comparators, dac1) passes its own sign-off, signoff/quantizer.toml, with 2.911 ns from clock to DAC at ss_cold. With those layouts in the whole modulator the delay at ss_hot is 3.10 ns and the model at ss_cold gives 55.47 dB, so the modulator's sign-off still simulates the three cells on their schematics (doc/failures.rst, 2.14). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the CI run of commit afb1d37. The plot below shows the codes and the spectrum, with the fitted tone taken out, of the tone run of the CI run of commit 69dd357.
+The peak SNDR row is met at every corner and sample with at least 1.8 dB of margin, and the tone at tt gives 58.61 dB, with its in-band noise 11.4 dB below the 90th percentile of 30 seeded model variants on the same record. Both came with DAC edges made equal for rising and falling decisions and with the comparators of the model bench clocked through the clock gate, as in the modulator (doc/failures.rst, 2.15 and 2.16). The agreement bench runs at every corner on a DC staircase of -0.45 and +0.45 FS and differs from the model by one code in 256 at most. The threshold spacing at p has a sigma of 1.92 mV (20 samples of the quantizer bench at tt before the DAC drivers were resized, data/threshold_sigma.csv), twice what the plan allows. The drawn quantizer path passes its own sign-off, signoff/quantizer.toml, with 2.88 ns from clock to DAC at ss_cold, but the modulator's sign-off still simulates it on its schematics (doc/failures.rst, 2.14). The CI run took 69 minutes against the 55 planned, because the tone starts after the runs of the earlier locked rows and every whole-modulator deck ran twice as long at ff_hot (doc/simulation_time.rst, section 10). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same CI run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of its tone run.
 
 ![tone run at tt](doc/tone_tt.png)
 
