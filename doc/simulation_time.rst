@@ -526,3 +526,51 @@ the sparse solver took 182.4 s with the same points (20,156 and 7,184) and 10.7 
 factorisation, so every whole-modulator deck (dc, and through it the agreement bench, tone,
 wake and idle) now sets ``.options klu``. None of them holds a .noise analysis, which KLU
 breaks. The CI run of the next commit gives the sign-off's time with KLU (section 11).
+
+11 Sign-off with KLU
+====================
+
+The CI run of commit 43ee279 (``bash .ci/run`` in a fresh clone, 3542 s) is the first with
+KLU in the whole-modulator decks. Every row gave the same figure as in the CI run of commit
+656e87c, the tone too (58.61 dB), and the three sign-offs ended SIGNOFF PASS. The table
+below compares the two runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Bench
+     - Commit 656e87c, sparse solver
+     - Commit 43ee279, KLU
+   * - dc, 8 runs
+     - 159.8 minutes, ff_hot 35.6
+     - 123.7 minutes, ff_hot 16.8
+   * - agreement, 4 runs
+     - 95.8 minutes, ff_hot 32.2
+     - 78.6 minutes, ff_hot 20.3
+   * - tone
+     - 36.5 minutes
+     - 26.4 minutes
+   * - wake, 4 runs
+     - 30.7 minutes, ff_hot 10.4
+     - 19.3 minutes, longest 5.6
+   * - idle, 4 runs
+     - 5.6 minutes
+     - 3.3 minutes
+   * - model, 20 runs
+     - 50.7 minutes
+     - 67.2 minutes
+   * - All runs of the modulator
+     - 380.5 minutes
+     - 319.5 minutes
+   * - CI run
+     - 4129 s
+     - 3542 s
+
+The model runs, whose decks did not change, took 3.4 to 3.6 minutes each against 2.4 to 2.7
+in the earlier run, so the machine ran about a third slower in that stage. The tone started
+29.7 minutes into the run and ended it 26.4 minutes later. The sign-off's CPU time is now
+within the plan's 380 minutes, and every run is within its planned minutes except the
+tone's block decks and the model runs of the slower stage, but the CI run still took 59
+minutes against 55, because the tone starts only after the runs of the earlier locked rows.
+

@@ -91,7 +91,7 @@ The figures below come from the CI run (`bash .ci/run` in a fresh clone) of comm
 
 <!-- end of results table -->
 
-The peak SNDR row is met at every corner and sample with at least 1.8 dB of margin, and the tone at tt gives 58.61 dB, with its in-band noise 11.4 dB below the 90th percentile of 30 seeded model variants on the same record. Both came with DAC edges made equal for rising and falling decisions and with the comparators of the model bench clocked through the clock gate, as in the modulator (doc/failures.rst, 2.15 and 2.16). The agreement bench runs at every corner on a DC staircase of -0.45 and +0.45 FS and differs from the model by one code in 256 at most. The threshold spacing at p has a sigma of 1.92 mV (20 samples of the quantizer bench at tt before the DAC drivers were resized, data/threshold_sigma.csv), twice what the plan allows. The drawn quantizer path passes its own sign-off, signoff/quantizer.toml, with 2.88 ns from clock to DAC at ss_cold, but the modulator's sign-off still simulates it on its schematics (doc/failures.rst, 2.14). The CI run took 69 minutes against the 55 planned, because the tone starts after the runs of the earlier locked rows and every whole-modulator deck ran twice as long at ff_hot (doc/simulation_time.rst, section 10). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same CI run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of its tone run.
+The peak SNDR row is met at every corner and sample with at least 1.8 dB of margin, and the tone at tt gives 58.61 dB, with its in-band noise 11.4 dB below the 90th percentile of 30 seeded model variants on the same record. Both came with DAC edges made equal for rising and falling decisions and with the comparators of the model bench clocked through the clock gate, as in the modulator (doc/failures.rst, 2.15 and 2.16). The agreement bench runs at every corner on a DC staircase of -0.45 and +0.45 FS and differs from the model by one code in 256 at most. The threshold spacing at p has a sigma of 1.92 mV (20 samples of the quantizer bench at tt before the DAC drivers were resized, data/threshold_sigma.csv), twice what the plan allows. The drawn quantizer path passes its own sign-off, signoff/quantizer.toml, with 2.88 ns from clock to DAC at ss_cold, but the modulator's sign-off still simulates it on its schematics (doc/failures.rst, 2.14). That CI run took 69 minutes against the 55 planned, because the tone starts after the runs of the earlier locked rows and every whole-modulator deck ran twice as long at ff_hot on the sparse solver. With KLU in those decks the CI run of commit 43ee279 gave the same figure for every row in 59 minutes (doc/simulation_time.rst, sections 10 and 11). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same CI run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of its tone run.
 
 ![tone run at tt](doc/tone_tt.png)
 
