@@ -571,6 +571,7 @@ The model runs, whose decks did not change, took 3.4 to 3.6 minutes each against
 in the earlier run, so the machine ran about a third slower in that stage. The tone started
 29.7 minutes into the run and ended it 26.4 minutes later. The sign-off's CPU time is now
 within the plan's 380 minutes, and every run is within its planned minutes except the
-tone's block decks and the model runs of the slower stage, but the CI run still took 59
-minutes against 55, because the tone starts only after the runs of the earlier locked rows.
+model runs of that slower stage (3.4 to 3.6 against 2.5) and the agreement at ff_hot (20.3
+against 20). The CI run still took 59 minutes against 55, because the tone starts only after
+the runs of the earlier locked rows.
 
