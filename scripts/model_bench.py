@@ -20,6 +20,7 @@ from prawakesigma.blocks import (OVERDRIVES_MV, SEARCH_STEPS, SEQUENCE, BlockErr
                                  check_log, phase_start, sequence_start, trial_clocks)
 from prawakesigma.loop import FULL_SCALE, TS, CellError, read_threshold_sigma  # noqa: E402
 from prawakesigma.model import Circuit, spacing_shift, tone_sndr  # noqa: E402
+from synth_seq import CELL_SPICE  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 THRESHOLD_SIGMA = ROOT / "data" / "threshold_sigma.csv"
@@ -39,7 +40,6 @@ SEARCH_RAMP = 0.2e-9
 SEARCH_FLAT = 2.8e-9
 OFFSET_AT = 2.5e-9            # overdrive steps change this long after the previous edge
 TRAN_STEP = 0.5e-9            # also the largest step, so the DAC2 lag is read to about 1%
-STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 # ------------------------------------------------------------------ decks
@@ -126,7 +126,7 @@ def stimulus(vddd):
     stop = edge(sequence_start("lo") + len(SEQUENCE)) + 1e-9
     return "\n".join([
         "* written by scripts/model_bench.py",
-        f".include {STANDARD_CELLS}",
+        f".include {CELL_SPICE}",
         f"Vclk clk_src 0 pulse(0 {vddd} {CLOCK_DELAY * 1e9:.4f}n 100p 100p {TS / 2 * 1e9 - 0.1:.4f}n {TS * 1e9:.4f}n)",
         pwl("Vratehi", "rate_hi", rates["hi"]),
         pwl("Vratelo", "rate_lo", rates["lo"]),
