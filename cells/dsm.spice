@@ -28,7 +28,6 @@ Xdac1    qhi   qlo   pd   vrefp vrefn vgn vgp vddd vss dac1
 * ------------------------------------------------------------------ passive integrator
 Xpass    xp    xn    pp   pn   rst  vdda vss passive
 Xdac2    qhi   qlo   pd   vrefp vrefn pn  pp  vddd vss dac2
-Xres     pp    pn    vgp  vgn  vss   resonator
 
 * ------------------------------------------------------------------ quantizer
 Xquant   clkg  pd    pp   pn   thp  thn  nbias qhi  qlo  vdda vddd vss quantizer

@@ -2,8 +2,9 @@
 * passive.spice  Passive integrator R3, R4, C3 and reset
 * ==============================================================================
 * Values from scripts/loop_design.py --centre, fitted with the load at p, the DAC2 lag
-* and the retiming delay of each corner, k1 at 0.75 of the (1 - z^-1)^2 value, with the
-* resonator in place.
+* and the retiming delay of each corner, k1 at 0.75 of the (1 - z^-1)^2 value, with a
+* resonator in place. The resonator was then removed, because its DC gain from the input to
+* p held small inputs between the thresholds (doc/failures.rst, 5.8); these values stay.
 
 .subckt passive xp xn pp pn rst vdda vss
 

@@ -575,3 +575,40 @@ model runs of that slower stage (3.4 to 3.6 against 2.5) and the agreement at ff
 against 20). The CI run still took 59 minutes against 55, because the tone starts only after
 the runs of the earlier locked rows.
 
+
+12 Quantizer deck with KLU, no resonator, block sign-offs first
+==============================================================
+
+Three changes of this revision bear on the sign-off's time. Each was timed with ``rusage
+all`` on this machine, in runs made side by side with up to four other simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - Before
+     - After
+     - Figures
+   * - Model bench quantizer deck at ss_cold, sparse solver against KLU
+     - 160.1 s, 15,561 points accepted, 4,357 rejected
+     - 146.7 s, 15,563 and 4,361
+     - thresholds, hysteresis and tau the same to the printed digits
+   * - 2.0 us of the dc deck at tt, with and without the resonator
+     - 184.8 s, 19,124 and 6,523
+     - 181.7 s, 19,159 and 6,520
+     - not compared: the loop differs
+   * - Drawn-block sign-offs (signoff/core.toml and signoff/quantizer.toml, ``-j 1`` each, side by side)
+     - 25.4 s and 125.7 s
+     -
+     - SIGNOFF PASS both
+
+In the same profile the two DAC1 instances of the quantizer deck cost 46 s and the two DAC2
+instances 51 s of its 160 s (runs with those instances taken out, which do not give the
+model's figures), and reltol 1e-3 in place of 3e-4 took it to 112.7 s but moved the
+hysteresis by up to 0.13 mV and tau by 25 ps, so that was not taken.
+
+Since the drawn-block sign-offs take under 3 CPU minutes, .ci/run now runs them first, side
+by side on half the cores each, and then gives the modulator's sign-off every core, in
+place of seven jobs beside one core for the blocks. The sign-off still starts the tone
+only after the runs of the model, agreement and dc rows have started.

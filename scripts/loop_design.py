@@ -31,7 +31,10 @@ DRAWS = 4
 ELD_GRID_NS = (1.7,)                     # near the middle of the corners' delays
 SKEW_GRID = (1.1, 1.15, 1.2)
 K1_GRID = (0.65, 0.75)       # k1 against the (1 - z^-1)^2 value
-RESONATOR_GRID_KOHM = (0, 300, 450)      # 0 for none
+# 0 for none. A resonator gives a DC gain of about Rr/Rin from the input to p while the code
+# rests at the middle level, which silenced -60 dBFS (doc/failures.rst, 5.8); --resonator
+# still tries others, and the low-level rows judge them.
+RESONATOR_GRID_KOHM = (0,)
 TARGET_DB = 59.0              # worst scenario and threshold draw
 SHIFT_TARGET_DB = 58.0        # thresholds 3 sigma inward or outward
 WORKERS = 3

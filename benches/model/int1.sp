@@ -40,7 +40,6 @@ Xint1   inp inn vgp vgn xp xn rst vdda 0 int1_rc
 Xota    vgp vgn xp xn vcm nbias pd vdda 0 ota
 Xdac1   hi lo pd vrefp vrefn vgn vgp vddd 0 dac1
 Xpass   xp xn pp pn rst vdda 0 passive
-Xres    pp pn vgp vgn 0 resonator
 
 * ------------------------------------------------------------------ DC servo
 * The modulator holds the OTA output near zero through its DACs. The servo feeds the differential

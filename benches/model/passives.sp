@@ -54,14 +54,6 @@ Iqb      vdda      qbias  10u
 Xqb      qbias zero qnbias vdda 0 bias
 Xq       zero zero pp pn thp thn qnbias qhi qlo vdda vddd 0 quantizer
 
-* ------------------------------------------------------------------ resonator between held nodes
-* p sides 10 mV apart, both virtual grounds at 0.6 V
-Xres     rpp  rpn  rgp  rgn  0  resonator
-Vrpp     rpp       0  0.605
-Vrpn     rpn       0  0.595
-Vrgp     rgp       0  0.6
-Vrgn     rgn       0  0.6
-
 .control
 * DAC currents into vg and p, p side less n side, in each unit state. The
 * shifted run moves the held outputs by 10 mV for the output conductance.
@@ -69,8 +61,7 @@ op
 let dac1_01 = i(vd1n) - i(vd1p)
 let dac2_01 = i(vd2n) - i(vd2p)
 let thp_thn = v(thp) - v(thn)
-let res_g = (i(vrgn) - i(vrgp)) / 0.01
-print dac1_01 dac2_01 thp_thn res_g
+print dac1_01 dac2_01 thp_thn
 alterparam shift=0.01
 reset
 op
