@@ -40,9 +40,9 @@ core: gds
 .PHONY: quantizer-gds quantizer lvs-schematics
 quantizer-gds: $(QUANTIZER_GDS)
 
-# The schematics of the drawn quantizer cells carry estimated wire loads for
-# runs on schematics (signoff sim --schematic). LVS takes copies without them, since the
-# extraction holds the real ones.
+# The drawn quantizer cells are still simulated from their schematics in the
+# modulator's sign-off, with estimated wire loads. LVS takes copies without them,
+# since the extraction holds the real ones.
 LVS_SCHEMATICS := build/lvs/clkdly.spice build/lvs/comparator.spice build/lvs/dac1.spice
 lvs-schematics: $(LVS_SCHEMATICS)
 

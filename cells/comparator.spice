@@ -51,14 +51,13 @@ XMs10  sqb   sq    vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 * Transparent while clkd is high, when sq has long settled. Clocked inverter
 * into a node held by a clocked feedback inverter. pd pulls ld high, so q is 0.
 * The clocked inverter and the driver below sit on the clock to DAC path and
-* are sized for it. Mc1 and Mc2 are three times the first cut, which keeps
-* clkdb within 85 ps of clkd at ss under the extracted clkd and clkdb wiring.
-XMc1   clkdb clkd  vddd  vddd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMc2   clkdb clkd  vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMl1   l1    sq    vddd  vddd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMl2   ld    clkdb l1    vddd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMl3   ld    clkd  l2    vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMl4   l2    sq    vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* are sized for it.
+XMc1   clkdb clkd  vddd  vddd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMc2   clkdb clkd  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMl1   l1    sq    vddd  vddd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMl2   ld    clkdb l1    vddd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMl3   ld    clkd  l2    vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMl4   l2    sq    vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMf1   lq    ld    vddd  vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMf2   lq    ld    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
 XMf3   f1    lq    vddd  vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
@@ -70,11 +69,10 @@ XMf8   ld    pdb   vddd  vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 
 * ------------------------------------------------------------------ DAC drivers
 * A falling q waits for clkdb, one inverter after clkd, and a rising q does not.
-* The q pull-up is weak by the same amount. Mq1 at 3.1 um gives +16 and -18 ps
-* of rise against fall skew at ss_hot and ss_cold on the extracted path (-6 and
-* -20 ps with 3 um, +22 and +12 ps with 3.2 um).
-XMq1   q     ld    vddd  vddd sg13_lv_pmos w=3.1u l=0.13u ng=1 as=1.054p ad=1.054p ps=6.88u pd=6.88u
-XMq2   q     ld    vss   vss  sg13_lv_nmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* The q pull-up is weak by the same amount, so the DAC edges of both directions
+* lie within 9 ps of each other at the four corners (45 to 93 ps with 4 um).
+XMq1   q     ld    vddd  vddd sg13_lv_pmos w=1.85u l=0.13u ng=1 as=0.629p ad=0.629p ps=4.38u pd=4.38u
+XMq2   q     ld    vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMq3   qb    lq    vddd  vddd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMq4   qb    lq    vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 

@@ -284,9 +284,8 @@ more against the specification. Its findings and their state are listed below.
 The third landing (shared preamplifier and replica, centred loop with resonator, drawn OTA
 core and drawn clock-to-DAC path) was reviewed with runs of its own, and the revised plan
 that followed was read once more. The findings and the runs that now cover them are listed
-below. The modulator's sign-off now takes clkdly, comparator and dac1 from their layouts.
-The preamplifier and its replica are still simulated from their schematics (preamp_ref in
-signoff/pending), so G3 is open, and the loop is not yet centred on the drawn path's delay.
+below. Findings G3 and W2 belong to the drawn quantizer path, which is still open
+(signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -322,9 +321,8 @@ signoff/pending), so G3 is open, and the loop is not yet centred on the drawn pa
      - signoff/quantizer.toml held its clock-to-DAC row at ss_cold alone.
      - medium
      - The row is held at ss_hot and ss_cold, with the measured figures as its reason.
-     - signoff sim of the quantizer bench at ss_hot gave 3.06 ns against 3 ns on the cells
-       before the delay stages and drivers were resized (doc/failures.rst, 2.17), and
-       signoff/quantizer.toml now gives 2.67 ns at ss_hot and 2.69 ns at ss_cold.
+     - signoff sim of the quantizer bench at ss_hot on this revision: 3.06 ns against 3 ns,
+       so the row misses there and is listed in signoff/pending until the path is redrawn.
    * - G5
      - The own row with the threshold spacing 3 sigma wide was held at ss_hot alone.
      - medium

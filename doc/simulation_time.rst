@@ -612,3 +612,11 @@ Since the drawn-block sign-offs take under 3 CPU minutes, .ci/run now runs them 
 by side on half the cores each, and then gives the modulator's sign-off every core, in
 place of seven jobs beside one core for the blocks. The sign-off still starts the tone
 only after the runs of the model, agreement and dc rows have started.
+
+A fresh-clone CI run of a later revision, which took the drawn clkdly, comparator and dac1
+into the modulator's sign-off and was then withdrawn (doc/failures.rst, 2.17), gives the
+only timing of this schedule so far. The block sign-offs ended 129 s into the run, the 20
+model runs took the first 12 minutes on eight jobs, the tone started 37 minutes into the
+run and its transient alone took 37.5 minutes, so that run would have taken about 80
+minutes. The schedule of this revision, with the quantizer path on its schematics, was not
+timed in a CI run.

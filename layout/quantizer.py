@@ -289,12 +289,12 @@ def clkdly():
 
     # each stage straddles the edge between an NMOS and a PMOS group
     mixed_row(layout, "clkdly_stages",
-              [("nmos", [part(d, n) for n in ("Mn1b", "Mn1a")]),
-               ("pmos", [part(d, n) for n in ("Mp1a", "Mp1b", "Mp2b", "Mp2a")]),
-               ("nmos", [part(d, n) for n in ("Mn2a", "Mn2b", "Mn3b", "Mn3a")]),
-               ("pmos", [part(d, n) for n in ("Mp3a", "Mp3b", "Mp4")]),
-               ("nmos", [part(d, n) for n in ("Mn4", "Mo1")]),
-               ("pmos", [part(d, n) for n in ("Mo2", "Mo4")]),
+              [("nmos", [part(d, "Mn1")]),
+               ("pmos", [part(d, "Mp1"), part(d, "Mp2")]),
+               ("nmos", [part(d, "Mn2"), part(d, "Mn3")]),
+               ("pmos", [part(d, "Mp3"), part(d, "Mp4")]),
+               ("nmos", [part(d, "Mn4"), part(d, "Mo1")]),
+               ("pmos", [part(d, "Mo2"), part(d, "Mo4")]),
                ("nmos", [part(d, "Mo3")])])
     return layout.finish()
 
