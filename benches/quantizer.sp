@@ -59,8 +59,10 @@ Rthn2    thn2s thn2 2.8k
 Cthp2    thp2 0    300f
 Cthn2    thn2 0    300f
 Xqt      clk pd pp2 pn2 thp2 thn2 nbias dhi2 dlo2 vdda vddd 0 quantizer
-Xd1t     dhi2 dlo2 pd vrefp vrefn vgn2 vgp2 vddd 0 dac1
-Xd2t     dhi2 dlo2 pd vrefp vrefn pn3 pp3 vddd 0 dac2
+Xd1t     dhi2 dlo2 pd vrefp vrefn vgn2 vgp2 vddd 0
++        t_gp_hip t_gn_hip t_gp_hin t_gn_hin t_gp_lop t_gn_lop t_gp_lon t_gn_lon dac1
+Xd2t     t_gp_hip t_gn_hip t_gp_hin t_gn_hin t_gp_lop t_gn_lop t_gp_lon t_gn_lon
++        vrefp vrefn pn3 pp3 vddd 0 dac2
 Vvg      vg_src    0  0.6
 Xpass2   vg_src vg_src pp3 pn3 0 vdda 0 passive
 Rvgp2    vg_src    vgp2  20k
@@ -77,7 +79,7 @@ Cbuf4    dlo2 0 10f
 .include ../build/quantizer_servo.spice
 
 .save v(clk_pin) v(sv) v(xqt.clkd) v(xqt.xchi.sq) v(xqt.xclo.sq)
-+ v(xd1t.gp_hip) v(xd1t.gn_hip) v(xd1t.gp_hin) v(xd1t.gn_hin)
-+ v(xd1t.gp_lop) v(xd1t.gn_lop) v(xd1t.gp_lon) v(xd1t.gn_lon)
++ v(t_gp_hip) v(t_gn_hip) v(t_gp_hin) v(t_gn_hin)
++ v(t_gp_lop) v(t_gn_lop) v(t_gp_lon) v(t_gn_lon)
 
 .end

@@ -22,7 +22,8 @@ Vpd     pd_src  0  pwl(0 {vddd} 50n {vddd} 51n 0)
 * times as long as at tt and KLU halved the run with the same time points. The
 * whole-modulator decks hold no .noise, which KLU breaks.
 .options klu
-.tran 1n 9.4u
+* The last code is read near 9.08 us, as in the dc deck.
+.tran 1n 9.15u
 .save v(clk) v(d_hi) v(d_lo) v(valid) i(vvdda) i(vvddd) i(vbsup) i(vrefp) i(vrefn)
 
 .control

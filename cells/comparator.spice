@@ -69,9 +69,11 @@ XMf8   ld    pdb   vddd  vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 
 * ------------------------------------------------------------------ DAC drivers
 * A falling q waits for clkdb, one inverter after clkd, and a rising q does not.
-* The q pull-up is weak by the same amount, so the DAC edges of both directions
-* lie within 9 ps of each other at the four corners (45 to 93 ps with 4 um).
-XMq1   q     ld    vddd  vddd sg13_lv_pmos w=1.85u l=0.13u ng=1 as=0.629p ad=0.629p ps=4.38u pd=4.38u
+* The q pull-up is weak by the same amount. With q driving dac1 alone (dac2
+* switches on the dac1 gates), 1.55 um puts the rise and fall edges of both
+* DACs within about 10 ps of each other at the four corners: 1.85 um gave
+* 23 to 29 ps, 1.4 um -26 ps (model bench at ss_cold).
+XMq1   q     ld    vddd  vddd sg13_lv_pmos w=1.55u l=0.13u ng=1 as=0.527p ad=0.527p ps=3.78u pd=3.78u
 XMq2   q     ld    vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMq3   qb    lq    vddd  vddd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMq4   qb    lq    vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -2,54 +2,15 @@
 * dac2.spice  Low-pass switched-resistor DAC into p
 * ==============================================================================
 
-.subckt dac2 hi lo pd vrefp vrefn outp outn vddd vss
+.subckt dac2 gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon vrefp vrefn outp outn vddd vss
 
 * ------------------------------------------------------------------------------
-* Switch drivers
+* Gates
 * ------------------------------------------------------------------------------
-* Each switch pair has its own gate pair, so pd can open both switches.
-XMPDN   pdb pd vss vss           sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPDP   pdb pd vddd vddd         sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIHIN  hib hi vss vss           sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XMIHIP  hib hi vddd vddd         sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XMILON  lob lo vss vss           sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XMILOP  lob lo vddd vddd         sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-* unit hi, side p
-XMNGHIPPA ghippm hi vss vss        sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMNGHIPPB gp_hip pdb ghippm vss    sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMPGHIPPA gp_hip hi vddd vddd      sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMPGHIPPB gp_hip pdb vddd vddd     sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMPGHIPNA ghipnm pd vddd vddd      sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPGHIPNB gn_hip hi ghipnm vddd    sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNGHIPNA gn_hip hi vss vss        sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u
-XMNGHIPNB gn_hip pd vss vss        sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u
-* unit hi, side n
-XMNGHINPA ghinpm hib vss vss       sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMNGHINPB gp_hin pdb ghinpm vss    sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMPGHINPA gp_hin hib vddd vddd     sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMPGHINPB gp_hin pdb vddd vddd     sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMPGHINNA ghinnm pd vddd vddd      sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPGHINNB gn_hin hib ghinnm vddd   sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNGHINNA gn_hin hib vss vss       sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u
-XMNGHINNB gn_hin pd vss vss        sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u
-* unit lo, side p
-XMNGLOPPA gloppm lo vss vss        sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMNGLOPPB gp_lop pdb gloppm vss    sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMPGLOPPA gp_lop lo vddd vddd      sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMPGLOPPB gp_lop pdb vddd vddd     sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMPGLOPNA glopnm pd vddd vddd      sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPGLOPNB gn_lop lo glopnm vddd    sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNGLOPNA gn_lop lo vss vss        sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u
-XMNGLOPNB gn_lop pd vss vss        sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u
-* unit lo, side n
-XMNGLONPA glonpm lob vss vss       sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMNGLONPB gp_lon pdb glonpm vss    sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMPGLONPA gp_lon lob vddd vddd     sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMPGLONPB gp_lon pdb vddd vddd     sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMPGLONNA glonnm pd vddd vddd      sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPGLONNB gn_lon lob glonnm vddd   sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNGLONNA gn_lon lob vss vss       sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u
-XMNGLONNB gn_lon pd vss vss        sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u
+* The switches take the gate pairs of dac1, whose drivers open both switches of
+* each pair in power-down. With drivers of its own, dac2 held 38 more devices,
+* about 8% of a whole-modulator run, and its edges lagged those of dac1 by the
+* delay of its minimum-size drivers, unequally for rise and fall.
 
 * ------------------------------------------------------------------------------
 * Switches
@@ -102,7 +63,15 @@ XRLON6   rlon5  rlon6  vss rppd w=0.5u l=64.98u
 XRLON7   rlon6  rlon7  vss rppd w=0.5u l=64.98u
 XRLON8   rlon7  outn   vss rppd w=0.5u l=64.98u
 
-* wire loads
+* wire loads, the gate runs from dac1 included
+XCGHIP  gp_hip vss cparasitic c=2f
+XCGHIPN gn_hip vss cparasitic c=2f
+XCGHIN  gp_hin vss cparasitic c=2f
+XCGHINN gn_hin vss cparasitic c=2f
+XCGLOP  gp_lop vss cparasitic c=2f
+XCGLOPN gn_lop vss cparasitic c=2f
+XCGLON  gp_lon vss cparasitic c=2f
+XCGLONN gn_lon vss cparasitic c=2f
 XCPHIP  s_hip  vss cparasitic c=5f
 XCPHIN  s_hin  vss cparasitic c=5f
 XCPLOP  s_lop  vss cparasitic c=5f

@@ -23,11 +23,13 @@ Xqref    vrefp vrefn thp  thn  vcm  pd   vdda vss qref
 * ------------------------------------------------------------------ first integrator
 Xint1    inp   inn   vgp  vgn  xp   xn   rst  vdda vss int1_rc
 Xota     vgp   vgn   xp   xn   vcm  nbias pd  vdda vss ota
-Xdac1    qhi   qlo   pd   vrefp vrefn vgn vgp vddd vss dac1
+Xdac1    qhi   qlo   pd   vrefp vrefn vgn vgp vddd vss
++        gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon dac1
 
 * ------------------------------------------------------------------ passive integrator
 Xpass    xp    xn    pp   pn   rst  vdda vss passive
-Xdac2    qhi   qlo   pd   vrefp vrefn pn  pp  vddd vss dac2
+Xdac2    gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon
++        vrefp vrefn pn  pp  vddd vss dac2
 
 * ------------------------------------------------------------------ quantizer
 Xquant   clkg  pd    pp   pn   thp  thn  nbias qhi  qlo  vdda vddd vss quantizer

@@ -309,7 +309,10 @@ below. Findings G3 and W2 belong to the drawn quantizer path, which is still ope
        A cubic reading of the same points gives -10.9 ps at ss_cold and -10.0 ps at
        ss_hot, so the DAC2 difference at the slow corners is real. The model bench prints
        the larger of the two as edge_skew_ps at every corner and sample, and sndr_peak
-       carries the samples. The row on the drawn path is not built (edge_skew_row).
+       carries the samples. Since dac2's switches take dac1's gate pairs and Mq1 is
+       1.55 um (doc/failures.rst, 2.18), the model bench gives -8.4, -6.9, +9.0 and
+       -10.2 ps at tt, ss_hot, ss_cold and ff_hot for the larger difference of the two DACs
+       (signoff sim, no samples). The row on the drawn path is not built (edge_skew_row).
    * - G2
      - Thresholds at p move from 10.4 mV (ss_hot) to 13.3 mV (ss_cold).
      - low

@@ -620,3 +620,108 @@ model runs took the first 12 minutes on eight jobs, the tone started 37 minutes 
 run and its transient alone took 37.5 minutes, so that run would have taken about 80
 minutes. The schedule of this revision, with the quantizer path on its schematics, was not
 timed in a CI run.
+
+
+13 Where a run's time goes, and the dac2 drivers
+================================================
+
+The landing of commit 4e33bea took 3897 s in CI, against 55 minutes planned. On the path
+that sets the CI time the model bench's quantizer deck appears five times (the model runs
+ahead of the agreement, the agreement's and the tone's block decks, and the model fault at
+the end), and the whole-modulator transients of the agreement and the tone follow one
+another. The runs below are copies of decks that ``signoff sim`` wrote on that revision,
+each with one change, run with ``rusage all`` on this machine, several side by side.
+
+.. list-table:: 2.0 us of the dc deck at tt (128 clocks), five runs side by side
+   :header-rows: 1
+   :widths: 52 16 32
+
+   * - Variant
+     - CPU time
+     - Points accepted and rejected
+   * - Deck as written
+     - 199.3 s
+     - 19,159 and 6,520
+   * - ota and int1_rc from their schematics in place of their extraction
+     - 161.8 s
+     - 19,119 and 6,533
+   * - Extracted ota without its 439 extracted capacitors
+     - 195.0 s
+     - 19,136 and 6,498
+   * - Each preamplifier load one rppd a side in place of 32 units
+     - 191.7 s
+     - 19,435 and 6,864
+   * - dac2 resistors in four segments in place of eight
+     - 211.7 s
+     - 19,157 and 6,545
+
+Device evaluation is 88% of a run (163.2 s of 186.6 s in a later run of the same deck),
+and a transistor costs about the same whether it is analog or switches once a clock: the
+extracted ota's 67 transistors more than its schematic cost 37 s. The preamplifier loads
+stay in 32 units, because the kit gives each rppd instance its own sheet deviation, and the
+dac2 segments stay, since fewer did not save time.
+
+.. list-table:: The dac2 drivers and the quantizer deck
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Run
+     - Before
+     - After
+   * - 2.0 us of the dc deck at tt, dac2 switches on the dac1 gate pairs (two runs side by side)
+     - 186.6 s, 92,652 iterations
+     - 171.8 s, 93,224 iterations
+   * - Model bench quantizer deck at ss_cold, dac2 switches on the dac1 gate pairs (four runs side by side)
+     - 163.8 s
+     - 123.6 s
+   * - The same, and the idle unit of each of the four DAC instances left out (timing only)
+     - 163.8 s
+     - 92.9 s
+   * - Model bench at ss_cold as signed off (``signoff sim``, about one other run beside it)
+     - 156 s, quantizer deck 140 s
+     - 109 s, quantizer deck 95 s
+
+dac2's 38 driver and inverter devices are gone: its switches take the gate pairs of dac1,
+whose drivers open every switch in power-down (doc/failures.rst, 2.18 and 3.9). The model
+bench's quantizer deck now holds one dac1, as in the modulator, with both units driven, and
+reads each unit's current at its switch nodes, (v(s) - 0.6 V) over 40 kOhm: the far end of
+the unit resistor is held, so the current into it follows the switch node at every
+instant. On the deck as it was, the switch-node reading of the hi unit led the current in
+the held source by 0.6 to 1.0 ps over its 51 edges at ss_cold. Each of the two dac2 in the
+deck takes the gate pairs of one dac1 unit and holds the other unit open.
+
+The model bench at the four corners on this revision (``signoff sim``, no mismatch) gives
+against the previous revision:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - sndr_peak, before and after
+     - 62.64, 62.90 dB
+     - 61.70, 60.88 dB
+     - 62.03, 61.55 dB
+     - 61.99, 62.15 dB
+   * - Edge difference, after
+     - -8.4 ps
+     - -6.9 ps
+     - +9.0 ps
+     - -10.2 ps
+   * - Clock to DAC, after
+     - 1.377 ns
+     - 2.160 ns
+     - 2.009 ns
+     - 1.083 ns
+   * - DAC2 lag, after
+     - 2.762 ns
+     - 3.201 ns
+     - 3.208 ns
+     - 2.476 ns
+
+The mismatch samples at ss_hot and tt gave 59.88 to 61.49 dB and 61.06 to 63.09 dB
+(four each).

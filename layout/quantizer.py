@@ -395,8 +395,10 @@ def comparator():
 def dac1():
     d = sizes("cells/dac1.spice")
     units = ("HIP", "HIN", "LOP", "LON")
-    layout = Stack("dac1", ["hi", "lo", "pd", "vrefp", "vrefn", "outp", "outn", "vddd", "vss"],
-                   ["hi", "hib", "lo", "lob"] + [f"g{side}_{u.lower()}" for u in units for side in "pn"])
+    gates = [f"g{side}_{u.lower()}" for u in units for side in "pn"]
+    # the gate pairs are ports too: they drive the switches of dac2
+    layout = Stack("dac1", ["hi", "lo", "pd", "vrefp", "vrefn", "outp", "outn", "vddd", "vss"] + gates,
+                   ["hi", "hib", "lo", "lob"] + gates)
 
     def unit(u):
         return mixed_block(f"dac1_{u.lower()}",

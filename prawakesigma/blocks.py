@@ -277,7 +277,7 @@ def quantizer_timing(waves, vddd, note=print):
     clkd = measure.column(waves, "xq.clkd")
     to_dac, margins = [], []
     for unit in ("hi", "lo"):
-        gates = [measure.column(waves, f"xd1{unit[0]}.{gate}_{unit}{leg}") for gate in ("gp", "gn") for leg in "pn"]
+        gates = [measure.column(waves, f"{gate}_{unit}{leg}") for gate in ("gp", "gn") for leg in "pn"]
         decision = measure.column(waves, f"xq.xc{unit}.sq")
         for position, (overdrive, direction) in enumerate(SEQUENCE):
             if direction is None or abs(overdrive) not in (CLOCK_TO_DAC_MV, RETIME_MV):

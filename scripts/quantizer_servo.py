@@ -87,7 +87,7 @@ def measures(clocks):
         for side in "ab":
             for gate in ("gp", "gn"):
                 for leg in ("p", "n"):
-                    timed(f"d{unit}_{gate}_{leg}_{side}", f"xd1t.{gate}_{unit}{leg}", labels[f"{unit}_5mv_{side}"], "cross")
+                    timed(f"d{unit}_{gate}_{leg}_{side}", f"t_{gate}_{unit}{leg}", labels[f"{unit}_5mv_{side}"], "cross")
         for direction in ("rise", "fall"):
             at = edge(labels[f"{unit}_{direction}_found"]) - 1e-9
             lines.append(f".meas tran sv_{unit}_{direction:<4s} find v(sv) at={at * 1e9:.3f}n")

@@ -318,7 +318,7 @@ def test_quantizer_run_files_must_be_there(tmp_path):
 
 # ------------------------------------------------------------------ clock to DAC and retiming
 PIN_LEAD = 0.06e-9
-GATES = [f"xd1{unit[0]}.{gate}_{unit}{leg}" for unit in ("hi", "lo") for gate in ("gp", "gn") for leg in "pn"]
+GATES = [f"{gate}_{unit}{leg}" for unit in ("hi", "lo") for gate in ("gp", "gn") for leg in "pn"]
 
 
 def timing_waves(gate_delay=None, decision_delay=None, silent=()):
@@ -354,11 +354,11 @@ def position_of(overdrive):
 
 
 def test_clock_to_dac_is_the_latest_gate_at_5mv():
-    late = {("xd1l.gn_lon", position_of(-5)): 2.3e-9, ("xd1h.gp_hip", position_of(5)): 2.2e-9,
-            ("xd1h.gp_hip", position_of(1)): 2.9e-9}
+    late = {("gn_lon", position_of(-5)): 2.3e-9, ("gp_hip", position_of(5)): 2.2e-9,
+            ("gp_hip", position_of(1)): 2.9e-9}
     figures = blocks.quantizer_timing(timing_waves(gate_delay=late), VDDD)
     assert figures["clk_to_dac"] == pytest.approx(2.3e-9, abs=2e-12)
-    swapped = {("xd1l.gn_lon", position_of(-5)): 2.2e-9, ("xd1h.gp_hip", position_of(5)): 2.3e-9}
+    swapped = {("gn_lon", position_of(-5)): 2.2e-9, ("gp_hip", position_of(5)): 2.3e-9}
     assert blocks.quantizer_timing(timing_waves(gate_delay=swapped), VDDD)["clk_to_dac"] == pytest.approx(2.3e-9, abs=2e-12)
 
 
@@ -389,7 +389,7 @@ def test_lost_retiming_decision_leaves_the_margin_out():
 
 def test_silent_dac_gate_fails():
     with pytest.raises(blocks.BlockError, match="did not switch"):
-        blocks.quantizer_timing(timing_waves(silent=("xd1h.gn_hin",)), VDDD)
+        blocks.quantizer_timing(timing_waves(silent=("gn_hin",)), VDDD)
 
 
 def test_short_timing_run_fails():

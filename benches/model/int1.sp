@@ -38,7 +38,8 @@ Xsrc    ibias    pd    vbsup 0 bench_bias
 Xbias   ibias    pd    nbias vdda 0 bias
 Xint1   inp inn vgp vgn xp xn rst vdda 0 int1_rc
 Xota    vgp vgn xp xn vcm nbias pd vdda 0 ota
-Xdac1   hi lo pd vrefp vrefn vgn vgp vddd 0 dac1
+Xdac1   hi lo pd vrefp vrefn vgn vgp vddd 0
++       gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon dac1
 Xpass   xp xn pp pn rst vdda 0 passive
 
 * ------------------------------------------------------------------ DC servo

@@ -22,8 +22,10 @@ Vzero    zero      0  0
 * Outputs wired as in the modulator: dac1 outp and dac2 outp drive the n side.
 Vhi      hi        0  {hcode*vddd}
 Vlo      lo        0  {lcode*vddd}
-Xd1      hi  lo  zero vrefp vrefn d1p d1n vddd 0 dac1
-Xd2      hi  lo  zero vrefp vrefn d2p d2n vddd 0 dac2
+Xd1      hi  lo  zero vrefp vrefn d1p d1n vddd 0
++        gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon dac1
+Xd2      gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon
++        vrefp vrefn d2p d2n vddd 0 dac2
 Vd1p     d1p       0  {0.6 - shift/2}
 Vd1n     d1n       0  {0.6 + shift/2}
 Vd2p     d2p       0  {0.6 - shift/2}
@@ -48,7 +50,8 @@ Vxn      xn        0  dc 0.6 ac {-ax/2}
 Ipp      0         pp dc 0 ac {ai/2}
 Ipn      0         pn dc 0 ac {-ai/2}
 Xpass    xp  xn  pp  pn  zero vdda 0 passive
-Xd2p     hi  lo  zero vrefp vrefn pn pp vddd 0 dac2
+Xd2p     gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon
++        vrefp vrefn pn pp vddd 0 dac2
 Xqref    vrefp vrefn thp thn vcm zero vdda 0 qref
 Iqb      vdda      qbias  10u
 Xqb      qbias zero qnbias vdda 0 bias

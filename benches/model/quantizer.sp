@@ -63,17 +63,21 @@ Cn       pn     0  300f
 Xqref    vrefp vrefn thp thn vcm zero vdda 0 qref
 Xq       clk  zero pp pn thp thn nbias qhi qlo vdda vddd 0 quantizer
 
-* ------------------------------------------------------------------ DAC units into held nodes
-* One instance per unit, so that each current shows one comparator alone. Each
-* comparator still drives one input of each DAC, as in the modulator.
-Xd1h     qhi  zero zero vrefp vrefn d1hp d1hn vddd 0 dac1
-Xd1l     zero qlo  zero vrefp vrefn d1lp d1ln vddd 0 dac1
-Xd2h     qhi  zero zero vrefp vrefn d2hp d2hn vddd 0 dac2
-Xd2l     zero qlo  zero vrefp vrefn d2lp d2ln vddd 0 dac2
-Vd1hp    d1hp  0  0.6
-Vd1hn    d1hn  0  0.6
-Vd1lp    d1lp  0  0.6
-Vd1ln    d1ln  0  0.6
+* ------------------------------------------------------------------ DACs into held nodes
+* One dac1, as in the modulator, both units driven. Its outputs are held, so
+* each unit's current is that of its own unit resistor, whose far end does not
+* move: (v(s) - 0.6 V) / R at every instant, read at the switch nodes. Each
+* dac2 takes the gate pairs of one dac1 unit, so every gate sees the dac2
+* switches that it drives in the modulator, and holds the other unit open,
+* so that each held output carries one unit's current.
+Xd1      qhi  qlo  zero vrefp vrefn d1p d1n vddd 0
++        gp_hip  gn_hip gp_hin  gn_hin gp_lop  gn_lop gp_lon  gn_lon dac1
+Xd2h     gp_hip  gn_hip gp_hin  gn_hin off_p off_n off_p off_n vrefp vrefn d2hp d2hn vddd 0 dac2
+Xd2l     off_p off_n off_p off_n gp_lop gn_lop gp_lon gn_lon vrefp vrefn d2lp d2ln vddd 0 dac2
+Voffp    off_p 0  {vddd}
+Voffn    off_n 0  0
+Vd1p     d1p   0  0.6
+Vd1n     d1n   0  0.6
 Vd2hp    d2hp  0  0.6
 Vd2hn    d2hn  0  0.6
 Vd2lp    d2lp  0  0.6
@@ -81,20 +85,21 @@ Vd2ln    d2ln  0  0.6
 
 .save v(clk_pin) v(clk) v(qhi) v(qlo) v(shi) v(slo) v(pp) v(pn) v(xq.ap) v(xq.an)
 + v(xq.clkd) v(xq.xchi.sq) v(xq.xclo.sq)
-+ v(xd1h.gp_hip) v(xd1h.gn_hip) v(xd1h.gp_hin) v(xd1h.gn_hin)
-+ v(xd1l.gp_lop) v(xd1l.gn_lop) v(xd1l.gp_lon) v(xd1l.gn_lon)
-+ i(vd1hp) i(vd1hn) i(vd1lp) i(vd1ln) i(vd2hp) i(vd2hn) i(vd2lp) i(vd2ln)
++ v(gp_hip) v(gn_hip) v(gp_hin) v(gn_hin) v(gp_lop) v(gn_lop) v(gp_lon) v(gn_lon)
++ v(xd1.s_hip) v(xd1.s_hin) v(xd1.s_lop) v(xd1.s_lon)
++ i(vd2hp) i(vd2hn) i(vd2lp) i(vd2ln)
 
 .control
 run
 let p = v(pp) - v(pn)
-let i1hi = i(vd1hn) - i(vd1hp)
-let i1lo = i(vd1ln) - i(vd1lp)
+* each DAC1 unit's current from its switch nodes, over the 40 kOhm unit
+let i1hi = (v(xd1.s_hin) - v(xd1.s_hip)) / 40k
+let i1lo = (v(xd1.s_lon) - v(xd1.s_lop)) / 40k
 let i2hi = i(vd2hn) - i(vd2hp)
 let i2lo = i(vd2ln) - i(vd2lp)
 set wr_singlescale
 set wr_vecnames
-wrdata quantizer.dat v(clk_pin) v(clk) v(qhi) v(qlo) v(shi) v(slo) p i1hi i1lo i2hi i2lo v(xq.clkd) v(xq.xchi.sq) v(xq.xclo.sq) v(xd1h.gp_hip) v(xd1h.gn_hip) v(xd1h.gp_hin) v(xd1h.gn_hin) v(xd1l.gp_lop) v(xd1l.gn_lop) v(xd1l.gp_lon) v(xd1l.gn_lon)
+wrdata quantizer.dat v(clk_pin) v(clk) v(qhi) v(qlo) v(shi) v(slo) p i1hi i1lo i2hi i2lo v(xq.clkd) v(xq.xchi.sq) v(xq.xclo.sq) v(gp_hip) v(gn_hip) v(gp_hin) v(gn_hin) v(gp_lop) v(gn_lop) v(gp_lon) v(gn_lon)
 
 * preamplifier delay at 1 MHz, from p to the outputs of the p preamplifier,
 * with the comparators in reset
