@@ -352,7 +352,9 @@ below. Findings G3 and W2 belong to the drawn quantizer path, which is still ope
      - CPU table in doc/simulation_time.rst, section 10: 380.5 CPU minutes of the
        modulator's runs and 4129 s of CI in the CI run of commit 656e87c, against 380 and
        55 minutes planned, so G6 stays open (ci_time in signoff/pending). KLU in the
-       whole-modulator decks since (section 11).
+       whole-modulator decks since (section 11), and dac2 on the dac1 gate pairs with one
+       dac1 in the model bench's quantizer deck (section 13): the fresh-clone CI run of
+       commit 1b40894 took 3695 s and 329.0 minutes of modulator runs.
    * - G8
      - The tone agreement row needed a second whole tone run outside the sign-off.
      - low

@@ -725,3 +725,68 @@ against the previous revision:
 
 The mismatch samples at ss_hot and tt gave 59.88 to 61.49 dB and 61.06 to 63.09 dB
 (four each).
+
+The fresh-clone CI run of commit 1b40894 (``bash .ci/run``, this revision's product files)
+took 3695 s against 3897 s for the landing of commit 4e33bea, and ended SIGNOFF PASS for the
+modulator and the core. Its runs, each the wall time of one run with seven others beside
+it (scripts/run_times.py):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 14 26
+
+   * - Bench
+     - Runs
+     - Minutes a run
+     - Sum
+     - Started, minutes into CI
+   * - model
+     - 20
+     - 1.8 to 2.6
+     - 42.9
+     - 2
+   * - agreement
+     - 4
+     - 21.8 to 22.5
+     - 88.8
+     - 6
+   * - dc
+     - 8
+     - 16.4 to 20.1
+     - 140.9
+     - 7 and 26
+   * - tone, its block decks and variants included
+     - 1
+     - 28.4 (transient 1570 CPU s)
+     - 28.4
+     - 28.5
+   * - wake
+     - 4
+     - 4.8 to 6.3
+     - 22.1
+     - 28.5
+   * - idle
+     - 4
+     - 1.0 to 1.3
+     - 4.5
+     -
+   * - ota_loop, seq_bench, seq_flow
+     - 6
+     - 0.0 to 0.9
+     - 1.3
+     -
+   * - All runs of the modulator
+     - 47
+     -
+     - 329.0
+     -
+
+The block sign-offs took the first 110 s, the modulator's sign-off ended 3682 s into the
+run, and its planted faults took the last 264 s of it: the DAC1 fault reruns the model bench
+at the four corners on the two cores that signoff gives it. The model runs took 43 minutes
+against 67 in the CI run of commit 43ee279, but the whole-modulator runs took 9 to 13% longer
+there than in that run, although each holds 38 devices fewer: with eight simulations side
+by side a run here takes about 1.3 to 1.5 times its time alone (dc at tt, 575 clocks, about
+13 minutes alone from the 2.0 us profile above, 18.1 minutes in CI). The tone started when
+the agreement runs ended, 28.5 minutes into the run, and ended the sign-off. CI is still
+over the planned 55 minutes (ci_time in signoff/pending).

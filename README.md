@@ -46,35 +46,37 @@ The macro pins are listed below.
 
 ## 2 Results
 
-The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit 656e87c on 2026-12-23, which ended SIGNOFF PASS for the modulator, the drawn core and the drawn quantizer path in 4129 s. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc and tone decks run the sequencer as its event-driven model, dc at reltol 1e-3 and the tone at 3e-4, and the wake and idle decks simulate it on kit cells (doc/simulation_time.rst, sections 4 and 9). The model figures come from the loop model with parameters from block runs at the same corner, and the model bench's quantizer run also gives clock to DAC and the retiming margin.
+The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit 1b40894 on 2026-12-24, which took 3695 s and ended SIGNOFF PASS for the modulator and the drawn core, and SIGNOFF OPEN for the drawn quantizer path, whose clock-to-DAC row misses at ss_hot (listed in signoff/pending). Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc and tone decks run the sequencer as its event-driven model, dc at reltol 1e-3 and the tone at 3e-4, and the wake and idle decks simulate it on kit cells (doc/simulation_time.rst, sections 4 and 9). The model figures come from the loop model with parameters from block runs at the same corner, and the model bench's quantizer run also gives clock to DAC and the retiming margin.
 
 <!-- results table: written by scripts/datasheet.py -->
 
 | Row | Limit | Figure | Unit | Where | Source |
 |---|---|---|---|---|---|
-| Peak SNDR over 1 MHz at -3 dBFS, loop model with parameters from block runs | at least 58 | 59.84 | dB | ss_cold sample 4 | model |
-| Stretch: peak SNDR over 1 MHz at -3 dBFS, loop model | at least 64 | 62 | dB | ss_hot | model |
-| Largest mean-code difference between model and transistors over the DC transfer | at most 0.01 | 0.00391 | FS | ss_cold | model against the schematic, ota and int1_rc extracted |
-| Mean of 512 codes against a +0.25 FS DC input | at most 0.02 | 0.00391 | FS | ff_hot | schematic, ota and int1_rc extracted |
+| Peak SNDR over 1 MHz at -3 dBFS, loop model with parameters from block runs | at least 58 | 59.57 | dB | ss_cold sample 4 | model |
+| Stretch: peak SNDR over 1 MHz at -3 dBFS, loop model | at least 64 | 60.88 | dB | ss_hot | model |
+| Largest mean-code difference between model and transistors over the DC transfer | at most 0.01 | 0.00391 | FS | tt | model against the schematic, ota and int1_rc extracted |
+| Mean of 512 codes against a +0.25 FS DC input | at most 0.02 | 0.00195 | FS | ss_hot | schematic, ota and int1_rc extracted |
 | Mean of 512 codes against a +0.25 FS DC input, fixed-seed mismatch | at most 0.02 | 0.00781 | FS | tt sample 3 | schematic, ota and int1_rc extracted |
-| SNDR over 1 MHz of 512 codes, 125 kHz tone at -6 dBFS | at least 50 | 58.61 | dB | tt | schematic, ota and int1_rc extracted |
-| Output tone level of 512 codes for a -6 dBFS, 125 kHz input | at least -6.5 and at most -5.5 | -6.087 | dBFS | tt | schematic, ota and int1_rc extracted |
-| Active power from VDDA, VDDD, the bias source and the references | at most 2.4 | 0.8282 | mW | tt | schematic, ota and int1_rc extracted |
+| SNDR over 1 MHz of 512 codes, 125 kHz tone at -6 dBFS | at least 50 | 65.82 | dB | tt | schematic, ota and int1_rc extracted |
+| Output tone level of 512 codes for a -6 dBFS, 125 kHz input | at least -6.5 and at most -5.5 | -6.071 | dBFS | tt | schematic, ota and int1_rc extracted |
+| Active power from VDDA, VDDD, the bias source and the references | at most 2.4 | 0.8281 | mW | tt | schematic, ota and int1_rc extracted |
 | Power-down release to the first valid code | at most 2 | 1.04 | us | ss_hot | schematic, ota and int1_rc extracted |
-| Power-down current from VDDA, VDDD and the bench bias source, clock running | at most 2 | 0.6447 | uA | ff_hot | schematic, ota and int1_rc extracted |
+| Power-down current from VDDA, VDDD and the bench bias source, clock running | at most 2 | 0.618 | uA | ff_hot | schematic, ota and int1_rc extracted |
 | OTA unity-gain bandwidth, loaded as in the first integrator | at least 120 | 173.9 | MHz | ss_hot | schematic, ota and int1_rc extracted |
 | OTA differential loop phase margin, loaded as in the first integrator | at least 55 | 66.73 | deg | ff_hot | schematic, ota and int1_rc extracted |
 | Common-mode feedback loop phase margin | at least 55 | 66.28 | deg | ff_hot | schematic, ota and int1_rc extracted |
-| Clock edge to DAC switch edge at 5 mV overdrive | at most 3 | 2.171 | ns | ss_hot | schematic, ota and int1_rc extracted |
+| Clock edge to DAC switch edge at 5 mV overdrive | at most 3 | 2.16 | ns | ss_hot | schematic, ota and int1_rc extracted |
 | Failures of the self-checking sequencer bench and reset test | at most 0 | 0 |   |   | RTL and gate netlist |
 | Worst sequencer slack at the slow corner with 5% derate | at least 0 | 0.247 | ns |   | routed sequencer |
 | Worst sequencer slack at the fast corner with 5% derate | at least 0 | 0.0747 | ns |   | routed sequencer |
 | Routing violations of the sequencer | at most 0 | 0 |   |   | routed sequencer |
 | VDDA current, OTA output common mode, thresholds and vcm settled within 2% before the integrator reset opens | at least 0 | 540 | ns | ss_hot | schematic, ota and int1_rc extracted |
-| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma narrow | at least 58 | 59.27 | dB | ff_hot | model |
-| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma wide | at least 58 | 61.98 | dB | ss_hot | model |
-| Retiming clock edge less the latest comparator decision at 0.5 mV overdrive at p, both comparators and directions | at least 0 | 0.1192 | ns | ss_cold sample 1 | schematic, ota and int1_rc extracted |
-| 90th percentile of the in-band noise of 30 seeded model variants on the tone record, less that of the transistors | at least -3 | 11.36 | dB | tt | model against the schematic, ota and int1_rc extracted |
+| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma narrow | at least 58 | 58.02 | dB | ff_hot | model |
+| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma wide | at least 58 | 60.41 | dB | ss_hot | model |
+| SNDR over 1 MHz at -40 dBFS, loop model with parameters from block runs | at least 18 | 18.57 | dB | ss_hot | model |
+| SNDR over 1 MHz at -60 dBFS, loop model; a record with no nonzero code fails | at least 0 | 2.364 | dB | ss_hot | model |
+| Retiming clock edge less the latest comparator decision at 0.5 mV overdrive at p, both comparators and directions | at least 0 | 0.1176 | ns | ss_cold sample 1 | schematic, ota and int1_rc extracted |
+| 90th percentile of the in-band noise of 30 seeded model variants on the tone record, less that of the transistors | at least -3 | 19 | dB | tt | model against the schematic, ota and int1_rc extracted |
 | int1_rc: DRC violations | none | no violation |   |   | extracted layout |
 | ota: DRC violations | none | no violation |   |   | extracted layout |
 | int1_rc: LVS against the schematic | match | 10 devices and 9 ports match |   |   | extracted layout |
@@ -85,12 +87,12 @@ The figures below come from the CI run (`bash .ci/run` in a fresh clone) of comm
 | dac1: DRC violations | none | no violation |   |   | extracted layout |
 | clkdly: LVS against the schematic | match | 12 devices and 4 ports match |   |   | extracted layout |
 | comparator: LVS against the schematic | match | 48 devices and 11 ports match |   |   | extracted layout |
-| dac1: LVS against the schematic | match | 50 devices and 9 ports match |   |   | extracted layout |
-| Clock edge to DAC switch edge at 5 mV overdrive, with the drawn comparators, delayed clock and DAC1 | at most 3 | 2.88 | ns | ss_cold | extracted layout |
+| dac1: LVS against the schematic | match | 50 devices and 17 ports match |   |   | extracted layout |
+| Clock edge to DAC switch edge at 5 mV overdrive, with the drawn comparators, delayed clock and DAC1 | at most 3 | 3.073 | ns | ss_hot | extracted layout |
 
 <!-- end of results table -->
 
-The peak SNDR row is met at every corner and sample with at least 1.8 dB of margin, and the tone at tt gives 58.61 dB, with its in-band noise 11.4 dB below the 90th percentile of 30 seeded model variants on the same record. Both came with DAC edges made equal for rising and falling decisions and with the comparators of the model bench clocked through the clock gate, as in the modulator (doc/failures.rst, 2.15 and 2.16). The agreement bench runs at every corner on a DC staircase of -0.45 and +0.45 FS and differs from the model by one code in 256 at most. The threshold spacing at p has a sigma of 1.92 mV (20 samples of the quantizer bench at tt before the DAC drivers were resized, data/threshold_sigma.csv), twice what the plan allows. The drawn quantizer path passes its own sign-off, signoff/quantizer.toml, with 2.88 ns from clock to DAC at ss_cold, but the modulator's sign-off still simulates it on its schematics (doc/failures.rst, 2.14). That CI run took 69 minutes against the 55 planned, because the tone starts after the runs of the earlier locked rows and every whole-modulator deck ran twice as long at ff_hot on the sparse solver. With KLU in those decks the CI run of commit 43ee279 gave the same figure for every row in 59 minutes (doc/simulation_time.rst, sections 10 and 11). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same CI run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of its tone run.
+The peak SNDR row is met at every corner and sample with at least 1.5 dB of margin (59.57 dB at ss_cold sample 4), and the tone at tt gives 65.82 dB, with its in-band noise 19 dB below the 90th percentile of 30 seeded model variants on the same record. The DAC2 switches take the gate drive of DAC1, and the retiming latch's q pull-up is sized so that the rise and fall edges of both DACs lie within about 10 ps of each other at the four corners on the schematic (doc/failures.rst, 2.18). The resonator was removed, so that small inputs are not held between the thresholds: the model gives at least 18.57 dB at -40 dBFS and 2.36 dB at -60 dBFS (doc/failures.rst, 5.8). The agreement bench runs at every corner on a DC staircase of -0.45 and +0.45 FS and differs from the model by one code in 256 at most. The threshold spacing at p has a sigma of 2.18 mV (20 samples of the model bench's quantizer deck at tt, data/threshold_sigma.csv), more than twice what the plan allows, and the row with the spacing 3 sigma narrow holds at ff_hot by 0.02 dB. The drawn quantizer path gives 3.07 ns from clock to DAC at ss_hot in its own sign-off, signoff/quantizer.toml, and the modulator's sign-off still simulates it on its schematics, because the wake deck did not converge with the extracted cells (doc/failures.rst, 2.17). That CI run took 62 minutes against the 55 planned, because signoff starts the tone only after the runs of the earlier locked rows (doc/simulation_time.rst, section 13). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same CI run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of its tone run.
 
 ![tone run at tt](doc/tone_tt.png)
 
