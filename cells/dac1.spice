@@ -12,7 +12,8 @@
 * input inverters drive the n-side gate pairs and sit on the clock to DAC path,
 * so they are twice the minimum size. The gate pairs are ports: they also
 * drive the switches of dac2, which has no drivers of its own, so both DACs
-* switch on the same gate edges and dac2 adds only 3 um of gate to each.
+* switch on the same gate edges; dac2 adds 2 um of gate to each p gate and
+* 1 um to each n gate.
 XMPDN   pdb pd vss vss           sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPDP   pdb pd vddd vddd         sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIHIN  hib hi vss vss           sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u

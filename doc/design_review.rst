@@ -318,21 +318,23 @@ below. Findings G3 and W2 belong to the drawn quantizer path, which is still ope
      - low
      - The structure stays. The model bench reads the thresholds of each corner and sample
        from its own quantizer deck, so the loop model runs on the measured thresholds.
-     - Model bench at the four corners on this revision: 10.45 to 12.25 mV, with the equal
-       edges and the clock gate (signoff sim, no samples).
+     - Model bench at the four corners on the cells of commit 1b40894: 10.45 to 12.25 mV
+       (signoff sim, no samples), as on the cells before dac2 lost its drivers.
    * - G4
      - signoff/quantizer.toml held its clock-to-DAC row at ss_cold alone.
      - medium
      - The row is held at ss_hot and ss_cold, with the measured figures as its reason.
-     - signoff sim of the quantizer bench at ss_hot on this revision: 3.06 ns against 3 ns,
-       so the row misses there and is listed in signoff/pending until the path is redrawn.
+     - signoff run of signoff/quantizer.toml on commit 1b40894: 3.07 ns at ss_hot against
+       3 ns, so the row misses there and is listed in signoff/pending until the path is
+       redrawn.
    * - G5
      - The own row with the threshold spacing 3 sigma wide was held at ss_hot alone.
      - medium
      - Both threshold rows run at every corner. The spacing sigma is 2.18 mV from 20
-       samples at tt (make threshold-sigma on this revision).
-     - Model bench at the four corners: narrow 58.05 dB (ff_hot) to 63.25 dB, wide 60.40
-       dB (ss_cold) to 62.80 dB.
+       samples at tt (make threshold-sigma on the cells of commit 9158c8f, not rerun since
+       dac2 lost its drivers).
+     - CI run of commit 1b40894: narrow 58.02 dB (ff_hot) to 63.49 dB, wide 60.41 dB
+       (ss_hot) to 62.54 dB.
    * - G7, W1
      - -40 dBFS gave 16 to 26 dB, and -60 dBFS no nonzero code at several corners, because
        the resonator's DC gain held p between the thresholds.
@@ -340,9 +342,9 @@ below. Findings G3 and W2 belong to the drawn quantizer path, which is still ope
      - The resonator is removed (doc/failures.rst, 5.8). Own rows sndr_level_m40 (at least
        18 dB) and sndr_level_m60 (at least 0 dB, a record with no nonzero code printed as
        -99 dB) at every corner.
-     - Model bench at the four corners: -40 dBFS 18.37 (ss_hot) to 26.19 dB (ff_hot),
-       -60 dBFS 2.84 (ss_cold) to 5.12 dB. The tone at tt gave 62.12 dB without the
-       resonator (signoff sim of the tone bench).
+     - CI run of commit 1b40894: -40 dBFS 18.57 (ss_hot) to 27.52 dB (ff_hot), -60 dBFS
+       2.36 (ss_hot) to 6.06 dB. The tone at tt gave 65.82 dB in that run, 62.12 dB on the
+       cells with dac2's own drivers (signoff sim of the tone bench).
    * - G6
      - CI took 6045 s of its 7200 s, with 14 simulations on 8 cores.
      - high
