@@ -8,7 +8,7 @@ CONFIG  := signoff/prawakesigma.toml
 CORES   ?= $(shell nproc)
 SIMJOBS ?= 2
 
-.PHONY: all build tables gds core layout-plot loop corner-blocks centre typ corners crossings agreement tone-check threshold-sigma model wake signoff datasheet test pending clean
+.PHONY: all build tables gds core layout-plot loop corner-blocks centre threshold-sweep dac2-step idle-frozen typ corners crossings agreement tone-check threshold-sigma model wake signoff datasheet test pending clean
 
 all: build
 
@@ -67,6 +67,11 @@ corner-blocks: build
 centre: corner-blocks
 	$(PYTHON) scripts/loop_design.py --centre
 
+# the loop model with each threshold moved by 2 mV and with both scaled, on the runs that
+# make corner-blocks leaves in build/corners
+threshold-sweep:
+	$(PYTHON) scripts/threshold_sweep.py
+
 include make/seq.mk
 
 # ------------------------------------------------------------------ simulation
@@ -95,6 +100,15 @@ tone-check: build
 	$(PYTHON) scripts/tone_check.py
 
 wake: seq-bench
+
+# outside CI: a DAC2 unit step at tt, ss_cold and ff_hot, eight segments against lumped rppd
+dac2-step:
+	$(PYTHON) scripts/dac2_step.py
+
+# outside CI: the idle bench at ff_hot with each quantizer code held by .ic
+idle-frozen: build
+	$(SIGNOFF) sim $(CONFIG) idle --corner ff_hot --samples 0 -j 1 --out build/idle_frozen/signoff
+	$(PYTHON) scripts/idle_frozen.py build/idle_frozen/signoff --corner ff_hot
 
 # 20 fixed-seed mismatch samples of the model bench's quantizer at tt
 threshold-sigma: build

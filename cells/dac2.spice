@@ -15,7 +15,7 @@
 * ------------------------------------------------------------------------------
 * Switches
 * ------------------------------------------------------------------------------
-* Ron near 2 kOhm, 0.3% of the 588 kOhm unit
+* Ron near 2 kOhm, under 1% of the 268 kOhm unit
 XMSHIPP s_hip gp_hip vrefp vddd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSHIPN s_hip gn_hip vrefn vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSHINP s_hin gp_hin vrefp vddd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -28,7 +28,7 @@ XMSLONN s_lon gn_lon vrefn vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 * ------------------------------------------------------------------------------
 * Unit resistors
 * ------------------------------------------------------------------------------
-* 279 kohm per unit in eight segments, so the distributed RC of each unit
+* 268 kOhm per unit in eight segments, so the distributed RC of each unit
 * shows in the response.
 XRHIP1   s_hip  rhip1  vss rppd w=0.5u l=64.98u
 XRHIP2   rhip1  rhip2  vss rppd w=0.5u l=64.98u

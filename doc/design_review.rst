@@ -28,10 +28,11 @@ names the run that covers it, and says plainly where that run does not exist yet
      - high
      - Thresholds at plus and minus 11 mV, comparator offset sigma at most 0.8 mV, time
        constants 5% slow (``scripts/loop_design.py``), preamplifier kept as fallback.
-     - Open. The model bench runs sndr_peak with four mismatch samples at every corner,
-       and the threshold spacing sigma (2.21 mV) is still above budget (F1). The own rows
-       sndr_thresholds_inward and sndr_thresholds_outward replace the threshold sweep,
-       which is not built. All are listed in signoff/pending.
+     - The model bench runs sndr_peak with four mismatch samples at every corner, and the
+       own rows sndr_thresholds_inward and sndr_thresholds_outward at every corner. make
+       threshold-sweep moves each threshold by 2 mV at the four corners (doc/review_runs.rst,
+       section 1, on the cells of commit 49768a4): at least 60.03 dB. The threshold spacing
+       sigma (2.18 mV) is still above budget (F1, comparator_offset in signoff/pending).
    * - R2
      - The comparator decision time, which grows with the log of 1/overdrive, acts as
        signal-dependent jitter on DAC1 when the comparator drives the DAC directly.
@@ -46,8 +47,10 @@ names the run that covers it, and says plainly where that run does not exist yet
      - high
      - Rc cut to 294 kOhm per side, each unit netlisted in 8 segments.
      - The dac2 segments are in every transistor run, and the model bench fits the measured
-       DAC2 lag (12.7 to 17.4 ns over the corners, model bench in the CI run of e033b0c).
-       The segmented against lumped step run is open.
+       DAC2 lag (2.48 to 3.21 ns over the corners, model bench on the cells of commit 49768a4).
+       make dac2-step compares the cell with one lumped rppd and with 32 segments
+       (doc/review_runs.rst, section 2): eight segments come within 1.6% of the line at
+       50% of the step, and one rppd shows almost none of its 2 ns lag.
    * - R4
      - About 0.7 pF of comparator input on p behind R4 is a pole of 0.1 Ts in every loop
        path.
@@ -76,7 +79,9 @@ names the run that covers it, and says plainly where that run does not exist yet
      - pd ports on comparator, dac1 and dac2. Every DAC switch opens and the latches
        reset.
      - Idle bench prints the vrefp and vrefn currents in power-down, with the code that pd
-       forces. Runs with each frozen code set by .ic are open.
+       forces. make idle-frozen runs it at ff_hot with each code held by .ic
+       (doc/review_runs.rst, section 3): -0.43 nA and 0.004 nA for every code, pd_current
+       0.615 to 0.618 uA.
    * - R8
      - A kit clock-gating cell still toggles inside while gated.
      - medium

@@ -54,11 +54,15 @@ def sequence_start(unit):
 
 # ------------------------------------------------------------------ simulator logs
 def check_log(path, code=0):
+    """A run's output in path, and its messages in the .err file beside it where the run wrote one."""
     text = path.read_text(errors="replace") if path.is_file() else ""
     if not text:
         raise BlockError(f"{path.name}: no simulator output")
     if code:
         raise BlockError(f"{path.name}: ngspice exited with {code}")
+    messages = path.with_suffix(".err")
+    if messages.is_file():
+        text += "\n" + messages.read_text(errors="replace")
     for line in text.split("\n"):
         lower = line.lower()
         if lower.startswith("error") or "timestep too small" in lower or "simulation(s) aborted" in lower:

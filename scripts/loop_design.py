@@ -101,7 +101,7 @@ def centre(arguments, pool):
           f"{'margin_db':>11}")
     best = {}
     grid = arguments.resonator or RESONATOR_GRID_KOHM
-    search = itertools.product(grid, ELD_GRID_NS, arguments.k1s or K1_GRID, arguments.skews or SKEW_GRID)
+    search = itertools.product(grid, arguments.elds or ELD_GRID_NS, arguments.k1s or K1_GRID, arguments.skews or SKEW_GRID)
     for resistance, eld_ns, k1_scale, skew in search:
         values, error = candidate(cells, corners, eld_ns * 1e-9, skew, resistance * 1e3 or None, k1_scale)
         jobs = jobs_for(values, cells, corners, cases, sigma, SEARCH_RECORD, SEARCH_SEEDS)
@@ -175,6 +175,7 @@ def main():
     parser.add_argument("--sigma", type=Path, default=SIGMA)
     parser.add_argument("--write-cells", action="store_true", help="put the centred sizes into the cells")
     parser.add_argument("--resonator", type=float, nargs="+", help="resonator resistors to try, kohm per side, 0 for none")
+    parser.add_argument("--elds", type=float, nargs="+", help="excess loop delays to fit, ns, in place of the grid")
     parser.add_argument("--k1s", type=float, nargs="+", help="k1 scales to try in place of the grid")
     parser.add_argument("--skews", type=float, nargs="+", help="time-constant skews to try in place of the grid")
     parser.add_argument("--workers", type=int, default=WORKERS, help="model runs in parallel")

@@ -83,14 +83,20 @@ def block_runs(folder, header, netlist, vddd):
 
 
 def start(deck):
-    log = open(deck.with_suffix(".log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
-    return process, log
+    """ngspice on deck, its output in DECK.log and its messages in DECK.err.
+
+    The two streams go to files of their own: in one file, a message on the unbuffered error
+    stream (a note of gmin stepping, say) could land inside a printed line and hide its value.
+    """
+    logs = (open(deck.with_suffix(".log"), "w"), open(deck.with_suffix(".err"), "w"))
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=logs[0], stderr=logs[1])
+    return process, logs
 
 
-def finish(deck, process, log):
+def finish(deck, process, logs):
     code = process.wait()
-    log.close()
+    for log in logs:
+        log.close()
     check_log(deck.with_suffix(".log"), code)
 
 

@@ -64,6 +64,16 @@ def test_missing_log_and_exit_code_fail(tmp_path):
         blocks.check_log(log, 1)
 
 
+def test_messages_file_is_checked_and_keeps_printed_lines_whole(tmp_path):
+    log = tmp_path / "block.log"
+    log.write_text("alpha = 1\nbeta = 2\n")
+    (tmp_path / "block.err").write_text("Note: Starting dynamic gmin stepping\n")
+    assert blocks.printed(log, ["alpha", "beta"]) == {"alpha": 1.0, "beta": 2.0}
+    (tmp_path / "block.err").write_text("Error: no such vector x\n")
+    with pytest.raises(blocks.BlockError, match="no such vector"):
+        blocks.printed(log, ["alpha", "beta"])
+
+
 def test_crossing_interpolates_in_its_direction():
     time = np.arange(5.0)
     signal = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
