@@ -32,11 +32,12 @@ Vcellp   cellp     0  0.6
 Vcelln   celln     0  0.6
 
 * ------------------------------------------------------------------ lumped unit
-* The p side of unit hi again, its resistor one rppd of the same 519.84 um
+* The p side of unit hi again, its resistor one rppd of the cell's length
+* (unit_length, which scripts/dac2_step.py reads from cells/dac2.spice)
 XMLUMPP  s_lump gp_hip vrefp vddd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLUMPN  s_lump gn_hip vrefn 0     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCLUMP   s_lump 0 cparasitic c=5f
-XRLUMP   s_lump lumpp 0 rppd w=0.5u l=519.84u
+XRLUMP   s_lump lumpp 0 rppd w=0.5u l={unit_length}
 Vlumpp   lumpp     0  0.6
 
 * ------------------------------------------------------------------ reference unit, 32 segments
@@ -45,80 +46,80 @@ Vlumpp   lumpp     0  0.6
 XMFINEP  s_fine gp_hip vrefp vddd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMFINEN  s_fine gn_hip vrefn 0     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCFINE   s_fine 0 cparasitic c=5f
-XRFINE1  s_fine fine1  0 rppd w=0.5u l=16.245u
-XRFINE2  fine1  fine2  0 rppd w=0.5u l=16.245u
-XRFINE3  fine2  fine3  0 rppd w=0.5u l=16.245u
-XRFINE4  fine3  fine4  0 rppd w=0.5u l=16.245u
-XRFINE5  fine4  fine5  0 rppd w=0.5u l=16.245u
-XRFINE6  fine5  fine6  0 rppd w=0.5u l=16.245u
-XRFINE7  fine6  fine7  0 rppd w=0.5u l=16.245u
-XRFINE8  fine7  fine8  0 rppd w=0.5u l=16.245u
-XRFINE9  fine8  fine9  0 rppd w=0.5u l=16.245u
-XRFINE10 fine9  fine10 0 rppd w=0.5u l=16.245u
-XRFINE11 fine10 fine11 0 rppd w=0.5u l=16.245u
-XRFINE12 fine11 fine12 0 rppd w=0.5u l=16.245u
-XRFINE13 fine12 fine13 0 rppd w=0.5u l=16.245u
-XRFINE14 fine13 fine14 0 rppd w=0.5u l=16.245u
-XRFINE15 fine14 fine15 0 rppd w=0.5u l=16.245u
-XRFINE16 fine15 fine16 0 rppd w=0.5u l=16.245u
-XRFINE17 fine16 fine17 0 rppd w=0.5u l=16.245u
-XRFINE18 fine17 fine18 0 rppd w=0.5u l=16.245u
-XRFINE19 fine18 fine19 0 rppd w=0.5u l=16.245u
-XRFINE20 fine19 fine20 0 rppd w=0.5u l=16.245u
-XRFINE21 fine20 fine21 0 rppd w=0.5u l=16.245u
-XRFINE22 fine21 fine22 0 rppd w=0.5u l=16.245u
-XRFINE23 fine22 fine23 0 rppd w=0.5u l=16.245u
-XRFINE24 fine23 fine24 0 rppd w=0.5u l=16.245u
-XRFINE25 fine24 fine25 0 rppd w=0.5u l=16.245u
-XRFINE26 fine25 fine26 0 rppd w=0.5u l=16.245u
-XRFINE27 fine26 fine27 0 rppd w=0.5u l=16.245u
-XRFINE28 fine27 fine28 0 rppd w=0.5u l=16.245u
-XRFINE29 fine28 fine29 0 rppd w=0.5u l=16.245u
-XRFINE30 fine29 fine30 0 rppd w=0.5u l=16.245u
-XRFINE31 fine30 fine31 0 rppd w=0.5u l=16.245u
-XRFINE32 fine31 finep  0 rppd w=0.5u l=16.245u
+XRFINE1  s_fine fine1  0 rppd w=0.5u l={unit_length/32}
+XRFINE2  fine1  fine2  0 rppd w=0.5u l={unit_length/32}
+XRFINE3  fine2  fine3  0 rppd w=0.5u l={unit_length/32}
+XRFINE4  fine3  fine4  0 rppd w=0.5u l={unit_length/32}
+XRFINE5  fine4  fine5  0 rppd w=0.5u l={unit_length/32}
+XRFINE6  fine5  fine6  0 rppd w=0.5u l={unit_length/32}
+XRFINE7  fine6  fine7  0 rppd w=0.5u l={unit_length/32}
+XRFINE8  fine7  fine8  0 rppd w=0.5u l={unit_length/32}
+XRFINE9  fine8  fine9  0 rppd w=0.5u l={unit_length/32}
+XRFINE10 fine9  fine10 0 rppd w=0.5u l={unit_length/32}
+XRFINE11 fine10 fine11 0 rppd w=0.5u l={unit_length/32}
+XRFINE12 fine11 fine12 0 rppd w=0.5u l={unit_length/32}
+XRFINE13 fine12 fine13 0 rppd w=0.5u l={unit_length/32}
+XRFINE14 fine13 fine14 0 rppd w=0.5u l={unit_length/32}
+XRFINE15 fine14 fine15 0 rppd w=0.5u l={unit_length/32}
+XRFINE16 fine15 fine16 0 rppd w=0.5u l={unit_length/32}
+XRFINE17 fine16 fine17 0 rppd w=0.5u l={unit_length/32}
+XRFINE18 fine17 fine18 0 rppd w=0.5u l={unit_length/32}
+XRFINE19 fine18 fine19 0 rppd w=0.5u l={unit_length/32}
+XRFINE20 fine19 fine20 0 rppd w=0.5u l={unit_length/32}
+XRFINE21 fine20 fine21 0 rppd w=0.5u l={unit_length/32}
+XRFINE22 fine21 fine22 0 rppd w=0.5u l={unit_length/32}
+XRFINE23 fine22 fine23 0 rppd w=0.5u l={unit_length/32}
+XRFINE24 fine23 fine24 0 rppd w=0.5u l={unit_length/32}
+XRFINE25 fine24 fine25 0 rppd w=0.5u l={unit_length/32}
+XRFINE26 fine25 fine26 0 rppd w=0.5u l={unit_length/32}
+XRFINE27 fine26 fine27 0 rppd w=0.5u l={unit_length/32}
+XRFINE28 fine27 fine28 0 rppd w=0.5u l={unit_length/32}
+XRFINE29 fine28 fine29 0 rppd w=0.5u l={unit_length/32}
+XRFINE30 fine29 fine30 0 rppd w=0.5u l={unit_length/32}
+XRFINE31 fine30 fine31 0 rppd w=0.5u l={unit_length/32}
+XRFINE32 fine31 finep  0 rppd w=0.5u l={unit_length/32}
 Vfinep   finep     0  0.6
 
 * ------------------------------------------------------------------ reference unit, matched heads
 * The kit's rppd adds a head length and the width to the capacitance of every
 * segment, and two contacts to its resistance. Here lhead and rzspec are cut
-* so that the unit has the capacitance (50.2 fF at tt) and the resistance of
+* so that the unit has the capacitance and the resistance of
 * the cell, and differs from it in the splitting alone.
 XMMATCHP s_match gp_hip vrefp vddd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMMATCHN s_match gn_hip vrefn 0     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCMATCH  s_match 0 cparasitic c=5f
-XRMATCH1  s_match match1  0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH2  match1  match2  0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH3  match2  match3  0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH4  match3  match4  0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH5  match4  match5  0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH6  match5  match6  0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH7  match6  match7  0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH8  match7  match8  0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH9  match8  match9  0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH10 match9  match10 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH11 match10 match11 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH12 match11 match12 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH13 match12 match13 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH14 match13 match14 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH15 match14 match15 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH16 match15 match16 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH17 match16 match17 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH18 match17 match18 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH19 match18 match19 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH20 match19 match20 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH21 match20 match21 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH22 match21 match22 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH23 match22 match23 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH24 match23 match24 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH25 match24 match25 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH26 match25 match26 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH27 match26 match27 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH28 match27 match28 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH29 match28 match29 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH30 match29 match30 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH31 match30 match31 0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
-XRMATCH32 match31 matchp  0 rppd w=0.5u l=16.245u lhead=0.0176u rzspec=8.75e-6
+XRMATCH1  s_match match1  0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH2  match1  match2  0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH3  match2  match3  0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH4  match3  match4  0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH5  match4  match5  0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH6  match5  match6  0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH7  match6  match7  0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH8  match7  match8  0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH9  match8  match9  0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH10 match9  match10 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH11 match10 match11 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH12 match11 match12 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH13 match12 match13 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH14 match13 match14 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH15 match14 match15 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH16 match15 match16 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH17 match16 match17 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH18 match17 match18 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH19 match18 match19 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH20 match19 match20 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH21 match20 match21 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH22 match21 match22 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH23 match22 match23 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH24 match23 match24 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH25 match24 match25 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH26 match25 match26 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH27 match26 match27 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH28 match27 match28 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH29 match28 match29 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH30 match29 match30 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH31 match30 match31 0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
+XRMATCH32 match31 matchp  0 rppd w=0.5u l={unit_length/32} lhead=0.0176u rzspec=8.75e-6
 Vmatchp  matchp    0  0.6
 
 * The largest step is held at 20 ps so the 50% time of the lumped unit, 0.1

@@ -1,10 +1,9 @@
 * ==============================================================================
 * passive.spice  Passive integrator R3, R4, C3 and reset
 * ==============================================================================
-* Values from scripts/loop_design.py --centre, fitted with the load at p, the DAC2 lag
-* and the retiming delay of each corner, k1 at 0.75 of the (1 - z^-1)^2 value, with a
-* resonator in place. The resonator was then removed, because its DC gain from the input to
-* p held small inputs between the thresholds (doc/failures.rst, 5.8); these values stay.
+* Values from scripts/loop_design.py --centre on data/corner_blocks.csv, fitted for
+* 1.9 ns of excess loop delay with the load at p and the DAC2 lag of tt, k1 at 0.65 of
+* the (1 - z^-1)^2 value and time constants 1.15 times the fit, no resonator.
 
 .subckt passive xp xn pp pn rst vdda vss
 
@@ -13,14 +12,14 @@ XR3p   xp   pp   vss rppd w=2u l=308.35u
 XR3n   xn   pn   vss rppd w=2u l=308.35u
 
 * ------------------------------------------------------------------ R4 and floating C3
-* C3 = 3.66 pF is split in two MIMs of opposite sense, so that both sides carry
+* C3 = 3.86 pF is split in two MIMs of opposite sense, so that both sides carry
 * the same bottom-plate load.
-XR4p   pp   zp   vss rppd w=2u l=17.05u
-XR4n   pn   zn   vss rppd w=2u l=17.05u
-XC3a   zp   zn   cap_cmim w=33.53u l=33.53u
-XC3b   zn   zp   cap_cmim w=33.53u l=33.53u
-XCBzp  zp   vss  cparasitic c=186f
-XCBzn  zn   vss  cparasitic c=186f
+XR4p   pp   zp   vss rppd w=2u l=13.00u
+XR4n   pn   zn   vss rppd w=2u l=13.00u
+XC3a   zp   zn   cap_cmim w=35.88u l=35.88u
+XC3b   zn   zp   cap_cmim w=35.88u l=35.88u
+XCBzp  zp   vss  cparasitic c=213f
+XCBzn  zn   vss  cparasitic c=213f
 
 * ------------------------------------------------------------------ common-mode caps at p
 * 150 fF per side. The preamplifier keeps the comparator kickback off p, so

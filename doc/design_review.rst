@@ -31,7 +31,7 @@ names the run that covers it, and says plainly where that run does not exist yet
      - The model bench runs sndr_peak with four mismatch samples at every corner, and the
        own rows sndr_thresholds_inward and sndr_thresholds_outward at every corner. make
        threshold-sweep moves each threshold by 2 mV at the four corners (doc/review_runs.rst,
-       section 1, on the cells of commit 49768a4): at least 60.03 dB. The threshold spacing
+       section 1, on the loop centred for 1.9 ns): at least 60.83 dB. The threshold spacing
        sigma (2.18 mV) is still above budget (F1, comparator_offset in signoff/pending).
    * - R2
      - The comparator decision time, which grows with the log of 1/overdrive, acts as
@@ -47,10 +47,10 @@ names the run that covers it, and says plainly where that run does not exist yet
      - high
      - Rc cut to 294 kOhm per side, each unit netlisted in 8 segments.
      - The dac2 segments are in every transistor run, and the model bench fits the measured
-       DAC2 lag (2.48 to 3.21 ns over the corners, model bench on the cells of commit 49768a4).
+       DAC2 lag (2.23 to 2.91 ns over the corners, model bench, signoff sim, on the loop centred for 1.9 ns).
        make dac2-step compares the cell with one lumped rppd and with 32 segments
        (doc/review_runs.rst, section 2): eight segments come within 1.6% of the line at
-       50% of the step, and one rppd shows almost none of its 2 ns lag.
+       50% of the step, and one rppd shows almost none of its 1.6 to 1.9 ns lag.
    * - R4
      - About 0.7 pF of comparator input on p behind R4 is a pole of 0.1 Ts in every loop
        path.
@@ -190,7 +190,8 @@ below with the fix that was made and the run that now covers it.
        mismatch (signoff sim on the cells of commit 1d58295). With equal DAC edges and the
        clock gate in the model's quantizer deck the CI run of commit 656e87c gives 62.0 to
        63.4 dB without mismatch and 59.84 dB at worst (ss_cold sample 4), so the 1 dB of
-       margin is met.
+       margin is met. The resonator was later removed, and the loop was centred again for
+       1.9 ns with k1 at 0.65, judged at -3, -40 and -60 dBFS (doc/failures.rst, 5.9).
    * - F3
      - The int1 deck of the model bench left the OTA open at DC, so an offset saturated it
        in mismatch samples.

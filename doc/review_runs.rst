@@ -16,7 +16,8 @@ that the spacing is 3 sigma narrow or wide. ``make threshold-sweep`` runs the lo
 the block figures of the model bench at the four corners (``signoff sim`` of the model
 bench with no mismatch, as ``make corner-blocks`` leaves them in build/corners) with the
 thresholds changed, and writes data/threshold_sweep.csv. The figures below are from that
-run on the cells of commit 49768a4, with the thresholds measured there.
+run on the loop centred for 1.9 ns of excess loop delay (doc/failures.rst, 5.9), with the
+thresholds measured there.
 
 .. list-table:: Thresholds at p from the model bench
    :header-rows: 1
@@ -54,40 +55,40 @@ The next table gives the SNDR at -3 dBFS, each figure the mean of noise and jitt
      - ss_cold
      - ff_hot
    * - Upper -2 mV
-     - 63.22
-     - 61.77
-     - 61.56
-     - 61.14
+     - 63.23
+     - 62.04
+     - 62.07
+     - 62.83
    * - Upper +2 mV
-     - 62.60
-     - 61.65
-     - 61.51
-     - 62.59
+     - 62.80
+     - 61.63
+     - 61.09
+     - 62.47
    * - Lower -2 mV
-     - 63.43
-     - 61.74
-     - 61.54
-     - 61.41
+     - 63.57
+     - 62.46
+     - 62.05
+     - 62.56
    * - Lower +2 mV
-     - 62.42
-     - 61.56
-     - 61.18
-     - 62.87
+     - 63.16
+     - 61.51
+     - 61.34
+     - 62.68
    * - Both -2 mV
-     - 63.50
-     - 62.61
-     - 61.65
-     - 60.03
+     - 63.73
+     - 62.36
+     - 62.25
+     - 62.40
    * - Both +2 mV
-     - 62.08
-     - 61.14
-     - 60.80
-     - 62.85
+     - 62.79
+     - 61.15
+     - 60.83
+     - 62.47
 
-A single threshold 2 mV off costs at most 1.3 dB, at ff_hot. The narrow spacing costs the
-most at ff_hot, where the RC time constants are shortest, and the wide spacing at the
-slow corners, as the finding predicted. No case falls under the 58 dB of the peak SNDR
-row.
+A single threshold 2 mV off costs at most 0.7 dB, and both together at most 0.8 dB. The
+narrow spacing costs the most at ff_hot, where the RC time constants are shortest, and the
+wide spacing at the slow corners, as the finding predicted. The lowest case gives 60.83 dB
+against the 58 dB of the peak SNDR row.
 
 1.2 Both thresholds scaled
 --------------------------
@@ -106,70 +107,72 @@ scaled thresholds, from the same run.
      - ss_cold
      - ff_hot
    * - 0.9
-     - 63.43
-     - 61.89
-     - 61.74
-     - 61.38
+     - 63.61
+     - 62.34
+     - 62.44
+     - 62.74
    * - 0.9, 3 sigma narrow
-     - 59.59
-     - 62.90
-     - 63.65
-     - 56.73
+     - 62.69
+     - 63.94
+     - 63.10
+     - 58.26
    * - 0.9, 3 sigma wide
-     - 62.26
-     - 61.24
-     - 61.06
-     - 62.42
-   * - 1.0
-     - 63.05
-     - 61.10
-     - 61.55
-     - 62.45
-   * - 1.0, 3 sigma narrow
-     - 62.29
-     - 63.57
-     - 62.29
-     - 57.98
-   * - 1.0, 3 sigma wide
-     - 62.20
+     - 62.57
+     - 61.11
      - 60.64
-     - 60.57
-     - 62.97
+     - 62.11
+   * - 1.0
+     - 63.25
+     - 61.92
+     - 61.59
+     - 63.16
+   * - 1.0, 3 sigma narrow
+     - 63.80
+     - 63.11
+     - 62.59
+     - 60.63
+   * - 1.0, 3 sigma wide
+     - 62.15
+     - 60.32
+     - 59.82
+     - 61.70
    * - 1.1
-     - 62.50
-     - 61.31
-     - 61.50
-     - 63.08
+     - 62.80
+     - 61.49
+     - 60.94
+     - 62.72
    * - 1.1, 3 sigma narrow
-     - 63.46
-     - 62.64
-     - 61.88
-     - 60.01
+     - 63.74
+     - 62.48
+     - 62.22
+     - 61.99
    * - 1.1, 3 sigma wide
-     - 61.86
-     - 60.53
-     - 59.87
-     - 62.27
+     - 61.45
+     - 60.12
+     - 58.94
+     - 61.88
    * - 1.2
-     - 62.17
-     - 61.33
-     - 60.74
-     - 62.86
+     - 62.66
+     - 60.99
+     - 60.39
+     - 62.14
    * - 1.2, 3 sigma narrow
-     - 63.31
-     - 62.06
-     - 61.76
-     - 61.05
+     - 63.27
+     - 62.41
+     - 61.91
+     - 62.79
    * - 1.2, 3 sigma wide
-     - 61.37
-     - 59.91
-     - 59.57
-     - 62.28
+     - 61.41
+     - 59.23
+     - 58.27
+     - 61.72
 
-Thresholds 10% wider would balance the two threshold rows, with 59.87 dB at the worst
-case (ss_cold, wide) against 57.98 dB now (ff_hot, narrow). The low-level rows decide
-against it. The next table gives the SNDR at -40 and -60 dBFS for the mean and the lowest
-of noise seeds 7 to 12. The model bench itself runs seed 7 alone.
+The thresholds as drawn sit near the best scale for the two threshold rows. Their worst
+case is 59.82 dB (ss_cold, wide), against 59.67 dB at a scale of 0.95 and 59.70 dB at 1.05
+(data/threshold_sweep.csv). The low-level rows favour narrow thresholds, because wider
+ones hold small inputs inside the middle level for longer. The next table gives the SNDR
+at -40 and -60 dBFS for the mean and the lowest of noise seeds 7 to 12. The model bench
+itself runs seed 7 alone.
 
 .. list-table:: Loop model SNDR (dB) at low levels, mean and lowest of six seeds
    :header-rows: 1
@@ -181,50 +184,49 @@ of noise seeds 7 to 12. The model bench itself runs seed 7 alone.
      - ss_cold
      - ff_hot
    * - -40 dBFS, 1.0
-     - 22.35, 22.25
-     - 18.61, 18.36
-     - 18.99, 18.79
-     - 27.10, 26.61
+     - 20.98, 20.74
+     - 20.60, 20.30
+     - 18.79, 18.41
+     - 26.16, 25.61
    * - -40 dBFS, 1.05
-     - 21.22, 21.01
-     - 18.32, 18.12
-     - 19.52, 19.25
-     - 26.54, 26.30
+     - 20.68, 20.46
+     - 20.05, 19.80
+     - 18.00, 17.61
+     - 25.49, 25.12
    * - -40 dBFS, 1.1
-     - 20.60, 20.44
-     - 18.43, 18.30
-     - 18.96, 18.59
-     - 26.02, 25.60
+     - 20.90, 20.54
+     - 19.28, 18.89
+     - 17.20, 16.96
+     - 24.56, 24.29
    * - -60 dBFS, 1.0
-     - 4.34, 2.98
-     - 1.24, 0.35
-     - 1.44, -0.08
-     - 5.88, 5.67
+     - 4.06, 2.36
+     - 2.86, 2.07
+     - 1.73, 0.61
+     - 5.32, 5.06
    * - -60 dBFS, 1.05
-     - 3.44, 2.43
-     - 0.33, -0.30
-     - 1.21, 0.69
-     - 5.52, 5.15
+     - 2.77, 1.49
+     - 1.19, 0.60
+     - 0.29, -0.29
+     - 5.07, 4.78
    * - -60 dBFS, 1.1
-     - 2.91, 1.98
-     - -0.53, -0.97
-     - 0.40, -0.59
-     - 5.13, 4.86
+     - 2.23, 1.72
+     - 0.18, -0.44
+     - -0.40, -1.06
+     - 4.74, 4.53
 
-Wider thresholds hold small inputs inside the middle level for longer, so the -60 dBFS
-figure at ss_hot falls below its 0 dB row on every seed at a scale of 1.1. The thresholds
-stay as drawn. Note that the -60 dBFS row has little margin on other seeds even as drawn
-(-0.08 dB at ss_cold on seed 9), and that the -40 dBFS row holds at ss_hot by 0.36 dB on
-its worst seed.
+The thresholds stay as drawn. The -40 dBFS row holds at ss_cold by 0.41 dB and the -60
+dBFS row by 0.61 dB on their worst seeds. On the loop as centred before (commit 49768a4)
+the same sweep on the runs of that revision gave 57.98 dB for the inward row at ff_hot and -0.08 dB at -60 dBFS on seed 9
+at ss_cold.
 
 2 DAC2 unit step (R3)
 =====================
 
-Each DAC2 unit resistor (268 kOhm drawn, with about 50 fF of rppd) is netlisted as eight
+Each DAC2 unit resistor (254 kOhm drawn, with about 47 fF of rppd) is netlisted as eight
 series rppd segments, because the kit's rppd model places the resistor's capacitance at
 its two ends and hides the lag of the distributed line. benches/dac2_step.sp steps unit
 hi of the dac2 cell from ideal gate sources, with its outputs held at 0.6 V, beside the
-same unit built as one rppd of the full 519.84 um and as 32 segments. A fourth unit of 32
+same unit built as one rppd of the full 491.84 um and as 32 segments. A fourth unit of 32
 segments takes rppd parameters (lhead and rzspec) that give it the resistance and
 capacitance of the cell, because the 32 resistor heads of the plain reference add 1.3% to
 its resistance and 5% to its capacitance. ``make dac2-step`` runs the deck at tt, ss_cold
@@ -243,47 +245,47 @@ tt and ff_hot and up to 0.24 ns slower at ss_cold.
      - 32, matched
      - 8 against matched
    * - tt, 50%
-     - 0.135
-     - 1.920
-     - 2.070
-     - 1.950
+     - 0.130
+     - 1.730
+     - 1.871
+     - 1.757
      - 0.985
    * - tt, 90%
-     - 0.273
-     - 4.180
-     - 4.443
-     - 4.180
+     - 0.263
+     - 3.757
+     - 4.006
+     - 3.757
      - 1.000
    * - ss_cold, 50%
-     - 0.175
-     - 2.115
-     - 2.277
-     - 2.147
+     - 0.169
+     - 1.907
+     - 2.059
+     - 1.935
      - 0.985
    * - ss_cold, 90%
-     - 0.356
-     - 4.594
-     - 4.878
-     - 4.593
+     - 0.343
+     - 4.131
+     - 4.400
+     - 4.130
      - 1.000
    * - ff_hot, 50%
-     - 0.104
-     - 1.737
-     - 1.874
-     - 1.764
-     - 0.984
+     - 0.101
+     - 1.564
+     - 1.693
+     - 1.589
+     - 0.985
    * - ff_hot, 90%
-     - 0.209
-     - 3.791
-     - 4.031
-     - 3.790
+     - 0.202
+     - 3.406
+     - 3.634
+     - 3.406
      - 1.000
 
-One lumped rppd shows almost none of the lag, so a lumped netlist would hide about 2 ns
-of DAC2 delay from the schematic, the extraction and the model alike. Eight segments come
-within 1.6% of the matched 32-segment line at 50% and within 0.1% at 90%. The model bench
-fits a single-pole DAC2 lag (tau2 of 2.48 to 3.21 ns over the corners) to the cell's
-response. Matched at 50%, that pole reaches 90% later than the line, so the model
+One lumped rppd shows almost none of the lag, so a lumped netlist would hide about 1.6 to
+1.9 ns of DAC2 delay from the schematic, the extraction and the model alike. Eight
+segments come within 1.6% of the matched 32-segment line at 50% and within 0.1% at 90%.
+The model bench fits a single-pole DAC2 lag (tau2 of 2.23 to 2.91 ns over the corners) to
+the cell's response. Matched at 50%, that pole reaches 90% later than the line, so the model
 overstates the tail of the DAC2 step.
 
 3 Frozen codes in power-down (R7)

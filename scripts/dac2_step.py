@@ -18,6 +18,7 @@ LIMITS = ROOT / "signoff" / "prawakesigma.limits.toml"
 RUNS = ROOT / "build" / "dac2_step"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 NGSPICE = PDK / "libs.tech" / "ngspice"
+CELL = ROOT / "cells" / "dac2.spice"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # ------------------------------------------------------------------ printed figures
@@ -54,6 +55,14 @@ def header(corner, models=NGSPICE / "models"):
              f".param vdd={corner['vdd']:g}"]
     lines += [f".param {name}={value:g}" for name, value in corner.get("params", {}).items()]
     return "\n".join(lines) + "\n"
+
+
+def unit_length(cell=CELL):
+    """Total drawn length of one dac2 unit resistor, the eight segments of XRHIP."""
+    lengths = re.findall(r"^XRHIP[1-8]\s.*\bl=([0-9.]+)u\b", Path(cell).read_text(), re.MULTILINE | re.IGNORECASE)
+    if len(lengths) != 8:
+        raise StepError(f"{cell}: {len(lengths)} XRHIP segments found, not 8")
+    return sum(float(length) for length in lengths) * 1e-6
 
 
 def spiceinit(osdi=NGSPICE / "osdi"):
@@ -117,7 +126,7 @@ def validate(values):
 def run(name, corner, folder, ngspice="ngspice"):
     """The bench at one corner in folder, its figures checked."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(corner))
+    (folder / "header.spice").write_text(header(corner) + f".param unit_length={unit_length():.6g}\n")
     (folder / ".spiceinit").write_text(spiceinit())
     deck = folder / "dac2_step.sp"
     deck.write_text(deck_text(DECK, (folder / "header.spice").resolve()))

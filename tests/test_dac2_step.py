@@ -148,3 +148,12 @@ def test_table_takes_differences_against_32_segments():
                    "matched_t50_rise_ns": 1.9})
     row = next(line for line in dac2_step.table({"tt": values}).split("\n") if " rise " in line and " t50 " in line)
     assert row.split()[3:] == ["0.100", "1.800", "2.000", "1.900", "-0.200", "-1.900", "0.900", "0.947"]
+
+
+def test_unit_length_is_read_from_the_cell(tmp_path):
+    cell = tmp_path / "dac2.spice"
+    cell.write_text("".join(f"XRHIP{index} a b vss rppd w=0.5u l=61.48u\n" for index in range(1, 9)))
+    assert dac2_step.unit_length(cell) == pytest.approx(491.84e-6)
+    cell.write_text("XRHIP1 a b vss rppd w=0.5u l=61.48u\n")
+    with pytest.raises(dac2_step.StepError, match="1 XRHIP segments"):
+        dac2_step.unit_length(cell)

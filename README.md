@@ -16,7 +16,7 @@ The loop filter uses active-passive integration. An active-RC integrator on a tw
   clk --[and2 with pd]--> comparators, clkdly, wake_seq --> rst, valid
 ```
 
-The component values come from `scripts/loop_design.py --centre`. It fits C3, R4 and the DAC2 resistance in the model's state space, with the load at p, the DAC2 lag and the DAC edges that the model bench measures at tt, to the pulse response of the ideal loop with k1 at 0.75 of its (1 - z^-1)^2 value and a 450 kohm resonator from p back to the virtual grounds. The time constants are then skewed 15% slow. The k1 scale, the skew and the resonator were chosen for the best worst case over the four corners, RC at x0.82 and x1.21 crossed with the shortest and longest retiming delay, and threshold spread, using the block figures in data/corner_blocks.csv. The resonator was later removed and the other values kept: its DC gain from the input to p held inputs below about -56 dBFS between the thresholds, so the loop fell silent (doc/failures.rst, 5.8). The blocks are listed in the next table.
+The component values come from `scripts/loop_design.py --centre`. It fits C3, R4 and the DAC2 resistance in the model's state space, with the load at p, the DAC2 lag and the DAC edges that the model bench measures at tt, to the pulse response of the ideal loop for 1.9 ns of excess loop delay with k1 at 0.65 of its (1 - z^-1)^2 value. The time constants are then skewed 15% slow. The delay, the k1 scale and the skew were chosen on the block figures in data/corner_blocks.csv for the worst case over the four corners at -3 dBFS with the threshold spacing 3 sigma narrow and wide, and at -40 and -60 dBFS (doc/failures.rst, 5.9). The blocks are listed in the next table.
 
 | Cell | Contents |
 |---|---|
