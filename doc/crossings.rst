@@ -327,27 +327,31 @@ corners, against 14 to 83 mV elsewhere.
 =============================
 
 ``make crossings`` ran the model, dc and wake benches once at each crossing, on the cells
-of this revision (unchanged since commit 8361ac4), nominal devices, with::
+of commit b1a955b (the loop centred for 1.9 ns of excess loop delay), nominal devices,
+with::
 
-   signoff sim build/crossings/crossings.toml dc wake model --corner NAME,... --samples 0 -j 6
+   signoff sim build/crossings/crossings.toml dc wake model --corner NAME,... --samples 0 -j 5
 
 where build/crossings/crossings.toml is the configuration that scripts/crossings.py writes.
 The transistor runs simulate ota and int1_rc from their extracted layouts and every other
 cell on its schematic with estimated wire loads, and the model takes its parameters from
-block runs on the same netlists. Every run gave its figures. The command exits with status 1 because the inward threshold
-row misses at two crossings. The table below gives the model's SNDR at -3 dBFS, the two
-threshold rows of the project (spacing 3 sigma narrow and wide, spacing sigma 1.92 mV),
-the thresholds at p, the DAC edge after the sampling edge and the number of clocks, of
-65536, whose DAC edge came after the retimed delay.
+block runs on the same netlists. Every run gave its figures. The command exits with status
+1 because the inward threshold row misses at one crossing. The table below gives the
+model's SNDR at -3 dBFS, the two threshold rows of the project (spacing 3 sigma narrow and
+wide, spacing sigma 2.18 mV), the two low-level rows, the thresholds at p, the DAC edge
+after the sampling edge and the number of clocks, of 65536, whose DAC edge came after the
+retimed delay.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 11 11 11 12 12 11 12
+   :widths: 16 9 9 9 9 9 10 10 9 10
 
    * - Corner
      - SNDR (dB)
      - Inward (dB)
      - Outward (dB)
+     - -40 dBFS (dB)
+     - -60 dBFS (dB)
      - Upper threshold (mV)
      - Lower threshold (mV)
      - DAC edge (ns)
@@ -356,73 +360,92 @@ the thresholds at p, the DAC edge after the sampling edge and the number of cloc
      - >= 58
      - >= 58
      - >= 58
+     - >= 18
+     - >= 0
      - 
      - 
      - 
      - 
    * - ff_hot_low
-     - 58.12
-     - 55.76
-     - 60.34
-     - 8.29
-     - -8.14
-     - 1.99
+     - 62.34
+     - 57.12
+     - 61.73
+     - 28.04
+     - 6.24
+     - 9.15
+     - -9.04
+     - 2.10
      - 0
    * - ff_cold_low
-     - 60.39
-     - 58.15
-     - 61.57
-     - 11.90
-     - -11.84
-     - 1.86
+     - 62.34
+     - 60.96
+     - 61.20
+     - 26.57
+     - 5.39
+     - 11.40
+     - -11.38
+     - 1.98
      - 0
    * - ss_cold_high
-     - 59.84
-     - 60.72
-     - 58.35
-     - 12.59
-     - -12.57
-     - 2.03
+     - 61.86
+     - 62.36
+     - 60.64
+     - 20.22
+     - 2.65
+     - 11.48
+     - -11.49
+     - 2.17
      - 0
    * - ss_cold_fastpas
-     - 58.63
-     - 56.98
-     - 59.85
-     - 12.66
-     - -12.65
-     - 2.32
-     - 271
+     - 60.78
+     - 60.74
+     - 59.60
+     - 25.08
+     - 5.54
+     - 11.46
+     - -11.43
+     - 2.54
+     - 10
    * - ff_hot_slowpas
-     - 60.36
-     - 62.09
-     - 60.10
-     - 11.03
-     - -10.89
-     - 1.92
+     - 61.05
+     - 62.28
+     - 60.32
+     - 19.74
+     - 3.66
+     - 11.32
+     - -11.25
+     - 1.99
      - 0
    * - tt_cold
-     - 61.83
-     - 61.13
-     - 61.25
-     - 12.63
-     - -12.58
-     - 1.95
+     - 62.84
+     - 63.36
+     - 62.72
+     - 21.09
+     - 3.78
+     - 11.56
+     - -11.50
+     - 2.07
      - 0
    * - tt_hot
-     - 61.60
-     - 59.95
-     - 61.41
-     - 11.22
-     - -11.14
-     - 2.09
+     - 63.25
+     - 63.98
+     - 62.39
+     - 21.32
+     - 2.66
+     - 10.94
+     - -10.86
+     - 2.22
      - 0
 
-The peak SNDR row holds at every crossing, and is lowest at ff_hot_low (58.12 dB), where
-fast transistors at low supply give the smallest preamplifier gain and thresholds of 8.3 mV
-at p. The inward row misses at ff_hot_low (55.76 dB) and ss_cold_fastpas (56.98 dB), and
-passes at ff_cold_low by 0.15 dB. The outward row holds everywhere, lowest at ss_cold_high
-(58.35 dB). At ss_cold_fastpas 271 DAC edges came after the retimed delay, because a
-decision at 0.1 mV there takes 2.46 ns against 2.36 ns at 5 mV.
+The peak SNDR row holds at every crossing by at least 2.78 dB, lowest at ss_cold_fastpas
+(60.78 dB), where slow transistors give the longest delay and fast passives the shortest
+time constants. The inward row misses at ff_hot_low (57.12 dB), where fast transistors at
+low supply give the smallest preamplifier gain and thresholds of 9.1 mV at p. The outward
+row holds everywhere, lowest at ss_cold_fastpas (59.60 dB), and both low-level rows hold,
+lowest at ff_hot_slowpas (19.74 dB) and ss_cold_high (2.65 dB). On the loop as centred
+before (commit 49768a4, the same command) the inward row gave 56.40 dB at ff_hot_low and
+the -40 dBFS row 17.51 and 17.23 dB at ss_cold_high and ff_hot_slowpas, under their rows
+(doc/failures.rst, 5.9). At ss_cold_fastpas 10 DAC edges came after the retimed delay.
 
 6 Mean code at the crossings
 ============================
@@ -442,28 +465,28 @@ code of 512 is 0.00195 FS.
      - 
      - <= 0.02
    * - ff_hot_low
-     - 0.24609
-     - 0.00391
-   * - ff_cold_low
-     - 0.24609
-     - 0.00391
-   * - ss_cold_high
      - 0.24805
      - 0.00195
+   * - ff_cold_low
+     - 0.24805
+     - 0.00195
+   * - ss_cold_high
+     - 0.25000
+     - 0.00000
    * - ss_cold_fastpas
-     - 0.24609
-     - 0.00391
+     - 0.24805
+     - 0.00195
    * - ff_hot_slowpas
      - 0.25000
      - 0.00000
    * - tt_cold
-     - 0.24805
-     - 0.00195
+     - 0.25000
+     - 0.00000
    * - tt_hot
-     - 0.24805
-     - 0.00195
+     - 0.25000
+     - 0.00000
 
-Every crossing meets the limit by at least 0.016 FS, as the locked corners do.
+Every crossing meets the limit by at least 0.018 FS, as the locked corners do.
 
 7 Wake-up at the crossings
 ==========================
@@ -490,27 +513,27 @@ release of pd.
      - 
    * - ff_hot_low
      - 1.0397
-     - 774.9
-     - 0.087
+     - 775.0
+     - 0.091
      - 0.249
    * - ff_cold_low
      - 1.0397
-     - 763.9
-     - 0.081
-     - 0.258
+     - 764.1
+     - 0.088
+     - 0.259
    * - ss_cold_high
      - 1.0397
-     - 526.1
+     - 525.9
      - 0.267
-     - 0.489
+     - 0.490
    * - ss_cold_fastpas
      - 1.0402
-     - 770.0
-     - 0.094
+     - 770.6
+     - 0.096
      - 0.239
    * - ff_hot_slowpas
      - 1.0395
-     - 486.4
+     - 486.5
      - 0.314
      - 0.537
    * - tt_cold
@@ -531,7 +554,7 @@ margin is 486 ns at ff_hot_slowpas, where slow passives settle the common mode l
 =========
 
 No crossing corner misses a limit of the specification, and no bench failed to simulate.
-The project's inward threshold row misses at two crossings. The open points are listed
+The project's inward threshold row misses at one crossing. The open points are listed
 below.
 
 .. list-table::
@@ -540,24 +563,25 @@ below.
 
    * - Point
      - Status
-   * - Inward threshold row at ff_hot_low and ss_cold_fastpas
-     - 55.76 and 56.98 dB against 58 dB (section 5). The row is held at the locked ff_hot
-       corner only. It is part of the open margin of the peak SNDR row (signoff/pending,
-       sndr_peak_margin) and of the threshold spread (comparator_offset).
+   * - Inward threshold row at ff_hot_low
+     - 57.12 dB against 58 dB (section 5). The row is held at the four locked corners, where
+       it gives at least 60.48 dB (ff_hot). It is part of the threshold spread
+       (comparator_offset in signoff/pending).
    * - Thresholds at ff_hot_low
-     - 8.3 mV at p against about 11 mV, and the model gives 58.12 dB (section 5).
+     - 9.1 mV at p against about 11 mV at tt (section 5).
    * - pd_current at ss_cold_high, ss_cold_fastpas and ss_cold
      - In the first-cut runs of section 4 signoff took the figure below 1 nA for a unit
        error. The idle bench entry now lists pd_current_ua in as_printed, and the idle bench
        was not run again at the crossings.
    * - Clock to DAC budget of 2.5 ns
      - Exceeded at ss_cold_fastpas (2.75 ns) and at the locked ss_cold (2.88 ns) in the
-       first cut (section 3). The quantizer bench was not run again at the crossings.
+       first cut (section 3). The model bench gives 1.08 to 2.16 ns at the locked corners
+       and 1.13 to 1.93 ns at the crossings on the schematic path.
    * - Model warnings
      - The r3_cmc resistor model warned that a terminal voltage exceeds vmax in the DAC
        resistors in every quantizer run of the first cut and in the idle runs at
-       ff_hot_slowpas, tt_cold and tt_hot. The runs completed, and the cause was not
-       investigated.
+       ff_hot_slowpas, tt_cold and tt_hot, and it warns in the preamplifier loads in the
+       model bench's passives deck. The runs completed, and the cause was not investigated.
    * - Benches of the first cut
      - Sections 2 to 4 (ota_loop, quantizer and idle) are of the first cut and were not run
        again on the present cells.
