@@ -790,3 +790,44 @@ by side a run here takes about 1.3 to 1.5 times its time alone (dc at tt, 575 cl
 13 minutes alone from the 2.0 us profile above, 18.1 minutes in CI). The tone started when
 the agreement runs ended, 28.5 minutes into the run, and ended the sign-off. CI is still
 over the planned 55 minutes (ci_time in signoff/pending).
+
+14 CI run with the loop centred again
+=====================================
+
+The fresh-clone CI run of commit b1a955b, whose cells differ from those of commit 1b40894
+only in R4, C3, the C3 bottom-plate estimate and the DAC2 resistance (doc/failures.rst,
+5.9), took 3970 s against 3695 s, and ended SIGNOFF PASS for the modulator and the core.
+The table gives its runs against those of section 13, each the sum of the wall times of
+one bench's runs with seven others beside them (scripts/run_times.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Bench
+     - Commit 1b40894 (min)
+     - Commit b1a955b (min)
+   * - model, 20 runs
+     - 42.9
+     - 46.2
+   * - agreement, 4 runs
+     - 88.8
+     - 97.4
+   * - dc, 8 runs
+     - 140.9
+     - 158.6
+   * - tone, 1 run
+     - 28.4
+     - 30.9
+   * - wake, 4 runs
+     - 22.1
+     - 27.3
+   * - All 47 runs
+     - 329.0
+     - 366.0
+
+2.0 us of the dc deck at tt from this run, with ``rusage all`` and two runs side by side,
+took 243.0 s with the centred values and 228.4 s with the values before, with 19,192 and
+19,164 accepted points. The same deck with the values before took 171.8 s in section 13 on
+an earlier day, so most of the difference lies in the machine and about 6% in the cells.
+The tone started 28 minutes into the run, as before, and ended the sign-off.

@@ -46,37 +46,37 @@ The macro pins are listed below.
 
 ## 2 Results
 
-The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit 1b40894 on 2026-12-24, which took 3695 s and ended SIGNOFF PASS for the modulator and the drawn core, and SIGNOFF OPEN for the drawn quantizer path, whose clock-to-DAC row misses at ss_hot (listed in signoff/pending). Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc and tone decks run the sequencer as its event-driven model, dc at reltol 1e-3 and the tone at 3e-4, and the wake and idle decks simulate it on kit cells (doc/simulation_time.rst, sections 4 and 9). The model figures come from the loop model with parameters from block runs at the same corner, and the model bench's quantizer run also gives clock to DAC and the retiming margin.
+The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit b1a955b on 2026-12-24, which took 3970 s and ended SIGNOFF PASS for the modulator and the drawn core, and SIGNOFF OPEN for the drawn quantizer path, whose clock-to-DAC row misses at ss_hot (listed in signoff/pending). Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc and tone decks run the sequencer as its event-driven model, dc at reltol 1e-3 and the tone at 3e-4, and the wake and idle decks simulate it on kit cells (doc/simulation_time.rst, sections 4 and 9). The model figures come from the loop model with parameters from block runs at the same corner, and the model bench's quantizer run also gives clock to DAC and the retiming margin.
 
 <!-- results table: written by scripts/datasheet.py -->
 
 | Row | Limit | Figure | Unit | Where | Source |
 |---|---|---|---|---|---|
-| Peak SNDR over 1 MHz at -3 dBFS, loop model with parameters from block runs | at least 58 | 59.57 | dB | ss_cold sample 4 | model |
-| Stretch: peak SNDR over 1 MHz at -3 dBFS, loop model | at least 64 | 60.88 | dB | ss_hot | model |
+| Peak SNDR over 1 MHz at -3 dBFS, loop model with parameters from block runs | at least 58 | 59.65 | dB | ss_cold sample 4 | model |
+| Stretch: peak SNDR over 1 MHz at -3 dBFS, loop model | at least 64 | 61.74 | dB | ss_cold | model |
 | Largest mean-code difference between model and transistors over the DC transfer | at most 0.01 | 0.00391 | FS | tt | model against the schematic, ota and int1_rc extracted |
 | Mean of 512 codes against a +0.25 FS DC input | at most 0.02 | 0.00195 | FS | ss_hot | schematic, ota and int1_rc extracted |
 | Mean of 512 codes against a +0.25 FS DC input, fixed-seed mismatch | at most 0.02 | 0.00781 | FS | tt sample 3 | schematic, ota and int1_rc extracted |
-| SNDR over 1 MHz of 512 codes, 125 kHz tone at -6 dBFS | at least 50 | 65.82 | dB | tt | schematic, ota and int1_rc extracted |
+| SNDR over 1 MHz of 512 codes, 125 kHz tone at -6 dBFS | at least 50 | 61.2 | dB | tt | schematic, ota and int1_rc extracted |
 | Output tone level of 512 codes for a -6 dBFS, 125 kHz input | at least -6.5 and at most -5.5 | -6.071 | dBFS | tt | schematic, ota and int1_rc extracted |
-| Active power from VDDA, VDDD, the bias source and the references | at most 2.4 | 0.8281 | mW | tt | schematic, ota and int1_rc extracted |
+| Active power from VDDA, VDDD, the bias source and the references | at most 2.4 | 0.8276 | mW | tt | schematic, ota and int1_rc extracted |
 | Power-down release to the first valid code | at most 2 | 1.04 | us | ss_hot | schematic, ota and int1_rc extracted |
 | Power-down current from VDDA, VDDD and the bench bias source, clock running | at most 2 | 0.618 | uA | ff_hot | schematic, ota and int1_rc extracted |
 | OTA unity-gain bandwidth, loaded as in the first integrator | at least 120 | 173.9 | MHz | ss_hot | schematic, ota and int1_rc extracted |
-| OTA differential loop phase margin, loaded as in the first integrator | at least 55 | 66.73 | deg | ff_hot | schematic, ota and int1_rc extracted |
-| Common-mode feedback loop phase margin | at least 55 | 66.28 | deg | ff_hot | schematic, ota and int1_rc extracted |
+| OTA differential loop phase margin, loaded as in the first integrator | at least 55 | 66.74 | deg | ff_hot | schematic, ota and int1_rc extracted |
+| Common-mode feedback loop phase margin | at least 55 | 66.31 | deg | ff_hot | schematic, ota and int1_rc extracted |
 | Clock edge to DAC switch edge at 5 mV overdrive | at most 3 | 2.16 | ns | ss_hot | schematic, ota and int1_rc extracted |
 | Failures of the self-checking sequencer bench and reset test | at most 0 | 0 |   |   | RTL and gate netlist |
 | Worst sequencer slack at the slow corner with 5% derate | at least 0 | 0.247 | ns |   | routed sequencer |
 | Worst sequencer slack at the fast corner with 5% derate | at least 0 | 0.0747 | ns |   | routed sequencer |
 | Routing violations of the sequencer | at most 0 | 0 |   |   | routed sequencer |
 | VDDA current, OTA output common mode, thresholds and vcm settled within 2% before the integrator reset opens | at least 0 | 540 | ns | ss_hot | schematic, ota and int1_rc extracted |
-| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma narrow | at least 58 | 58.02 | dB | ff_hot | model |
-| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma wide | at least 58 | 60.41 | dB | ss_hot | model |
-| SNDR over 1 MHz at -40 dBFS, loop model with parameters from block runs | at least 18 | 18.57 | dB | ss_hot | model |
-| SNDR over 1 MHz at -60 dBFS, loop model; a record with no nonzero code fails | at least 0 | 2.364 | dB | ss_hot | model |
-| Retiming clock edge less the latest comparator decision at 0.5 mV overdrive at p, both comparators and directions | at least 0 | 0.1176 | ns | ss_cold sample 1 | schematic, ota and int1_rc extracted |
-| 90th percentile of the in-band noise of 30 seeded model variants on the tone record, less that of the transistors | at least -3 | 19 | dB | tt | model against the schematic, ota and int1_rc extracted |
+| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma narrow | at least 58 | 60.48 | dB | ff_hot | model |
+| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma wide | at least 58 | 59.88 | dB | ss_cold | model |
+| SNDR over 1 MHz at -40 dBFS, loop model with parameters from block runs | at least 18 | 18.41 | dB | ss_cold | model |
+| SNDR over 1 MHz at -60 dBFS, loop model; a record with no nonzero code fails | at least 0 | 2.725 | dB | ss_cold | model |
+| Retiming clock edge less the latest comparator decision at 0.5 mV overdrive at p, both comparators and directions | at least 0 | 0.1178 | ns | ss_cold sample 1 | schematic, ota and int1_rc extracted |
+| 90th percentile of the in-band noise of 30 seeded model variants on the tone record, less that of the transistors | at least -3 | 14.36 | dB | tt | model against the schematic, ota and int1_rc extracted |
 | int1_rc: DRC violations | none | no violation |   |   | extracted layout |
 | ota: DRC violations | none | no violation |   |   | extracted layout |
 | int1_rc: LVS against the schematic | match | 10 devices and 9 ports match |   |   | extracted layout |
