@@ -830,4 +830,5 @@ one bench's runs with seven others beside them (scripts/run_times.py).
 took 243.0 s with the centred values and 228.4 s with the values before, with 19,192 and
 19,164 accepted points. The same deck with the values before took 171.8 s in section 13 on
 an earlier day, so most of the difference lies in the machine and about 6% in the cells.
-The tone started 28 minutes into the run, as before, and ended the sign-off.
+The tone, 30.9 minutes long, ended about 249 s before the sign-off, so it started about
+31 minutes into the run, and the planted faults took the last 249 s.
