@@ -6,13 +6,14 @@
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from prawakesigma.blocks import BlockError, check_log, printed  # noqa: E402
+sys.path.insert(0, str(ROOT / "scripts"))
+from model_bench import finish, start  # noqa: E402
+from prawakesigma.blocks import BlockError, printed  # noqa: E402
 
 RUN = ROOT / "build" / "idle_frozen" / "signoff"
 OUT = ROOT / "build" / "idle_frozen"
@@ -154,19 +155,6 @@ def prepare(run, corner, folder):
 
 
 # ------------------------------------------------------------------ runs
-def start(deck):
-    logs = (open(deck.with_suffix(".log"), "w"), open(deck.with_suffix(".err"), "w"))
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=logs[0], stderr=logs[1])
-    return process, logs
-
-
-def finish(deck, process, logs):
-    code = process.wait()
-    for log in logs:
-        log.close()
-    check_log(deck.with_suffix(".log"), code)
-
-
 def run_all(decks, processes=PROCESSES):
     """Every deck, at most processes at a time. All are waited for before a failure is raised."""
     waiting = list(decks)
