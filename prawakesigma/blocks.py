@@ -269,7 +269,7 @@ def quantizer_figures(waves, preamp, vddd, dac2_steps, note=print):
 
 
 def quantizer_timing(waves, vddd, note=print):
-    """Clock pin to the latest DAC1 switch gate at 5 mV, and clkd less the latest decision at 0.5 mV.
+    """Clock pin to the latest DAC1 switch gate at 5 mV, and clkd less the later of sq and sqb at 0.5 mV.
 
     Both follow a 50 mV decision of the other sign, for each comparator and direction, as the
     loop sees them. A retiming point lost to kickback leaves the margin out rather than at zero.
@@ -282,7 +282,7 @@ def quantizer_timing(waves, vddd, note=print):
     to_dac, margins = [], []
     for unit in ("hi", "lo"):
         gates = [measure.column(waves, f"{gate}_{unit}{leg}") for gate in ("gp", "gn") for leg in "pn"]
-        decision = measure.column(waves, f"xq.xc{unit}.sq")
+        decisions = [measure.column(waves, f"xq.xc{unit}.{name}") for name in ("sq", "sqb")]
         for position, (overdrive, direction) in enumerate(SEQUENCE):
             if direction is None or abs(overdrive) not in (CLOCK_TO_DAC_MV, RETIME_MV):
                 continue
@@ -295,14 +295,15 @@ def quantizer_timing(waves, vddd, note=print):
                     raise BlockError(f"quantizer: a DAC1 switch gate of {unit} did not switch at {overdrive} mV")
                 to_dac.append(max(crossings) - begin)
                 continue
-            decided = crossing(times, decision[window], vddd / 2, None)
+            # the retiming stage waits for the later of sq and sqb
+            decided = [crossing(times, decision[window], vddd / 2, None) for decision in decisions]
             retimed = crossing(times, clkd[window], vddd / 2, "rise")
             if retimed is None:
                 raise BlockError(f"quantizer: clkd did not rise after clock {sequence_start(unit) + position}")
-            if decided is None:
+            if None in decided:
                 note(f"note: {unit} made no {direction} decision at {overdrive} mV, so the retiming margin is left out")
                 continue
-            margins.append(retimed - decided)
+            margins.append(retimed - max(decided))
     figures = {"clk_to_dac": max(to_dac)}
     if len(margins) == 4:
         figures["retime_margin"] = min(margins)
@@ -359,19 +360,22 @@ def edge_delays(waves, edges, unit, found, vddd, preamp_delay, dac2_steps, note=
             raise BlockError(f"quantizer: {unit} overdrive of {overdrive} mV is on the wrong side")
         if not decided:
             raise BlockError(f"quantizer: {unit} made no {direction} decision at {overdrive} mV")
+        settled = begin + TS - 0.5e-9
         before = float(np.interp(begin, time, dac1))
-        after = float(np.interp(begin + TS - 0.5e-9, time, dac1))
-        dac_edge = crossing(times, dac1[window], (before + after) / 2, None)
-        if dac_edge is None or abs(after - before) < 1e-7:
+        after = float(np.interp(settled, time, dac1))
+        if abs(after - before) < 1e-7:
             raise BlockError(f"quantizer: DAC1 unit {unit} did not switch at {overdrive} mV")
+        dac_edge = measure.charge_edge(time, dac1, begin, settled, before, after)
         delays[direction].append((abs(actual), dac_edge - begin + preamp_delay))
         if abs(overdrive) == 50:
+            # DAC2 settles over more than a period, so its edge takes the step of the DC run
             step = dac2_steps[unit] * (1 if direction == "rise" else -1)
-            level = float(np.interp(begin, time, dac2)) + step / 2
+            start = float(np.interp(begin, time, dac2))
             held = (time >= begin) & (time < begin + 2 * TS)
-            dac2_edge = crossing(time[held], dac2[held], level, None)
-            if dac2_edge is None:
+            half = crossing(time[held], dac2[held], start + step / 2, None)
+            if half is None:
                 raise BlockError(f"quantizer: DAC2 unit {unit} did not reach half its step in two periods")
-            lags.append(dac2_edge - dac_edge)
+            lags.append(half - dac_edge)
+            dac2_edge = measure.charge_edge(time, dac2, begin, begin + 2 * TS, start, start + step)
             dac2_edges[direction] = dac2_edge - begin + preamp_delay
     return delays, lags, dac2_edges

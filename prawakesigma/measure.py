@@ -83,6 +83,27 @@ def first_time(waves, name, level, after=0.0):
     return float(edges[0])
 
 
+# ------------------------------------------------------------------ DAC edges
+def charge_edge(time, current, start, stop, before, after):
+    """Charge-equivalent time of a step from before to after between start and stop.
+
+    The time at which an ideal step would deliver the same charge: start plus the integral of
+    (i - after) / (before - after). A differential DAC current whose two sides switch apart rests
+    at its midpoint between two half-steps, and this gives the mean of the two, where a
+    first-crossing time would read either half-step.
+    """
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise MeasureError("the edge window lies outside the run")
+    if not abs(before - after) > 0:
+        raise MeasureError("the step is zero, so there is no edge")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, current)
+    share = (values - after) / (before - after)
+    return float(start + np.trapezoid(share, points))
+
+
 # ------------------------------------------------------------------ spectrum
 def blackman_harris(count):
     """Periodic 4-term Blackman-Harris window, sidelobes below -92 dB."""

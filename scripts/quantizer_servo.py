@@ -84,6 +84,7 @@ def measures(clocks):
                 timed(f"t{unit}_{name}_{side}", f"xqt.xc{unit}.sq", labels[f"{unit}_{name}_{side}"], "cross")
         for side in "ab":
             timed(f"k{unit}_0p5mv_{side}", "xqt.clkd", labels[f"{unit}_0p5mv_{side}"], "rise")
+            timed(f"u{unit}_0p5mv_{side}", f"xqt.xc{unit}.sqb", labels[f"{unit}_0p5mv_{side}"], "cross")
         for side in "ab":
             for gate in ("gp", "gn"):
                 for leg in ("p", "n"):
@@ -111,7 +112,9 @@ def figures():
 
     units = [unit for unit, _ in UNITS]
     dac = [f"d{unit}_{gate}_{leg}_{side}" for unit in units for side in "ab" for gate in ("gp", "gn") for leg in ("p", "n")]
-    margins = [f"k{unit}_0p5mv_{side} - t{unit}_0p5mv_{side}" for unit in units for side in "ab"]
+    # the retiming stage waits for the later of sq and sqb
+    margins = [f"k{unit}_0p5mv_{side} - max(t{unit}_0p5mv_{side}, u{unit}_0p5mv_{side})"
+               for unit in units for side in "ab"]
     lines = [
         f".meas tran clk_to_dac_ns param='1e9 * {latest(dac)}'",
         f".meas tran retime_margin_ns param='1e9 * {earliest(margins)}'",

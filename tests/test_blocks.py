@@ -334,8 +334,8 @@ GATES = [f"{gate}_{unit}{leg}" for unit in ("hi", "lo") for gate in ("gp", "gn")
 def timing_waves(gate_delay=None, decision_delay=None, silent=()):
     """Pin, clkd, SR latch and DAC1 gate waves whose delays from the pin edge are known.
 
-    gate_delay and decision_delay map (wave, position) to a delay; the rest take 2.0 ns and
-    1.4 ns, and clkd rises 1.6 ns after every pin edge.
+    gate_delay and decision_delay map (wave, position) to a delay; the rest take 2.0 ns, and
+    1.4 ns for sq and 1.45 ns for sqb, its complement. clkd rises 1.6 ns after every pin edge.
     """
     gate_delay, decision_delay = gate_delay or {}, decision_delay or {}
     clocks = blocks.sequence_start("lo") + len(blocks.SEQUENCE) + 1
@@ -350,12 +350,13 @@ def timing_waves(gate_delay=None, decision_delay=None, silent=()):
         start = blocks.sequence_start(unit)
         steps = [(position, overdrive > 0) for position, (overdrive, direction) in enumerate(blocks.SEQUENCE) if direction]
         names = [name for name in GATES if name.endswith(unit + "p") or name.endswith(unit + "n")]
-        for name in names + [f"xq.xc{unit}.sq"]:
-            default = 1.4e-9 if name.endswith(".sq") else 2.0e-9
-            delays = decision_delay if name.endswith(".sq") else gate_delay
-            changes = [(pins[start + position] + delays.get((name, position), default), VDDD * high)
+        for name in names + [f"xq.xc{unit}.sq", f"xq.xc{unit}.sqb"]:
+            default = {"sq": 1.4e-9, "sqb": 1.45e-9}.get(name.split(".")[-1], 2.0e-9)
+            delays = decision_delay if name.split(".")[-1] in ("sq", "sqb") else gate_delay
+            complement = name.endswith(".sqb")
+            changes = [(pins[start + position] + delays.get((name, position), default), VDDD * (high != complement))
                        for position, high in steps]
-            waves[name] = ramps(time, 0.0, [] if name in silent else changes)
+            waves[name] = ramps(time, VDDD * complement, [] if name in silent else changes)
     return waves
 
 
@@ -379,6 +380,13 @@ def test_retiming_margin_is_the_latest_decision_at_half_a_millivolt():
     assert figures["retime_margin"] == pytest.approx(0.05e-9, abs=2e-12)
     swapped = {("xq.xclo.sq", position_of(-0.5)): 1.5e-9, ("xq.xchi.sq", position_of(0.5)): 1.55e-9}
     assert blocks.quantizer_timing(timing_waves(decision_delay=swapped), VDDD)["retime_margin"] == pytest.approx(0.05e-9, abs=2e-12)
+
+
+def test_retiming_margin_waits_for_the_later_of_sq_and_sqb():
+    late = {("xq.xchi.sqb", position_of(0.5)): 1.58e-9, ("xq.xchi.sq", position_of(0.5)): 1.52e-9}
+    assert blocks.quantizer_timing(timing_waves(decision_delay=late), VDDD)["retime_margin"] == pytest.approx(0.02e-9, abs=2e-12)
+    swapped = {("xq.xchi.sqb", position_of(0.5)): 1.52e-9, ("xq.xchi.sq", position_of(0.5)): 1.58e-9}
+    assert blocks.quantizer_timing(timing_waves(decision_delay=swapped), VDDD)["retime_margin"] == pytest.approx(0.02e-9, abs=2e-12)
 
 
 def test_decision_after_clkd_gives_a_negative_margin():

@@ -211,3 +211,41 @@ def test_transition_charge_bad_input(charge):
     codes = np.random.default_rng(4).integers(-1, 2, 40)
     with pytest.raises(measure.MeasureError):
         measure.transition_charge(codes, np.roll(codes, 1), charge)
+
+
+# ------------------------------------------------------------------ charge-equivalent edge
+def two_half_steps(first, second, before, after, ramp=20e-12):
+    """Half the step at first, the other half at second, each a linear ramp."""
+    time = np.linspace(0, 10e-9, 20001)
+    half = (after - before) / 2
+    current = before + sum(half * np.clip((time - at) / ramp + 0.5, 0, 1) for at in (first, second))
+    return time, current
+
+
+@pytest.mark.parametrize("first, second", [(2.0e-9, 2.09e-9), (2.09e-9, 2.0e-9)])
+@pytest.mark.parametrize("before, after", [(-25e-6, 25e-6), (25e-6, -25e-6)])
+def test_charge_edge_of_two_half_steps_is_their_mean(first, second, before, after):
+    time, current = two_half_steps(first, second, before, after)
+    edge = measure.charge_edge(time, current, 0.5e-9, 9e-9, before, after)
+    assert edge == pytest.approx((first + second) / 2, abs=0.5e-12)
+
+
+def test_charge_edge_of_a_full_step():
+    time, current = two_half_steps(3e-9, 3e-9, 0.0, 1.0)
+    assert measure.charge_edge(time, current, 1e-9, 8e-9, 0.0, 1.0) == pytest.approx(3e-9, abs=0.5e-12)
+
+
+def test_charge_edge_counts_a_half_step_as_half():
+    # a step that stops at its midpoint delivers half the charge of the full step after it
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where(time >= 2e-9, 0.5, 0.0)
+    edge = measure.charge_edge(time, current, 1e-9, 9e-9, 0.0, 1.0)
+    assert edge == pytest.approx(2e-9 + 0.5 * 7e-9, abs=1e-11)
+
+
+@pytest.mark.parametrize("start, stop, before, after", [
+    (-1e-9, 5e-9, 0.0, 1.0), (1e-9, 11e-9, 0.0, 1.0), (5e-9, 1e-9, 0.0, 1.0), (1e-9, 5e-9, 1.0, 1.0)])
+def test_charge_edge_bad_window_or_step_fails(start, stop, before, after):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_edge(time, np.zeros_like(time), start, stop, before, after)

@@ -61,7 +61,13 @@ Cn       pn     0  300f
 
 * ------------------------------------------------------------------ quantizer
 Xqref    vrefp vrefn thp thn vcm zero vdda 0 qref
-Xq       clk  zero pp pn thp thn nbias qhi qlo vdda vddd 0 quantizer
+Xq       clk  zero pp pn thp thn nbias qhi qbhi qlo qblo vdda vddd 0 quantizer
+
+* Output buffers, real and dummy, as in the modulator
+Xbufhi   d_hi   qhi  vddd 0 sg13g2_buf_1
+Xbuflo   d_lo   qlo  vddd 0 sg13g2_buf_1
+Xbufhib  nc_hib qbhi vddd 0 sg13g2_buf_1
+Xbuflob  nc_lob qblo vddd 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------ DACs into held nodes
 * One dac1, as in the modulator, both units driven. Its outputs are held, so
@@ -70,7 +76,7 @@ Xq       clk  zero pp pn thp thn nbias qhi qlo vdda vddd 0 quantizer
 * dac2 takes the gate pairs of one dac1 unit, so every gate sees the dac2
 * switches that it drives in the modulator, and holds the other unit open,
 * so that each held output carries one unit's current.
-Xd1      qhi  qlo  zero vrefp vrefn d1p d1n vddd 0
+Xd1      qhi  qbhi  qlo  qblo  zero vrefp vrefn d1p d1n vddd 0
 +        gp_hip  gn_hip gp_hin  gn_hin gp_lop  gn_lop gp_lon  gn_lon dac1
 Xd2h     gp_hip  gn_hip gp_hin  gn_hin off_p off_n off_p off_n vrefp vrefn d2hp d2hn vddd 0 dac2
 Xd2l     off_p off_n off_p off_n gp_lop gn_lop gp_lon gn_lon vrefp vrefn d2lp d2ln vddd 0 dac2
@@ -84,7 +90,7 @@ Vd2lp    d2lp  0  0.6
 Vd2ln    d2ln  0  0.6
 
 .save v(clk_pin) v(clk) v(qhi) v(qlo) v(shi) v(slo) v(pp) v(pn) v(xq.ap) v(xq.an)
-+ v(xq.clkd) v(xq.xchi.sq) v(xq.xclo.sq)
++ v(xq.clkd) v(xq.xchi.sq) v(xq.xclo.sq) v(xq.xchi.sqb) v(xq.xclo.sqb)
 + v(gp_hip) v(gn_hip) v(gp_hin) v(gn_hin) v(gp_lop) v(gn_lop) v(gp_lon) v(gn_lon)
 + v(xd1.s_hip) v(xd1.s_hin) v(xd1.s_lop) v(xd1.s_lon)
 + i(vd2hp) i(vd2hn) i(vd2lp) i(vd2ln)
@@ -99,7 +105,7 @@ let i2hi = i(vd2hn) - i(vd2hp)
 let i2lo = i(vd2ln) - i(vd2lp)
 set wr_singlescale
 set wr_vecnames
-wrdata quantizer.dat v(clk_pin) v(clk) v(qhi) v(qlo) v(shi) v(slo) p i1hi i1lo i2hi i2lo v(xq.clkd) v(xq.xchi.sq) v(xq.xclo.sq) v(gp_hip) v(gn_hip) v(gp_hin) v(gn_hin) v(gp_lop) v(gn_lop) v(gp_lon) v(gn_lon)
+wrdata quantizer.dat v(clk_pin) v(clk) v(qhi) v(qlo) v(shi) v(slo) p i1hi i1lo i2hi i2lo v(xq.clkd) v(xq.xchi.sq) v(xq.xclo.sq) v(xq.xchi.sqb) v(xq.xclo.sqb) v(gp_hip) v(gn_hip) v(gp_hin) v(gn_hin) v(gp_lop) v(gn_lop) v(gp_lon) v(gn_lon)
 
 * preamplifier delay at 1 MHz, from p to the outputs of the p preamplifier,
 * with the comparators in reset
