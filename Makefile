@@ -70,7 +70,7 @@ centre: corner-blocks
 # the loop model with each threshold moved by 2 mV and with both scaled, on the runs that
 # make corner-blocks leaves in build/corners
 threshold-sweep:
-	$(PYTHON) scripts/threshold_sweep.py
+	$(PYTHON) review/threshold_sweep.py
 
 include make/seq.mk
 
@@ -88,27 +88,27 @@ model: build
 
 # outside CI: dc, wake and the model at the corners where supply, temperature and passives cross
 crossings: build
-	$(PYTHON) scripts/crossings.py -j $(CORES)
+	$(PYTHON) review/crossings.py -j $(CORES)
 
 # outside CI: model against transistors on the DC staircase at one corner
 CORNER ?= tt
 agreement: build
-	$(PYTHON) scripts/agreement_run.py --corner $(CORNER)
+	$(PYTHON) review/agreement_run.py --corner $(CORNER)
 
 # outside CI: the tone at tt with DAC1, virtual ground and references probed, reltol 3e-4 and 1e-4
 tone-check: build
-	$(PYTHON) scripts/tone_check.py
+	$(PYTHON) review/tone_check.py
 
 wake: seq-bench
 
 # outside CI: a DAC2 unit step at tt, ss_cold and ff_hot, eight segments against lumped rppd
 dac2-step:
-	$(PYTHON) scripts/dac2_step.py
+	$(PYTHON) review/dac2_step.py
 
 # outside CI: the idle bench at ff_hot with each quantizer code held by .ic
 idle-frozen: build
 	$(SIGNOFF) sim $(CONFIG) idle --corner ff_hot --samples 0 -j 1 --out build/idle_frozen/signoff
-	$(PYTHON) scripts/idle_frozen.py build/idle_frozen/signoff --corner ff_hot
+	$(PYTHON) review/idle_frozen.py build/idle_frozen/signoff --corner ff_hot
 
 # 20 fixed-seed mismatch samples of the model bench's quantizer at tt
 threshold-sigma: build

@@ -332,7 +332,7 @@ with::
 
    signoff sim build/crossings/crossings.toml dc wake model --corner NAME,... --samples 0 -j 5
 
-where build/crossings/crossings.toml is the configuration that scripts/crossings.py writes.
+where build/crossings/crossings.toml is the configuration that review/crossings.py writes.
 The transistor runs simulate ota and int1_rc from their extracted layouts and every other
 cell on its schematic with estimated wire loads, and the model takes its parameters from
 block runs on the same netlists. Every run gave its figures. The command exits with status

@@ -203,7 +203,7 @@ below with the fix that was made and the run that now covers it.
      - One 512-code tone record on transistors sat in the pessimistic tail of the model's
        spread.
      - high
-     - scripts/tone_spread.py runs 30 seeded model variants on the transistor record, and
+     - review/tone_spread.py runs 30 seeded model variants on the transistor record, and
        make tone-check probes DAC1 charge, virtual ground and references at reltol 3e-4 and
        1e-4.
      - The own row tone_agreement of the tone bench, in the sign-off since this revision
@@ -270,7 +270,7 @@ more against the specification. Its findings and their state are listed below.
    * - V3
      - One 512-code record is a lottery against a 3 dB agreement row.
      - The transistor record is held against 30 seeded model variants.
-     - scripts/tone_spread.py on the tone codes of the CI run of commit 69dd357, and the own
+     - review/tone_spread.py on the tone codes of the CI run of commit 69dd357, and the own
        row tone_agreement of the tone bench in the sign-off (11.36 dB of headroom at tt in the CI run of commit 656e87c, the transistor tone at the
        33rd percentile of the variants).
    * - V4

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "review"))
 import idle_frozen  # noqa: E402
 from idle_frozen import CODES, FrozenError, frozen_deck, state_levels  # noqa: E402
 

@@ -98,7 +98,7 @@ def test_threshold_sigma_file(tmp_path):
 
 def test_tone_spread_script_fails_on_a_missing_codes_file(tmp_path):
     import subprocess
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "tone_spread.py"), str(tmp_path / "none.txt")],
+    result = subprocess.run([sys.executable, str(ROOT / "review" / "tone_spread.py"), str(tmp_path / "none.txt")],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "transistor_noise_dbfs" not in result.stdout

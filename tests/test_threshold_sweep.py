@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "review"))
 import threshold_sweep  # noqa: E402
 from prawakesigma import blocks  # noqa: E402
 from prawakesigma.loop import LoopInputs  # noqa: E402

@@ -33,7 +33,7 @@ Vcelln   celln     0  0.6
 
 * ------------------------------------------------------------------ lumped unit
 * The p side of unit hi again, its resistor one rppd of the cell's length
-* (unit_length, which scripts/dac2_step.py reads from cells/dac2.spice)
+* (unit_length, which review/dac2_step.py reads from cells/dac2.spice)
 XMLUMPP  s_lump gp_hip vrefp vddd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLUMPN  s_lump gn_hip vrefn 0     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCLUMP   s_lump 0 cparasitic c=5f

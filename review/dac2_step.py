@@ -13,7 +13,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "dac2_step.sp"
+DECK = ROOT / "review" / "dac2_step.sp"
 LIMITS = ROOT / "signoff" / "prawakesigma.limits.toml"
 RUNS = ROOT / "build" / "dac2_step"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"

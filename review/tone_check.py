@@ -28,10 +28,10 @@ MINUTES = {"tone_probe": 140, "tone_probe_fine": 280}
 
 def write_setup(out):
     """A configuration with the probed deck at each tolerance, decks written with absolute includes."""
-    template = (ROOT / "benches" / "tone_probe.sp").read_text()
-    template = template.replace(".include modulator.spice", f".include {ROOT / 'benches' / 'modulator.spice'}")
+    template = (ROOT / "review" / "tone_probe.sp").read_text()
+    template = template.replace(".include ../benches/modulator.spice", f".include {ROOT / 'benches' / 'modulator.spice'}")
     template = template.replace(".include ../build/", f".include {ROOT / 'build'}/")
-    lines = ["# written by scripts/tone_check.py", 'include = "signoff/prawakesigma.toml"', ""]
+    lines = ["# written by review/tone_check.py", 'include = "signoff/prawakesigma.toml"', ""]
     for name, tolerance in TOLERANCES.items():
         deck = out / f"{name}.sp"
         deck.write_text(template.replace("option reltol=3e-4", f"option reltol={tolerance}"))

@@ -3,7 +3,7 @@ prawakesigma tone_probe: tone run with the loop's inner nodes saved
 * tone_probe.sp  Whole modulator tone with DAC1 and loop nodes saved
 * ==============================================================================
 
-.include modulator.spice
+.include ../benches/modulator.spice
 
 * The sequencer is its event-driven model, as in the tone deck
 .include ../build/wake_seq_model.spice

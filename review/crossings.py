@@ -29,7 +29,7 @@ BENCHES = ["dc", "wake", "model"]
 
 def config_text():
     lines = [
-        "# written by scripts/crossings.py: the project's configuration with the crossing corners added",
+        "# written by review/crossings.py: the project's configuration with the crossing corners added",
         f'include = "{CONFIG}"',
         "",
     ]
