@@ -6,6 +6,9 @@
 prawakesigma review block runs
 ===============================
 
+The runs of this document were made outside CI by the probes kept in review/, each named
+with its make target below.
+
 1 Thresholds and the loop (R1)
 ==============================
 
@@ -224,7 +227,7 @@ at ss_cold.
 
 Each DAC2 unit resistor (254 kOhm drawn, with about 47 fF of rppd) is netlisted as eight
 series rppd segments, because the kit's rppd model places the resistor's capacitance at
-its two ends and hides the lag of the distributed line. benches/dac2_step.sp steps unit
+its two ends and hides the lag of the distributed line. review/dac2_step.sp steps unit
 hi of the dac2 cell from ideal gate sources, with its outputs held at 0.6 V, beside the
 same unit built as one rppd of the full 491.84 um and as 32 segments. A fourth unit of 32
 segments takes rppd parameters (lhead and rzspec) that give it the resistance and

@@ -109,7 +109,7 @@ The project needs ngspice, yosys (with read_slang), Icarus Verilog, the OpenROAD
 
 ## 4 Make targets
 
-The make targets are listed below.
+The make targets are listed below. The sign-off path (`make build`, `make typ`, `make test`, .ci/run and the bench commands of signoff/*.toml) runs from scripts/ and benches/. The probes that design reviews ran outside CI, with their own decks, are kept in review/, and the targets marked "review" call them.
 
 | Target | What it does |
 |---|---|
@@ -127,13 +127,18 @@ The make targets are listed below.
 | `make corner-blocks` | model bench at tt, ss_hot, ss_cold and ff_hot, block figures into data/corner_blocks.csv |
 | `make centre` | `make corner-blocks`, then the centred loop values and each scenario's model SNDR |
 | `make threshold-sigma` | model bench at tt with 20 fixed-seed mismatch samples, threshold spread into data/threshold_sigma.csv |
-| `make crossings` | dc, wake and the model bench once at the seven crossing corners of doc/crossings.rst, outside CI |
-| `make agreement` | the agreement bench of the sign-off at one CORNER (default tt): the whole modulator on a DC staircase of -0.45 and +0.45 FS against the loop model with block parameters |
-| `make tone-check` | the tone at tt with DAC1, virtual grounds and references probed, at reltol 3e-4 and 1e-4, outside CI |
 | `make datasheet` | doc/datasheet.rst, its plots in doc/ and the results table of this README, from the last sign-off run in build/signoff (name the run with RUN=...) |
 | `make test` | the Python tests |
 | `make pending` | prints the open items |
+| `make threshold-sweep` | review: the loop model with each threshold moved by 2 mV and with both scaled, on the runs of `make corner-blocks`, into data/threshold_sweep.csv (review/threshold_sweep.py) |
+| `make dac2-step` | review: a DAC2 unit step at tt, ss_cold and ff_hot, the eight-segment cell against lumped and 32-segment units (review/dac2_step.py, review/dac2_step.sp) |
+| `make idle-frozen` | review: the idle bench at ff_hot with each quantizer code held by .ic (review/idle_frozen.py) |
+| `make crossings` | review: dc, wake and the model bench once at the seven crossing corners of doc/crossings.rst (review/crossings.py) |
+| `make agreement` | review: the agreement bench of the sign-off at one CORNER (default tt), the whole modulator on a DC staircase of -0.45 and +0.45 FS against the loop model with block parameters (review/agreement_run.py) |
+| `make tone-check` | review: the tone at tt with DAC1, virtual grounds and references probed, at reltol 3e-4 and 1e-4 (review/tone_check.py, review/tone_probe.sp) |
+
+`review/tone_spread.py` has no target. It runs 30 seeded model variants on the codes of a stored tone record, as the tone bench now does in the sign-off.
 
 ## 5 Documents
 
-`doc/design_review.rst` holds the findings of the plan reviews and the run that covers each, and `doc/failures.rst` keeps each design failure met, with its cause and fix. `doc/core_layout.png` and `doc/quantizer_layout.png` show the drawn OTA and first integrator and the drawn quantizer path, plotted from their GDS by `make layout-plot`. `doc/crossings.rst` holds the runs at the crossing corners.
+`doc/design_review.rst` holds the findings of the plan reviews and the run that covers each, and `doc/review_runs.rst` gives the review runs of the threshold sweep, the DAC2 step and the frozen idle codes. The probes behind those runs, and behind `doc/crossings.rst`, which holds the runs at the crossing corners, are kept in review/ apart from the sign-off path in scripts/. `doc/failures.rst` keeps each design failure met, with its cause and fix, and `doc/simulation_time.rst` the simulation times of the sign-off. `doc/core_layout.png` and `doc/quantizer_layout.png` show the drawn OTA and first integrator and the drawn quantizer path, plotted from their GDS by `make layout-plot`.
