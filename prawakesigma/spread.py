@@ -76,3 +76,26 @@ def tone_spread(circuit, record, noise_density, threshold_sigma, rc_sigma=0.02, 
 def rank(value, population):
     """Share in percent of the population at or below value."""
     return 100.0 * float(np.mean(np.asarray(population) <= value))
+
+
+def standing(record_dbfs, variants_dbfs, count=None):
+    """Rank of the record among the variants and the variants' percentiles.
+
+    The rank is the share in percent of the variants whose in-band noise lies strictly below the
+    record's. Every input must be a finite number, and count, where given, is the number of
+    variants expected.
+    """
+    try:
+        record = float(record_dbfs)
+        noise = np.asarray(variants_dbfs, dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasureError("in-band noise of the record or of a variant is not a number") from None
+    if noise.ndim != 1 or not len(noise):
+        raise measure.MeasureError("no model variant to rank the record against")
+    if count is not None and len(noise) != count:
+        raise measure.MeasureError(f"{len(noise)} model variants, {count} expected")
+    if not math.isfinite(record) or not np.all(np.isfinite(noise)):
+        raise measure.MeasureError("in-band noise of the record or of a variant is not finite")
+    figures = {"rank_below_pct": 100.0 * float(np.mean(noise < record))}
+    figures.update({f"p{share}": float(np.percentile(noise, share)) for share in PERCENTILES})
+    return figures

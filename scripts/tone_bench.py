@@ -31,13 +31,13 @@ def cpu_seconds():
 
 
 def tone_gap(circuit, density, codes, first_edge):
-    """In-band noise of the transistor record, the percentiles of the variants on it and its rank among them."""
+    """In-band noise of the transistor record, the variants' percentiles, its rank with ties and its standing."""
     record = spread.Record(count=post.RECORD, tone_hz=TONE_HZ, phase=2 * math.pi * TONE_HZ * first_edge)
     transistor = measure.in_band_noise_dbfs(codes, record.cycles, record.band_bins, record.phase)
     sigma = read_threshold_sigma(model_bench.THRESHOLD_SIGMA)
     noise, percentiles = spread.tone_spread(circuit, record, density, sigma, variants=VARIANTS,
                                             jitter_rms=model_bench.JITTER_RMS)
-    return transistor, percentiles, spread.rank(transistor, noise)
+    return transistor, percentiles, spread.rank(transistor, noise), spread.standing(transistor, noise, VARIANTS)
 
 
 def main():
@@ -72,7 +72,7 @@ def main():
         blocks = block_figures(folder, temperature, vddd)
         density = blocks["noise_power"] / model_bench.BAND_HZ
         circuit = model_bench.circuit_of(blocks)
-        transistor, percentiles, share = tone_gap(circuit, density, codes, first_edge)
+        transistor, percentiles, share, standing = tone_gap(circuit, density, codes, first_edge)
     except (BlockError, CellError, measure.MeasureError, OSError, ValueError) as error:
         print(f"tone_bench: {error}", file=sys.stderr)
         return 1
@@ -84,6 +84,11 @@ def main():
     print(f"model_median_dbfs = {percentiles[50]:.3f}")
     print(f"tone_rank_pct = {share:.1f}")
     print(f"tone_noise_headroom_db = {percentiles[90] - transistor:.3f}")
+
+    # spread of the variants, printed for the datasheet and gating nothing
+    print("* tone_rank_pct counts the variants at or below the record, tone_rank_below_pct those below it")
+    print(f"tone_rank_below_pct = {standing['rank_below_pct']:.1f}")
+    print(f"model_p10_dbfs = {standing['p10']:.3f}")
     return 0
 
 

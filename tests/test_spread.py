@@ -96,6 +96,41 @@ def test_threshold_sigma_file(tmp_path):
         loop.read_threshold_sigma(tmp_path / "none.csv")
 
 
+# ------------------------------------------------------------------ standing of the record
+def test_standing_of_a_known_record():
+    figures = spread.standing(3.0, np.arange(10.0), count=10)
+    assert figures == pytest.approx({"rank_below_pct": 30.0, "p10": 0.9, "p50": 4.5, "p90": 8.1})
+    assert spread.rank(3.0, np.arange(10.0)) == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_standing_does_not_hang_on_the_order(order):
+    variants = np.array([-61.0, -57.5, -64.2, -59.0, -55.1])[::order]
+    assert spread.standing(-58.0, variants)["rank_below_pct"] == pytest.approx(60.0)
+    assert spread.standing(-66.0, variants)["rank_below_pct"] == 0.0
+    assert spread.standing(-50.0, variants)["rank_below_pct"] == 100.0
+    assert spread.standing(-58.0, variants)["p50"] == pytest.approx(-59.0)
+
+
+@pytest.mark.parametrize("record, variants", [
+    (-58.0, []),
+    (None, [-60.0, -59.0]),
+    ("low", [-60.0, -59.0]),
+    (-58.0, [-60.0, "x"]),
+    (-58.0, [-60.0, float("nan")]),
+    (float("inf"), [-60.0, -59.0]),
+    (-58.0, [[-60.0, -59.0]]),
+])
+def test_standing_of_a_missing_or_garbled_input_fails(record, variants):
+    with pytest.raises(measure.MeasureError):
+        spread.standing(record, variants)
+
+
+def test_standing_with_a_variant_short_fails():
+    with pytest.raises(measure.MeasureError, match="29 model variants, 30 expected"):
+        spread.standing(-58.0, np.linspace(-62, -55, 29), count=30)
+
+
 def test_tone_spread_script_fails_on_a_missing_codes_file(tmp_path):
     import subprocess
     result = subprocess.run([sys.executable, str(ROOT / "review" / "tone_spread.py"), str(tmp_path / "none.txt")],

@@ -116,12 +116,14 @@ def test_tone_gap_on_the_record_phase():
     circuit = Circuit.from_design(LoopInputs())
     codes = first_order_codes()[:post.RECORD]
     first = clock_edge(0)
-    transistor, percentiles, share = tone_bench.tone_gap(circuit, 1e-15, codes, first)
+    transistor, percentiles, share, standing = tone_bench.tone_gap(circuit, 1e-15, codes, first)
 
     phase = 2 * math.pi * TONE_HZ * first
     assert transistor == pytest.approx(measure.in_band_noise_dbfs(codes, 1, 8, phase))
     assert percentiles[10] <= percentiles[50] <= percentiles[90]
     assert 0 <= share <= 100
+    assert standing["rank_below_pct"] <= share
+    assert [standing[f"p{value}"] for value in (10, 50, 90)] == [percentiles[value] for value in (10, 50, 90)]
     again = tone_bench.tone_gap(circuit, 1e-15, codes, first)
     assert again[1] == percentiles
     assert set(percentiles) == set(spread.PERCENTILES)
