@@ -6,6 +6,7 @@
 import argparse
 import csv
 import json
+import math
 import re
 import sys
 from collections import defaultdict
@@ -20,8 +21,24 @@ except ModuleNotFoundError:  # Python before 3.11
     sys.exit("datasheet: needs Python 3.11 or newer for tomllib")
 
 SOURCE = {"schematic": "schematic", "extracted": "extracted layout", "layout": "extracted layout", "model": "model"}
-README_START = "<!-- results table: written by scripts/datasheet.py -->"
-README_END = "<!-- end of results table -->"
+README_START = "<!-- results: written by scripts/datasheet.py from a sign-off run -->"
+README_END = "<!-- end of results -->"
+BLOCK_NAMES = {"core": "the drawn core", "quantizer": "the drawn quantizer path"}
+VARIANTS = 30
+
+# ------------------------------------------------------------------ tone record figures
+# The tone bench prints these beside the tone_agreement row, and none of them gates. A run
+# made before the bench printed the 10th percentile and the strict rank holds neither, so the
+# datasheet says "not printed by this run" for those two alone and fails on any other gap.
+TONE_FIGURES = [
+    ("tone_noise_dbfs", "In-band noise of the transistor record", "dBFS"),
+    ("model_p10_dbfs", "10th percentile of the model variants", "dBFS"),
+    ("model_median_dbfs", "Median of the model variants", "dBFS"),
+    ("model_p90_dbfs", "90th percentile of the model variants", "dBFS"),
+    ("tone_rank_below_pct", "Model variants with less in-band noise than the transistor record", "%"),
+]
+LATE_FIGURES = {"model_p10_dbfs", "tone_rank_below_pct"}
+NOT_PRINTED = "not printed by this run"
 
 # ------------------------------------------------------------------ fixed sections
 DESCRIPTION = """\
@@ -45,7 +62,7 @@ PINS = [
     ("ibias", "in", "bias current, 10 uA into the macro, gated off in power-down"),
     ("clk", "in", "64 MHz clock, 100 ps edges"),
     ("pd", "in", "power-down, active high, asynchronous"),
-    ("d_hi, d_lo", "out", "thermometer code, settled 3 ns after the rising clock edge"),
+    ("d_hi, d_lo", "out", "thermometer code, updated after each rising clock edge"),
     ("valid", "out", "asserted from the first valid code after power-down is released"),
     ("vdda, vddd", "supply", "analog and digital supply, 1.08 to 1.32 V"),
     ("vss", "supply", "ground"),
@@ -104,6 +121,60 @@ def read_values(folder):
     if not values:
         sys.exit(f"datasheet: {path} holds no figure")
     return values
+
+
+def place(where):
+    return re.sub(r"_sample_", " sample ", where)
+
+
+def worst(values, rows, name):
+    """Worst figure of a row over its runs, with its place and its limit."""
+    found = values.get(name)
+    if not found:
+        sys.exit(f"datasheet: the run holds no {name} figure")
+    lower, upper = rows[name][1], rows[name][2]
+    where, value, _ = (min if lower is not None else max)(found, key=lambda item: item[1])
+    return value, place(where), lower if lower is not None else upper
+
+
+def printed(log, names, late=()):
+    """Figures printed as 'name = number' in a bench log, each exactly once. A name in late may be absent."""
+    if not log.is_file():
+        sys.exit(f"datasheet: {log} is missing, so the run's printed figures cannot be read")
+    text = log.read_text(errors="replace")
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not found and name in late:
+            figures[name] = None
+            continue
+        if len(found) != 1:
+            sys.exit(f"datasheet: {log}: {name} printed {len(found)} times")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            sys.exit(f"datasheet: {log}: {name} = {found[0]} is not a number")
+        if not math.isfinite(figures[name]):
+            sys.exit(f"datasheet: {log}: {name} is not finite")
+    return figures
+
+
+def bench_log(folder, bench, where):
+    return folder / "spec" / bench / where.replace(" sample ", "_sample_") / "command.log"
+
+
+def verdict(folder):
+    report = folder / "report.json"
+    if not report.is_file():
+        sys.exit(f"datasheet: {report} is missing; run signoff on {folder.name} first")
+    try:
+        return json.loads(report.read_text())["verdict"]
+    except (ValueError, KeyError, TypeError):
+        sys.exit(f"datasheet: {report} holds no verdict")
+
+
+def spoken(items, last=" and "):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + last + items[-1]
 
 
 def table(lines, header, body):
@@ -170,19 +241,96 @@ def block_rows(folders):
     return body
 
 
+def tone_rows(folder, values, rows):
+    """The tone record's figures beside the tone_agreement row, from the run of that row."""
+    _, where, _ = worst(values, rows, "tone_agreement")
+    figures = printed(bench_log(folder, "tone", where), [name for name, _, _ in TONE_FIGURES], LATE_FIGURES)
+    body = []
+    for name, label, unit in TONE_FIGURES:
+        value = figures[name]
+        if value is None:
+            body.append([label, NOT_PRINTED, ""])
+        else:
+            body.append([label, f"{value:.1f}" if unit == "%" else f"{value:.2f}", unit])
+    return where, body
+
+
+def readme_text(folder, blocks, values, rows, drawn, body, run):
+    """Section 2 of the README: every figure in it from the run and the block runs named."""
+    by_name = {block.name: block for block in blocks}
+    if "quantizer" not in by_name:
+        sys.exit("datasheet: the README needs the quantizer's sign-off run (--blocks)")
+
+    # verdicts
+    groups = {}
+    for label, result in [("the modulator", verdict(folder))] + [
+            (BLOCK_NAMES.get(block.name, f"signoff/{block.name}.toml"), verdict(block)) for block in blocks]:
+        groups.setdefault(result, []).append(label)
+    ended = spoken([f"SIGNOFF {result} for {spoken(labels)}" for result, labels in groups.items()], ", and ")
+
+    # figures of the modulator's run
+    peak, peak_at, peak_limit = worst(values, rows, "sndr_peak")
+    tone, tone_at, _ = worst(values, rows, "tone_sndr")
+    headroom, _, _ = worst(values, rows, "tone_agreement")
+    m40, _, _ = worst(values, rows, "sndr_level_m40")
+    m60, _, _ = worst(values, rows, "sndr_level_m60")
+    agreement, _, _ = worst(values, rows, "model_agreement")
+    inward, inward_at, inward_limit = worst(values, rows, "sndr_thresholds_inward")
+    corners = [corner["name"] for corner in tomllib.loads((ROOT / "signoff" / "prawakesigma.limits.toml").read_text())
+               .get("corner", [])]
+    if not corners:
+        sys.exit("datasheet: the limits name no corner")
+    skews = [printed(bench_log(folder, "model", corner), ["edge_skew_ps"])["edge_skew_ps"] for corner in corners]
+    sigma = printed(bench_log(folder, "model", corners[0]), ["spacing_sigma_mv"])["spacing_sigma_mv"]
+
+    # drawn quantizer path
+    quantizer_values = read_values(by_name["quantizer"])
+    quantizer_rows = own_rows(ROOT / "signoff" / "quantizer.toml")
+    path_delay, path_at, _ = worst(quantizer_values, quantizer_rows, "quantizer_clk_to_dac")
+
+    side = "below" if headroom >= 0 else "above"
+    opening = (
+        f"The figures below come from {run}, which ended {ended}. Transistor figures simulate "
+        f"{' and '.join(drawn)} from their extracted layout and every other cell on its schematic with estimated "
+        "wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc and "
+        "tone decks run the sequencer as its event-driven model, dc at reltol 1e-3 and the tone at 3e-4, and the "
+        "wake and idle decks simulate it on kit cells (whole-modulator run time, sections 4 and 9). The model "
+        "figures come from the loop model with parameters from block runs at the same corner, and the model "
+        "bench's quantizer run also gives clock to DAC and the retiming margin.")
+    closing = (
+        f"The lowest peak SNDR over every corner and sample is {peak:.4g} dB ({peak_at}) against the limit of "
+        f"{peak_limit:g} dB, and the tone at {tone_at} gives {tone:.4g} dB, with its in-band noise {abs(headroom):.4g} "
+        f"dB {side} the 90th percentile of {VARIANTS} seeded model variants on the same record. The DAC2 switches "
+        "take the gate drive of DAC1, and the retiming latch's q pull-up is sized so that the rise and fall edges "
+        f"of both DACs lie within {max(abs(skew) for skew in skews):.3g} ps of each other at {spoken(corners)} on "
+        "the schematic (design failures, 2.18). The resonator was removed, so that small inputs are not held "
+        f"between the thresholds, and the model gives {m40:.4g} dB at -40 dBFS and {m60:.4g} dB at -60 dBFS at "
+        "worst (design failures, 5.8). The agreement bench runs at every corner on a DC staircase of -0.45 and "
+        f"+0.45 FS and differs from the model by {agreement:.4g} FS at most. The threshold spacing at p has a "
+        f"sigma of {sigma:.3g} mV (20 samples of the model bench's quantizer deck at tt, data/threshold_sigma.csv), "
+        f"and the row with the spacing 3 sigma narrow gives {inward:.4g} dB at {inward_at} against the limit of "
+        f"{inward_limit:g} dB. The drawn quantizer path gives {path_delay:.4g} ns from clock to DAC at {path_at} in "
+        "its own sign-off, signoff/quantizer.toml, and the modulator's sign-off still simulates it on its "
+        "schematics, because the wake deck did not converge with the extracted cells (design failures, 2.17). "
+        "Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is "
+        "doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the "
+        "fitted tone taken out, of its tone run.")
+    return "\n".join([opening, "", readme_table(body), "", closing, "", f"![tone run at {tone_at}](doc/tone_tt.png)"])
+
+
 def readme_table(body):
-    lines = [README_START, "", "| Row | Limit | Figure | Unit | Where | Source |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Figure | Unit | Where | Source |", "|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(cell if cell else " " for cell in row) + " |" for row in body]
-    return "\n".join(lines + ["", README_END])
+    return "\n".join(lines)
 
 
-def write_readme(path, table_text):
+def write_readme(path, section):
     text = path.read_text()
     if README_START not in text or README_END not in text:
-        sys.exit(f"datasheet: {path} has no results table markers")
+        sys.exit(f"datasheet: {path} has no results markers")
     before, rest = text.split(README_START, 1)
     after = rest.split(README_END, 1)[1]
-    path.write_text(before + table_text + after)
+    path.write_text(before + README_START + "\n\n" + section + "\n\n" + README_END + after)
 
 
 def main():
@@ -236,6 +384,12 @@ def main():
     table(lines, ["Row", "Limit", "Worst", "Unit", "Where", "Source"], body)
     if unknown:
         lines += ["Figures without a row: " + ", ".join(unknown) + ".", ""]
+    tone_at, tone_body = tone_rows(args.run_folder, values, rows)
+    lines += ["4.1 Tone record and model variants", "----------------------------------", "",
+              f"The tone_agreement row holds the in-band noise of the transistor tone record at {tone_at} against "
+              f"that of {VARIANTS} seeded model variants run on the same record. The spread of the variants in the "
+              "same run is listed below. It gates nothing.", ""]
+    table(lines, ["Figure", "Value", "Unit"], tone_body)
     if args.plots:
         lines += ["5 Typical characteristics", "=========================", "",
                   f"Every curve of this section was drawn by scripts/datasheet_plots.py from {args.run}.", ""]
@@ -248,11 +402,13 @@ def main():
             lines += ["6 Layout", "========", "", "The drawn blocks are shown below, plotted from their GDS.", ""]
             for name in layouts:
                 lines += [f".. figure:: {name}", "", f"   {name.split('_layout')[0]}", ""]
+    # every figure is read before either file is written
+    section = readme_text(args.run_folder, args.blocks, values, rows, drawn, body, args.run) if args.readme else None
     args.output.write_text("\n".join(lines))
     print(f"datasheet written to {args.output}")
     if args.readme:
-        write_readme(args.readme, readme_table(body))
-        print(f"results table written to {args.readme}")
+        write_readme(args.readme, section)
+        print(f"results written to {args.readme}")
 
 
 if __name__ == "__main__":
