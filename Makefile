@@ -118,11 +118,13 @@ threshold-sigma: build
 signoff: build
 	$(SIGNOFF) run $(CONFIG) -j $(CORES)
 
-# RUN names the sign-off run whose figures the datasheet shows
+# RUN names the sign-off run whose figures the datasheet and the README show. The block
+# runs are named outright, so that a missing one stops the datasheet.
 RUN ?= the sign-off run in build/signoff/prawakesigma
-BLOCK_RUNS = $(wildcard build/signoff/core build/signoff/quantizer)
+BLOCK_RUNS = build/signoff/core build/signoff/quantizer
 datasheet:
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/prawakesigma doc --run "$(RUN)"
+	$(PYTHON) scripts/plot_tone.py build/signoff/prawakesigma/spec/tone doc/tone_tt.png
 	$(PYTHON) scripts/datasheet.py build/signoff/prawakesigma doc/datasheet.rst --run "$(RUN)" --plots \
 		--blocks $(BLOCK_RUNS) --readme README.md
 

@@ -46,26 +46,26 @@ The macro pins are listed below.
 
 ## 2 Results
 
-The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit b1a955b on 2026-12-24, which took 3970 s and ended SIGNOFF PASS for the modulator and the drawn core, and SIGNOFF OPEN for the drawn quantizer path, whose clock-to-DAC row misses at ss_hot (listed in signoff/pending). Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc and tone decks run the sequencer as its event-driven model, dc at reltol 1e-3 and the tone at 3e-4, and the wake and idle decks simulate it on kit cells (doc/simulation_time.rst, sections 4 and 9). The model figures come from the loop model with parameters from block runs at the same corner, and the model bench's quantizer run also gives clock to DAC and the retiming margin.
+<!-- results: written by scripts/datasheet.py from a sign-off run -->
 
-<!-- results table: written by scripts/datasheet.py -->
+The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit b1a955b, which ended SIGNOFF PASS for the modulator and the drawn core, and SIGNOFF OPEN for the drawn quantizer path. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc and tone decks run the sequencer as its event-driven model, dc at reltol 1e-3 and the tone at 3e-4, and the wake and idle decks simulate it on kit cells (whole-modulator run time, sections 4 and 9). The model figures come from the loop model with parameters from block runs at the same corner, and the model bench's quantizer run also gives clock to DAC and the retiming margin.
 
 | Row | Limit | Figure | Unit | Where | Source |
 |---|---|---|---|---|---|
-| Peak SNDR over 1 MHz at -3 dBFS, loop model with parameters from block runs | at least 58 | 59.65 | dB | ss_cold sample 4 | model |
-| Stretch: peak SNDR over 1 MHz at -3 dBFS, loop model | at least 64 | 61.74 | dB | ss_cold | model |
-| Largest mean-code difference between model and transistors over the DC transfer | at most 0.01 | 0.00391 | FS | tt | model against the schematic, ota and int1_rc extracted |
-| Mean of 512 codes against a +0.25 FS DC input | at most 0.02 | 0.00195 | FS | ss_hot | schematic, ota and int1_rc extracted |
-| Mean of 512 codes against a +0.25 FS DC input, fixed-seed mismatch | at most 0.02 | 0.00781 | FS | tt sample 3 | schematic, ota and int1_rc extracted |
 | SNDR over 1 MHz of 512 codes, 125 kHz tone at -6 dBFS | at least 50 | 61.2 | dB | tt | schematic, ota and int1_rc extracted |
 | Output tone level of 512 codes for a -6 dBFS, 125 kHz input | at least -6.5 and at most -5.5 | -6.071 | dBFS | tt | schematic, ota and int1_rc extracted |
 | Active power from VDDA, VDDD, the bias source and the references | at most 2.4 | 0.8276 | mW | tt | schematic, ota and int1_rc extracted |
+| Largest mean-code difference between model and transistors over the DC transfer | at most 0.01 | 0.00391 | FS | tt | model against the schematic, ota and int1_rc extracted |
+| Mean of 512 codes against a +0.25 FS DC input | at most 0.02 | 0.00195 | FS | ss_hot | schematic, ota and int1_rc extracted |
+| Mean of 512 codes against a +0.25 FS DC input, fixed-seed mismatch | at most 0.02 | 0.00781 | FS | tt sample 3 | schematic, ota and int1_rc extracted |
 | Power-down release to the first valid code | at most 2 | 1.04 | us | ss_hot | schematic, ota and int1_rc extracted |
 | Power-down current from VDDA, VDDD and the bench bias source, clock running | at most 2 | 0.618 | uA | ff_hot | schematic, ota and int1_rc extracted |
+| Peak SNDR over 1 MHz at -3 dBFS, loop model with parameters from block runs | at least 58 | 59.65 | dB | ss_cold sample 4 | model |
+| Stretch: peak SNDR over 1 MHz at -3 dBFS, loop model | at least 64 | 61.74 | dB | ss_cold | model |
+| Clock edge to DAC switch edge at 5 mV overdrive | at most 3 | 2.16 | ns | ss_hot | schematic, ota and int1_rc extracted |
 | OTA unity-gain bandwidth, loaded as in the first integrator | at least 120 | 173.9 | MHz | ss_hot | schematic, ota and int1_rc extracted |
 | OTA differential loop phase margin, loaded as in the first integrator | at least 55 | 66.74 | deg | ff_hot | schematic, ota and int1_rc extracted |
 | Common-mode feedback loop phase margin | at least 55 | 66.31 | deg | ff_hot | schematic, ota and int1_rc extracted |
-| Clock edge to DAC switch edge at 5 mV overdrive | at most 3 | 2.16 | ns | ss_hot | schematic, ota and int1_rc extracted |
 | Failures of the self-checking sequencer bench and reset test | at most 0 | 0 |   |   | RTL and gate netlist |
 | Worst sequencer slack at the slow corner with 5% derate | at least 0 | 0.247 | ns |   | routed sequencer |
 | Worst sequencer slack at the fast corner with 5% derate | at least 0 | 0.0747 | ns |   | routed sequencer |
@@ -90,11 +90,11 @@ The figures below come from the CI run (`bash .ci/run` in a fresh clone) of comm
 | dac1: LVS against the schematic | match | 50 devices and 17 ports match |   |   | extracted layout |
 | Clock edge to DAC switch edge at 5 mV overdrive, with the drawn comparators, delayed clock and DAC1 | at most 3 | 3.073 | ns | ss_hot | extracted layout |
 
-<!-- end of results table -->
-
-The peak SNDR row is met at every corner and sample with at least 1.5 dB of margin (59.57 dB at ss_cold sample 4), and the tone at tt gives 65.82 dB, with its in-band noise 19 dB below the 90th percentile of 30 seeded model variants on the same record. The DAC2 switches take the gate drive of DAC1, and the retiming latch's q pull-up is sized so that the rise and fall edges of both DACs lie within about 10 ps of each other at the four corners on the schematic (doc/failures.rst, 2.18). The resonator was removed, so that small inputs are not held between the thresholds: the model gives at least 18.57 dB at -40 dBFS and 2.36 dB at -60 dBFS (doc/failures.rst, 5.8). The agreement bench runs at every corner on a DC staircase of -0.45 and +0.45 FS and differs from the model by one code in 256 at most. The threshold spacing at p has a sigma of 2.18 mV (20 samples of the model bench's quantizer deck at tt, data/threshold_sigma.csv), more than twice what the plan allows, and the row with the spacing 3 sigma narrow holds at ff_hot by 0.02 dB. The drawn quantizer path gives 3.07 ns from clock to DAC at ss_hot in its own sign-off, signoff/quantizer.toml, and the modulator's sign-off still simulates it on its schematics, because the wake deck did not converge with the extracted cells (doc/failures.rst, 2.17). That CI run took 62 minutes against the 55 planned, because signoff starts the tone only after the runs of the earlier locked rows (doc/simulation_time.rst, section 13). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same CI run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of its tone run.
+The lowest peak SNDR over every corner and sample is 59.65 dB (ss_cold sample 4) against the limit of 58 dB, and the tone at tt gives 61.2 dB, with its in-band noise 14.36 dB below the 90th percentile of 30 seeded model variants on the same record. The DAC2 switches take the gate drive of DAC1, and the retiming latch's q pull-up is sized so that the rise and fall edges of both DACs lie within 11.3 ps of each other at tt, ss_hot, ss_cold and ff_hot on the schematic (design failures, 2.18). The resonator was removed, so that small inputs are not held between the thresholds, and the model gives 18.41 dB at -40 dBFS and 2.725 dB at -60 dBFS at worst (design failures, 5.8). The agreement bench runs at every corner on a DC staircase of -0.45 and +0.45 FS and differs from the model by 0.00391 FS at most. The threshold spacing at p has a sigma of 2.18 mV (20 samples of the model bench's quantizer deck at tt, data/threshold_sigma.csv), and the row with the spacing 3 sigma narrow gives 60.48 dB at ff_hot against the limit of 58 dB. The drawn quantizer path gives 3.073 ns from clock to DAC at ss_hot in its own sign-off, signoff/quantizer.toml, and the modulator's sign-off still simulates it on its schematics, because the wake deck did not converge with the extracted cells (design failures, 2.17). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of its tone run.
 
 ![tone run at tt](doc/tone_tt.png)
+
+<!-- end of results -->
 
 ## 3 Set-up
 
@@ -127,7 +127,7 @@ The make targets are listed below. The sign-off path (`make build`, `make typ`, 
 | `make corner-blocks` | model bench at tt, ss_hot, ss_cold and ff_hot, block figures into data/corner_blocks.csv |
 | `make centre` | `make corner-blocks`, then the centred loop values and each scenario's model SNDR |
 | `make threshold-sigma` | model bench at tt with 20 fixed-seed mismatch samples, threshold spread into data/threshold_sigma.csv |
-| `make datasheet` | doc/datasheet.rst, its plots in doc/ and the results table of this README, from the last sign-off run in build/signoff (name the run with RUN=...) |
+| `make datasheet` | doc/datasheet.rst, its plots and doc/tone_tt.png in doc/, and section 2 of this README, from the last sign-off runs in build/signoff (name the run with RUN=...) |
 | `make test` | the Python tests |
 | `make pending` | prints the open items |
 | `make threshold-sweep` | review: the loop model with each threshold moved by 2 mV and with both scaled, on the runs of `make corner-blocks`, into data/threshold_sweep.csv (review/threshold_sweep.py) |
