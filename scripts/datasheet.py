@@ -339,7 +339,7 @@ def main():
     parser.add_argument("output", type=Path)
     parser.add_argument("--run", required=True, help="the run that made the figures, named in the datasheet")
     parser.add_argument("--blocks", type=Path, nargs="*", default=[], help="signoff output folders of drawn blocks")
-    parser.add_argument("--readme", type=Path, help="README whose results table is rewritten")
+    parser.add_argument("--readme", type=Path, help="README whose results section is rewritten")
     parser.add_argument("--plots", action="store_true", help="include the plots of scripts/datasheet_plots.py")
     args = parser.parse_args()
 
