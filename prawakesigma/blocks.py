@@ -156,6 +156,18 @@ def passives(folder):
     return figures
 
 
+def middle_level_error(dac1):
+    """DAC1 middle level against the midpoint of the outer levels, as a share of half their span.
+
+    Between the thresholds the hi comparator reads 0 and the lo comparator 1, so the loop's middle
+    code is (0, 1); (1, 0) needs a disagreeing pair and is not the loop's level.
+    """
+    span = (dac1[0, 0] - dac1[1, 1]) / 2
+    if not span > 0:
+        raise BlockError("passives: DAC1 outer levels do not oppose the code")
+    return (dac1[0, 1] - (dac1[0, 0] + dac1[1, 1]) / 2) / span
+
+
 def p_network(folder, rdac2):
     """R3 from the drive and load runs together, then R4, C3, cp and the conductance to DAC2 by a fit."""
     drive = measure.read_wrdata(folder / "p_drive.dat")

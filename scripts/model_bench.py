@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from prawakesigma import measure  # noqa: E402
 from prawakesigma.blocks import (OVERDRIVES_MV, SEARCH_STEPS, SEQUENCE, BlockError, block_figures,  # noqa: E402
-                                 check_log, phase_start, sequence_start, trial_clocks)
+                                 check_log, middle_level_error, phase_start, sequence_start, trial_clocks)
 from prawakesigma.loop import FULL_SCALE, TS, CellError, read_threshold_sigma  # noqa: E402
 from prawakesigma.model import Circuit, spacing_shift, tone_sndr  # noqa: E402
 from synth_seq import CELL_SPICE  # noqa: E402
@@ -178,8 +178,6 @@ def low_level(circuit, density, count=RECORD, note=print):
 
 def report(blocks, sndr, run, extra=()):
     noise_dbfs = 10 * math.log10(blocks["noise_power"] / (FULL_SCALE ** 2 / 2))
-    ideal = abs(blocks["dac1"][0, 0] - blocks["dac1"][1, 1]) / 2
-    middle = (blocks["dac1"][0, 1] + blocks["dac1"][1, 0]) / 2
     lines = [
         ("sndr_db", sndr),
         *extra,
@@ -197,7 +195,7 @@ def report(blocks, sndr, run, extra=()):
         *((f"edge_{value:g}mv_ns".replace(".", "p"), blocks[f"edge_{value:g}mv"] * 1e9)
           for value in OVERDRIVES_MV if f"edge_{value:g}mv" in blocks),
         ("late_edges", run.late_edges),
-        ("dac1_middle_error_pct", 100 * middle / ideal),
+        ("dac1_middle_error_pct", 100 * middle_level_error(blocks["dac1"])),
         ("dac2_lag_ns", blocks["tau2"] * 1e9),
         ("p_load_ff", blocks["cp"] * 1e15),
         ("rin_kohm", blocks["rin"] / 1e3),

@@ -433,3 +433,35 @@ def test_corner_conditions_without_vddd_fail(tmp_path):
     (tmp_path / "header.spice").write_text(".temp 85\n")
     with pytest.raises(blocks.BlockError):
         blocks.corner_conditions(tmp_path)
+
+
+# ------------------------------------------------------------------ DAC1 middle level
+def dac1_levels(middle, disagreeing=0.0, outer=(25e-6, -25e-6)):
+    return {(0, 0): outer[0], (1, 1): outer[1], (0, 1): middle, (1, 0): disagreeing}
+
+
+@pytest.mark.parametrize("middle", [0.385e-6, -0.385e-6])
+def test_middle_level_error_reads_the_loops_middle_code(middle):
+    # the disagreeing pair carries the opposite error, which an average of the two would cancel
+    error = blocks.middle_level_error(dac1_levels(middle, disagreeing=-middle))
+    assert error == pytest.approx(middle / 25e-6)
+
+
+def test_middle_level_error_is_taken_from_the_outer_midpoint():
+    levels = dac1_levels(0.5e-6, outer=(26e-6, -25e-6))
+    assert blocks.middle_level_error(levels) == pytest.approx(0.0)
+    levels = dac1_levels(0.5e-6, outer=(25e-6, -26e-6))
+    assert blocks.middle_level_error(levels) == pytest.approx(1e-6 / 25.5e-6)
+
+
+@pytest.mark.parametrize("levels", [dac1_levels(0.0, outer=(-25e-6, 25e-6)), dac1_levels(0.0, outer=(1e-6, 1e-6))])
+def test_middle_level_error_of_unopposed_levels_fails(levels):
+    with pytest.raises(blocks.BlockError):
+        blocks.middle_level_error(levels)
+
+
+def test_middle_level_error_needs_every_code():
+    levels = dac1_levels(0.0)
+    del levels[0, 1]
+    with pytest.raises(KeyError):
+        blocks.middle_level_error(levels)
