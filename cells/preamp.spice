@@ -28,73 +28,17 @@ XM2    outp    inn     tail  vss  sg13_lv_nmos w={wpair} l={lpair} ng={ngpair}
 * ------------------------------------------------------------------ loads
 * 10.5 kOhm drops 0.42 V at 40 uA, 0.46 V with slow resistors, which leaves
 * the StrongARM pairs at 0.62 V of common mode at 1.08 V. Gain about 5.
-* Each load is 32 units in series. The kit gives every rppd instance its own
-* 1.5% sheet deviation whatever its area, so one resistor a side would put
-* 1.8 mV of offset at the input, and 32 units cut that to 0.3 mV.
-XRLp1  vdda    lp1     vss  rppd  w=2u l=2.26u
-XRLp2  lp1     lp2     vss  rppd  w=2u l=2.26u
-XRLp3  lp2     lp3     vss  rppd  w=2u l=2.26u
-XRLp4  lp3     lp4     vss  rppd  w=2u l=2.26u
-XRLp5  lp4     lp5     vss  rppd  w=2u l=2.26u
-XRLp6  lp5     lp6     vss  rppd  w=2u l=2.26u
-XRLp7  lp6     lp7     vss  rppd  w=2u l=2.26u
-XRLp8  lp7     lp8     vss  rppd  w=2u l=2.26u
-XRLp9  lp8     lp9     vss  rppd  w=2u l=2.26u
-XRLp10 lp9     lp10    vss  rppd  w=2u l=2.26u
-XRLp11 lp10    lp11    vss  rppd  w=2u l=2.26u
-XRLp12 lp11    lp12    vss  rppd  w=2u l=2.26u
-XRLp13 lp12    lp13    vss  rppd  w=2u l=2.26u
-XRLp14 lp13    lp14    vss  rppd  w=2u l=2.26u
-XRLp15 lp14    lp15    vss  rppd  w=2u l=2.26u
-XRLp16 lp15    lp16    vss  rppd  w=2u l=2.26u
-XRLp17 lp16    lp17    vss  rppd  w=2u l=2.26u
-XRLp18 lp17    lp18    vss  rppd  w=2u l=2.26u
-XRLp19 lp18    lp19    vss  rppd  w=2u l=2.26u
-XRLp20 lp19    lp20    vss  rppd  w=2u l=2.26u
-XRLp21 lp20    lp21    vss  rppd  w=2u l=2.26u
-XRLp22 lp21    lp22    vss  rppd  w=2u l=2.26u
-XRLp23 lp22    lp23    vss  rppd  w=2u l=2.26u
-XRLp24 lp23    lp24    vss  rppd  w=2u l=2.26u
-XRLp25 lp24    lp25    vss  rppd  w=2u l=2.26u
-XRLp26 lp25    lp26    vss  rppd  w=2u l=2.26u
-XRLp27 lp26    lp27    vss  rppd  w=2u l=2.26u
-XRLp28 lp27    lp28    vss  rppd  w=2u l=2.26u
-XRLp29 lp28    lp29    vss  rppd  w=2u l=2.26u
-XRLp30 lp29    lp30    vss  rppd  w=2u l=2.26u
-XRLp31 lp30    lp31    vss  rppd  w=2u l=2.26u
-XRLp32 lp31    outp    vss  rppd  w=2u l=2.26u
-XRLn1  vdda    ln1     vss  rppd  w=2u l=2.26u
-XRLn2  ln1     ln2     vss  rppd  w=2u l=2.26u
-XRLn3  ln2     ln3     vss  rppd  w=2u l=2.26u
-XRLn4  ln3     ln4     vss  rppd  w=2u l=2.26u
-XRLn5  ln4     ln5     vss  rppd  w=2u l=2.26u
-XRLn6  ln5     ln6     vss  rppd  w=2u l=2.26u
-XRLn7  ln6     ln7     vss  rppd  w=2u l=2.26u
-XRLn8  ln7     ln8     vss  rppd  w=2u l=2.26u
-XRLn9  ln8     ln9     vss  rppd  w=2u l=2.26u
-XRLn10 ln9     ln10    vss  rppd  w=2u l=2.26u
-XRLn11 ln10    ln11    vss  rppd  w=2u l=2.26u
-XRLn12 ln11    ln12    vss  rppd  w=2u l=2.26u
-XRLn13 ln12    ln13    vss  rppd  w=2u l=2.26u
-XRLn14 ln13    ln14    vss  rppd  w=2u l=2.26u
-XRLn15 ln14    ln15    vss  rppd  w=2u l=2.26u
-XRLn16 ln15    ln16    vss  rppd  w=2u l=2.26u
-XRLn17 ln16    ln17    vss  rppd  w=2u l=2.26u
-XRLn18 ln17    ln18    vss  rppd  w=2u l=2.26u
-XRLn19 ln18    ln19    vss  rppd  w=2u l=2.26u
-XRLn20 ln19    ln20    vss  rppd  w=2u l=2.26u
-XRLn21 ln20    ln21    vss  rppd  w=2u l=2.26u
-XRLn22 ln21    ln22    vss  rppd  w=2u l=2.26u
-XRLn23 ln22    ln23    vss  rppd  w=2u l=2.26u
-XRLn24 ln23    ln24    vss  rppd  w=2u l=2.26u
-XRLn25 ln24    ln25    vss  rppd  w=2u l=2.26u
-XRLn26 ln25    ln26    vss  rppd  w=2u l=2.26u
-XRLn27 ln26    ln27    vss  rppd  w=2u l=2.26u
-XRLn28 ln27    ln28    vss  rppd  w=2u l=2.26u
-XRLn29 ln28    ln29    vss  rppd  w=2u l=2.26u
-XRLn30 ln29    ln30    vss  rppd  w=2u l=2.26u
-XRLn31 ln30    ln31    vss  rppd  w=2u l=2.26u
-XRLn32 ln31    outn    vss  rppd  w=2u l=2.26u
+* Each load is three segments in series, as drawn, 10.46 kOhm at tt as was the
+* 32-unit chain. rppd mismatch scales with area: an .op over seeds 1 to 40 of
+* res_typ_mismatch gave 0.15% for one load and 0.20% for the pair difference,
+* against 0.14% and 0.18% for the chain, about 0.14 mV at the input
+* (prawakesigma whole-modulator run time, section 15).
+XRLp1  vdda    lp1     vss  rppd  w=2u l=26.72u
+XRLp2  lp1     lp2     vss  rppd  w=2u l=26.72u
+XRLp3  lp2     outp    vss  rppd  w=2u l=26.72u
+XRLn1  vdda    ln1     vss  rppd  w=2u l=26.72u
+XRLn2  ln1     ln2     vss  rppd  w=2u l=26.72u
+XRLn3  ln2     outn    vss  rppd  w=2u l=26.72u
 
 * ------------------------------------------------------------------ wire loads
 XCWp   outp    vss     cparasitic c=10f

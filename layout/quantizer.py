@@ -320,15 +320,14 @@ def preamp():
 
     row(layout, "preamp_pdp", "pmos", [part(d, "Mpdp")], "vdda")
 
-    # loads interleaved unit by unit, 16 units a side in each of two rows
+    # loads interleaved segment by segment in one row
+    segments = len([name for name in d if name.startswith("RLp")])
     length = microns(d["RLp1"][2]["l"])
-    for index, (first_p, last_p, first_n, last_n) in enumerate(
-            (("vdda", "lp16", "vdda", "ln16"), ("lp16", "outp", "ln16", "outn"))):
-        block = Block(f"preamp_loads_{index}")
-        resistors(block, 1.0, [(first_p, last_p, [length] * 16),
-                               (first_n, last_n, [length] * 16)],
-                  width(d, "RLp1"), width(d, "RLp1") + 1.0)
-        layout.add_row(block)
+    block = Block("preamp_loads")
+    resistors(block, 1.0, [("vdda", "outp", [length] * segments),
+                           ("vdda", "outn", [length] * segments)],
+              width(d, "RLp1"), width(d, "RLp1") + 1.0)
+    layout.add_row(block)
     return layout.finish()
 
 
