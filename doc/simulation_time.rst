@@ -658,8 +658,8 @@ each with one change, run with ``rusage all`` on this machine, several side by s
 Device evaluation is 88% of a run (163.2 s of 186.6 s in a later run of the same deck),
 and a transistor costs about the same whether it is analog or switches once a clock: the
 extracted ota's 67 transistors more than its schematic cost 37 s. The preamplifier loads
-stay in 32 units, because the kit gives each rppd instance its own sheet deviation, and the
-dac2 segments stay, since fewer did not save time.
+stayed in 32 units then, on a belief about the kit's rppd mismatch that section 15 shows
+to be wrong, and the dac2 segments stay, since fewer did not save time.
 
 .. list-table:: The dac2 drivers and the quantizer deck
    :header-rows: 1
@@ -832,3 +832,105 @@ took 243.0 s with the centred values and 228.4 s with the values before, with 19
 an earlier day, so most of the difference lies in the machine and about 6% in the cells.
 The tone, 30.9 minutes long, ended about 249 s before the sign-off, so it started about
 31 minutes into the run, and the planted faults took the last 249 s.
+
+15 Preamplifier loads of three segments
+=======================================
+
+Each preamplifier load was a chain of 32 rppd units of 2 by 2.26 um, on the belief that the
+kit gives every rppd instance a sheet deviation of its own whatever its area. The kit's
+rppd mismatch scales with area instead, so the chain matches no better than one resistor
+of the same area. Each load is now three 2 by 26.72 um segments in series, drawn
+interleaved with those of the other side in one row at 3 um pitch, so that the row is no
+wider than the tail row. The preamplifier cell went from 109 by 96 um to 31 by 108 um, and
+the two preamplifiers of the modulator hold 12 rppd instances in place of 128.
+
+The resistances below come from an .op at tt (res_typ) with 40 uA from 1.2 V through each
+structure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Load
+     - Resistance
+     - Against the chain
+   * - 32 units of 2 by 2.26 um
+     - 10,465.6 Ohm
+     -
+   * - One resistor of 2 by 80.72 um
+     - 10,466.0 Ohm
+     - +0.004%
+   * - Three segments of 2 by 26.72 um
+     - 10,463.7 Ohm
+     - -0.02%
+
+The mismatch figures come from a scratch deck with the header that signoff writes for a
+mismatch sample (res_typ_mismatch, r3_cmc loaded from its OSDI file), run once for each of
+seeds 1 to 40 (``.option seed``) with two copies of each structure at 40 uA. The spread of
+one load is taken over its 80 draws and that of the pair difference over 40 pairs. The
+table also gives the mean over the draws against the value at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Load
+     - Sigma of one
+     - Sigma of the difference
+     - Mean against tt
+   * - One unit of 2 by 2.26 um
+     - 0.76%
+     - 1.10%
+     - +0.75%
+   * - 32 units of 2 by 2.26 um
+     - 0.140%
+     - 0.181%
+     - +0.63%
+   * - One resistor of 2 by 80.72 um
+     - 0.118%
+     - 0.152%
+     - +0.08%
+   * - Three segments of 2 by 26.72 um
+     - 0.146%
+     - 0.199%
+     - +0.14%
+
+The chain's sigma is that of one unit divided by the square root of 32, and equals that of
+one resistor of the same area. A 0.2% load difference at gm/ID near 14 puts about 0.14 mV
+of offset at the preamplifier input. Note that the mismatch library shifts every instance
+by about one standard deviation of its own, so in a mismatch sample the chain read 0.63%
+above its tt value and the new load reads 0.14% above.
+
+The dc deck was written by ``signoff sim`` of the dc bench at tt on each commit, cut to
+2.0 us after the power-down release (``.tran 1n 2.05u``, 128 clocks) and given ``rusage
+all``. The two decks differ only in the preamplifier loads. They ran side by side, twice,
+on a machine shared with other simulations (load average up to 12 on its eight cores), and
+the table gives both runs.
+
+.. list-table:: 2.0 us of the dc deck at tt, two runs side by side
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - 32-unit loads, commit 803f766
+     - Three segments, commit 9cf71b5
+   * - Analysis time, first and second run
+     - 130.7 s and 140.0 s
+     - 117.5 s and 124.5 s
+   * - Device evaluation, first run
+     - 112.1 s
+     - 103.9 s
+   * - Points accepted and rejected
+     - 19,659 and 6,673
+     - 19,749 and 6,831
+   * - Newton iterations
+     - 94,925
+     - 95,574
+   * - Circuit equations
+     - 2,355
+     - 1,659
+
+The new loads save about 11% of the CPU time with the same points and iterations. The
+first 36 of the 62 valid codes are the same in both runs. The preamplifier GDS was drawn
+again and passes the kit's DRC deck (``signoff run`` of the drc check on the preamplifier
+alone). make threshold-sigma and the modulator's sign-off were not run on the new loads.
