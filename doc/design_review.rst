@@ -380,3 +380,93 @@ below. Findings G3 and W2 belong to the drawn quantizer path, which is still ope
      - clk_to_dac (2.171 ns at ss_hot) and retime_margin (0.119 ns at ss_cold sample 1) from
        the model bench in the CI run of commit 656e87c. The CPU table in
        doc/simulation_time.rst, section 10.
+
+6 Review of the sixth landing
+=============================
+
+The sixth landing was reviewed on a fresh clone with runs of its own, and the plan that
+followed was read once more (findings H1 to H8 and X1 to X5). The table lists each finding
+with the change and the run that covers it. H1 and H7 stay open, and so does the CI time of
+H6 and X4 until a CI run ends within 55 minutes (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - The drawn quantizer path moved both thresholds by about +3 mV and put clock to DAC
+       at 3.03 ns at ss_hot in the loop.
+     - high
+     - Open. The symmetric drive of H2 takes one inverter off the clock-to-DAC path. The
+       compact redraw and the loop centred on the extracted path are still to come.
+     - signoff/quantizer.toml at ss_hot and ss_cold on the redrawn comparator and dac1;
+       clk_to_dac_extracted and recentre_drawn_path in signoff/pending.
+   * - H2, X1
+     - The DAC edges were balanced by a weak q pull-up, -60 to +13 ps over the ss_cold
+       samples.
+     - high
+     - Two identical retiming halves on sq and sqb drive the p and n sides of every DAC1
+       unit and the dac2 switches on the same gates, with matched drivers, no local
+       inverter and no weak device; dummy output buffers load qb as d_hi and d_lo load q.
+       layout/quantizer.py follows the new devices and ports.
+     - Own row edge_skew at every corner from the model bench. signoff sim of the model
+       bench on commit 430fe8a, no mismatch: -1.5, -2.4, -4.4 and +0.3 ps at tt, ss_hot,
+       ss_cold and ff_hot, against -6.6, -11.0, -8.5 and -8.2 ps for the weak pull-up with
+       the same measurement.
+   * - X2
+     - A first crossing of the differential DAC current reads either half-step when the
+       two sides switch apart.
+     - high
+     - Each DAC edge is the charge-equivalent time of the differential unit current
+       (prawakesigma/measure.py, charge_edge), for the row, the spread and the model.
+     - tests/test_measure.py: two half-steps in both orders and both signs give their mean.
+   * - X3
+     - The retiming margin read sq alone.
+     - medium
+     - The quantizer decks save sqb, and the margin is clkd less the later of sq and sqb.
+       The SR latch was made of two equal NOR2 gates, so the second output follows within
+       0.14 ns (doc/failures.rst, 2.20).
+     - Own row retime_margin at every corner and sample; tests/test_blocks.py.
+   * - H3
+     - Each preamplifier load was 32 rppd units in series, on a false kit fact.
+     - medium
+     - Three 2 by 26.72 um segments a side, 0.146% sigma over 40 draws against 0.140% for
+       the chain (doc/simulation_time.rst, section 15).
+     - make threshold-sigma on the new cells (data/threshold_sigma.csv); the dc deck
+       before and after in doc/simulation_time.rst, section 15.
+   * - H4
+     - The README quoted figures of an older run than its table.
+     - medium
+     - scripts/datasheet.py writes the README results section, paragraph included, from
+       the run that the table names.
+     - tests/test_datasheet.py on a synthetic run; make datasheet from the CI run.
+   * - H5, X5
+     - tone_agreement is one-sided and a 512-code record spreads over 10 dB.
+     - low
+     - The tone bench prints the record's rank and the variants' 10th, 50th and 90th
+       percentiles, and the datasheet shows them beside the headroom row. No new gate.
+     - Tone bench; tests/test_spread.py.
+   * - H6, X4
+     - CI took 3970 s because the tone started 31 minutes in.
+     - medium
+     - The locked rows are reordered so that the longest runs start first (the lock is
+       copied). The DAC1 fault aims at the one-corner row dac1_middle_level, so its rerun
+       costs one model bench.
+     - CI time printed by .ci/run; ci_time in signoff/pending until met.
+   * - H7
+     - The low-level rows had little margin.
+     - medium
+     - Open. With equal DAC edges the -40 and -60 dBFS rows miss at the slow corners,
+       because their margin came from the inter-symbol error of the weak pull-up
+       (doc/failures.rst, 2.21).
+     - Model bench at every corner; sndr_level_m40 and sndr_level_m60 in signoff/pending.
+   * - H8
+     - scripts/ mixed the sign-off's benches with review probes.
+     - low
+     - The probes and their decks moved to review/, each with its make target.
+     - The README's make table and the folder listing.
