@@ -272,8 +272,8 @@ def readme_text(folder, blocks, values, rows, drawn, body, run):
     peak, peak_at, peak_limit = worst(values, rows, "sndr_peak")
     tone, tone_at, _ = worst(values, rows, "tone_sndr")
     headroom, _, _ = worst(values, rows, "tone_agreement")
-    m40, _, _ = worst(values, rows, "sndr_level_m40")
-    m60, _, _ = worst(values, rows, "sndr_level_m60")
+    m40, m40_at, m40_limit = worst(values, rows, "sndr_level_m40")
+    m60, m60_at, m60_limit = worst(values, rows, "sndr_level_m60")
     agreement, _, _ = worst(values, rows, "model_agreement")
     inward, inward_at, inward_limit = worst(values, rows, "sndr_thresholds_inward")
     corners = [corner["name"] for corner in tomllib.loads((ROOT / "signoff" / "prawakesigma.limits.toml").read_text())
@@ -300,12 +300,14 @@ def readme_text(folder, blocks, values, rows, drawn, body, run):
     closing = (
         f"The lowest peak SNDR over every corner and sample is {peak:.4g} dB ({peak_at}) against the limit of "
         f"{peak_limit:g} dB, and the tone at {tone_at} gives {tone:.4g} dB, with its in-band noise {abs(headroom):.4g} "
-        f"dB {side} the 90th percentile of {VARIANTS} seeded model variants on the same record. The DAC2 switches "
-        "take the gate drive of DAC1, and the retiming latch's q pull-up is sized so that the rise and fall edges "
-        f"of both DACs lie within {max(abs(skew) for skew in skews):.3g} ps of each other at {spoken(corners)} on "
-        "the schematic (design failures, 2.18). The resonator was removed, so that small inputs are not held "
-        f"between the thresholds, and the model gives {m40:.4g} dB at -40 dBFS and {m60:.4g} dB at -60 dBFS at "
-        "worst (design failures, 5.8). The agreement bench runs at every corner on a DC staircase of -0.45 and "
+        f"dB {side} the 90th percentile of {VARIANTS} seeded model variants on the same record. The p and n sides "
+        "of every DAC1 unit, and the DAC2 switches on the same gates, follow complementary outputs of two identical "
+        "retiming halves, so the rise and fall edges of both DACs lie within "
+        f"{max(abs(skew) for skew in skews):.3g} ps of each other at {spoken(corners)} on the schematic (design "
+        f"failures, 2.20). At low input the model gives {m40:.4g} dB at -40 dBFS ({m40_at}) and {m60:.4g} dB at "
+        f"-60 dBFS ({m60_at}) at worst, against {m40_limit:g} and {m60_limit:g} dB, "
+        f"{low_level_state(m40 >= m40_limit and m60 >= m60_limit)} (design failures, 2.21). The agreement bench "
+        "runs at every corner on a DC staircase of -0.45 and "
         f"+0.45 FS and differs from the model by {agreement:.4g} FS at most. The threshold spacing at p has a "
         f"sigma of {sigma:.3g} mV (20 samples of the model bench's quantizer deck at tt, data/threshold_sigma.csv), "
         f"and the row with the spacing 3 sigma narrow gives {inward:.4g} dB at {inward_at} against the limit of "
@@ -316,6 +318,12 @@ def readme_text(folder, blocks, values, rows, drawn, body, run):
         "doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the "
         "fitted tone taken out, of its tone run.")
     return "\n".join([opening, "", readme_table(body), "", closing, "", f"![tone run at {tone_at}](doc/tone_tt.png)"])
+
+
+def low_level_state(met):
+    if met:
+        return "which both rows meet"
+    return "and the rows that miss stand open in signoff/pending, since their margin came from unequal DAC edges"
 
 
 def readme_table(body):

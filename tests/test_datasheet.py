@@ -17,7 +17,7 @@ START = "<!-- results: written by scripts/datasheet.py from a sign-off run -->"
 END = "<!-- end of results -->"
 
 # Numbers of the README section that are design values, test levels, limits or citations
-DESIGN_NUMBERS = {"1e-3", "3e-4", "4", "9", "58", "30", "2.18", "5.8", "2.17", "-40", "-60", "-0.45", "+0.45", "20",
+DESIGN_NUMBERS = {"1e-3", "3e-4", "4", "9", "58", "30", "2.20", "2.21", "2.17", "18", "0", "-40", "-60", "-0.45", "+0.45", "20",
                   "3"}
 
 
@@ -149,12 +149,13 @@ def test_readme_section_figures_come_from_the_run(tmp_path):
                    "59.23 dB (ss_cold sample 2) against the limit of 58 dB",
                    "the tone at tt gives 57.66 dB, with its in-band noise 7.412 dB below the 90th percentile",
                    "within 12.5 ps of each other at tt, ss_hot, ss_cold and ff_hot",
-                   "18.83 dB at -40 dBFS and 1.948 dB at -60 dBFS",
+                   re.compile(r"18\.83 dB at -40 dBFS \(\w+\) and 1\.948 dB at -60 dBFS \(\w+\) at worst, "
+                              r"against 18 and 0 dB, which both rows meet"),
                    "by 0.00586 FS at most",
                    "sigma of 2.04 mV",
                    "gives 59.47 dB at ff_hot against the limit of 58 dB",
                    "3.118 ns from clock to DAC at ss_hot"]:
-        assert phrase in prose
+        assert phrase.search(prose) if isinstance(phrase, re.Pattern) else phrase in prose
 
     # every other number is a design value, a limit or a citation
     run_numbers = {"59.23", "2", "57.66", "7.412", "12.5", "18.83", "1.948", "0.00586", "2.04", "59.47", "3.118"}
@@ -192,3 +193,13 @@ def test_readme_without_markers_fails(tmp_path):
     done, readme = run_with_readme(case_run(tmp_path), tmp_path, "no table here\n")
     assert done.returncode != 0 and "markers" in done.stderr
     assert readme.read_text() == "no table here\n"
+
+
+def test_readme_says_when_a_low_level_row_misses(tmp_path):
+    original = (CASE / "prawakesigma" / "spec" / "values.csv").read_text().split("\n")[1:]
+    lines = [line.replace("sndr_level_m60,ss_cold,1.948", "sndr_level_m60,ss_cold,-2.918") for line in original if line]
+    done, readme = run_with_readme(case_run(tmp_path, lines), tmp_path)
+    assert done.returncode == 0, done.stderr
+    prose = section_of(readme)
+    assert "-2.918 dB at -60 dBFS (ss_cold)" in prose
+    assert "the rows that miss stand open in signoff/pending" in prose and "which both rows meet" not in prose
