@@ -934,3 +934,35 @@ The new loads save about 11% of the CPU time with the same points and iterations
 first 36 of the 62 valid codes are the same in both runs. The preamplifier GDS was drawn
 again and passes the kit's DRC deck (``signoff run`` of the drc check on the preamplifier
 alone). make threshold-sigma and the modulator's sign-off were not run on the new loads.
+
+16 Symmetric DAC drive and the drawn quantizer path
+===================================================
+
+The symmetric drive adds a second retiming half and driver to each comparator and takes
+the two input inverters out of dac1, and the preamplifier loads of section 15 take 116
+rppd instances out of the quantizer. 2.0 us of the dc deck at tt (128 clocks after the
+50 ns power-down release, ``rusage all``) was taken from ``signoff sim`` of the dc bench
+on commit 88090b6, once as the modulator's configuration writes it and once from a
+scratch copy of that configuration in which clkdly, comparator and dac1 take their layout
+keys and their LVS schematics. The two decks ran side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - dc deck, 2.0 us at tt
+     - CPU time
+     - Accepted points
+     - Rejected points
+   * - Schematic quantizer path, as signed off
+     - 136.8 s
+     - 20,413
+     - 6,923
+   * - clkdly, comparator and dac1 from their layouts
+     - 168.3 s
+     - 19,745
+     - 7,453
+
+The extracted path costs 23% more in the dc deck, with 7,453 rejected points against
+6,923, so every whole-modulator run would grow by about that share once the drawn path
+is simulated in the modulator's sign-off.
