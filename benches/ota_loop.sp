@@ -37,10 +37,6 @@ Vhi     hi_src   0  {vddd}
 Rhi     hi_src   hi    100
 Vlo     lo_src   0  0
 Rlo     lo_src   lo    100
-Vhib    hib_src  0  0
-Rhib    hib_src  hib   100
-Vlob    lob_src  0  {vddd}
-Rlob    lob_src  lob   100
 
 * ------------------------------------------------------------------ input, 1 kOhm source
 Vin     in_src   0  0.6
@@ -56,7 +52,7 @@ Xbias   ibias    pd    nbias vdda 0 bias
 * reference.
 Xint1   inp inn vgp vgn xp xn rst vdda 0 int1_rc
 Xota    vgp vgn ota_p ota_n vcm nbias pd vdda 0 ota
-Xdac1   hi hib lo lob pd vrefp vrefn vgn vgp vddd 0
+Xdac1   hi lo pd vrefp vrefn vgn vgp vddd 0
 +       gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon dac1
 Xpass   xp xn pp pn rst vdda 0 passive
 

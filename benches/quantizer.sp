@@ -58,8 +58,8 @@ Rthp2    thp2s thp2 2.8k
 Rthn2    thn2s thn2 2.8k
 Cthp2    thp2 0    300f
 Cthn2    thn2 0    300f
-Xqt      clk pd pp2 pn2 thp2 thn2 nbias dhi2 dbhi2 dlo2 dblo2 vdda vddd 0 quantizer
-Xd1t     dhi2 dbhi2 dlo2 dblo2 pd vrefp vrefn vgn2 vgp2 vddd 0
+Xqt      clk pd pp2 pn2 thp2 thn2 nbias dhi2 dlo2 vdda vddd 0 quantizer
+Xd1t     dhi2 dlo2 pd vrefp vrefn vgn2 vgp2 vddd 0
 +        t_gp_hip t_gn_hip t_gp_hin t_gn_hin t_gp_lop t_gn_lop t_gp_lon t_gn_lon dac1
 Xd2t     t_gp_hip t_gn_hip t_gp_hin t_gn_hin t_gp_lop t_gn_lop t_gp_lon t_gn_lon
 +        vrefp vrefn pn3 pp3 vddd 0 dac2
@@ -69,8 +69,6 @@ Rvgp2    vg_src    vgp2  20k
 Rvgn2    vg_src    vgn2  20k
 Cbuf3    dhi2 0 10f
 Cbuf4    dlo2 0 10f
-Cbuf5    dbhi2 0 10f
-Cbuf6    dblo2 0 10f
 
 * ------------------------------------------------------------------------------
 * Servo steps, offsets, measures and the analysis

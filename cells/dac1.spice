@@ -2,56 +2,59 @@
 * dac1.spice  NRZ tri-level resistive DAC into the virtual ground
 * ==============================================================================
 
-.subckt dac1 hi hib lo lob pd vrefp vrefn outp outn vddd vss
+.subckt dac1 hi lo pd vrefp vrefn outp outn vddd vss
 + gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon
 
 * ------------------------------------------------------------------------------
 * Switch drivers
 * ------------------------------------------------------------------------------
-* Each switch pair has its own gate pair, so pd can open both switches. The p
-* side of a unit follows hi or lo and the n side hib or lob, each from its own
-* half of the comparator's retiming stage, so no inverter sits between the two
-* sides and the unit's differential edge is the mean of a rise and a fall. The
-* gate pairs are ports: they also drive the switches of dac2, which has no
-* drivers of its own, so both DACs switch on the same gate edges. Drivers are
-* two to three times the first cut for the extracted gate wiring.
+* Each switch pair has its own gate pair, so pd can open both switches. The
+* input inverters drive the n-side gate pairs and sit on the clock to DAC path,
+* so they are twice the minimum size. The gate pairs are ports: they also
+* drive the switches of dac2, which has no drivers of its own, so both DACs
+* switch on the same gate edges; dac2 adds 2 um of gate to each p gate and
+* 1 um to each n gate.
 XMPDN   pdb pd vss vss           sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPDP   pdb pd vddd vddd         sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIHIN  hib hi vss vss           sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMIHIP  hib hi vddd vddd         sg13_lv_pmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
+XMILON  lob lo vss vss           sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMILOP  lob lo vddd vddd         sg13_lv_pmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
 * unit hi, side p
-XMNGHIPPA ghippm hi vss vss        sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNGHIPPB gp_hip pdb ghippm vss    sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMPGHIPPA gp_hip hi vddd vddd      sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNGHIPPA ghippm hi vss vss        sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNGHIPPB gp_hip pdb ghippm vss    sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPGHIPPA gp_hip hi vddd vddd      sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMPGHIPPB gp_hip pdb vddd vddd     sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPGHIPNA ghipnm pd vddd vddd      sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMPGHIPNB gn_hip hi ghipnm vddd    sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMNGHIPNA gn_hip hi vss vss        sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPGHIPNA ghipnm pd vddd vddd      sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPGHIPNB gn_hip hi ghipnm vddd    sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNGHIPNA gn_hip hi vss vss        sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XMNGHIPNB gn_hip pd vss vss        sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * unit hi, side n
-XMNGHINPA ghinpm hib vss vss       sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNGHINPB gp_hin pdb ghinpm vss    sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMPGHINPA gp_hin hib vddd vddd     sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNGHINPA ghinpm hib vss vss       sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNGHINPB gp_hin pdb ghinpm vss    sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPGHINPA gp_hin hib vddd vddd     sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMPGHINPB gp_hin pdb vddd vddd     sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPGHINNA ghinnm pd vddd vddd      sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMPGHINNB gn_hin hib ghinnm vddd   sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMNGHINNA gn_hin hib vss vss       sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPGHINNA ghinnm pd vddd vddd      sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPGHINNB gn_hin hib ghinnm vddd   sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNGHINNA gn_hin hib vss vss       sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XMNGHINNB gn_hin pd vss vss        sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * unit lo, side p
-XMNGLOPPA gloppm lo vss vss        sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNGLOPPB gp_lop pdb gloppm vss    sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMPGLOPPA gp_lop lo vddd vddd      sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNGLOPPA gloppm lo vss vss        sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNGLOPPB gp_lop pdb gloppm vss    sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPGLOPPA gp_lop lo vddd vddd      sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMPGLOPPB gp_lop pdb vddd vddd     sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPGLOPNA glopnm pd vddd vddd      sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMPGLOPNB gn_lop lo glopnm vddd    sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMNGLOPNA gn_lop lo vss vss        sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPGLOPNA glopnm pd vddd vddd      sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPGLOPNB gn_lop lo glopnm vddd    sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNGLOPNA gn_lop lo vss vss        sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XMNGLOPNB gn_lop pd vss vss        sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * unit lo, side n
-XMNGLONPA glonpm lob vss vss       sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNGLONPB gp_lon pdb glonpm vss    sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMPGLONPA gp_lon lob vddd vddd     sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNGLONPA glonpm lob vss vss       sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNGLONPB gp_lon pdb glonpm vss    sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPGLONPA gp_lon lob vddd vddd     sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMPGLONPB gp_lon pdb vddd vddd     sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPGLONNA glonnm pd vddd vddd      sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMPGLONNB gn_lon lob glonnm vddd   sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMNGLONNA gn_lon lob vss vss       sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPGLONNA glonnm pd vddd vddd      sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPGLONNB gn_lon lob glonnm vddd   sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNGLONNA gn_lon lob vss vss       sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XMNGLONNB gn_lon pd vss vss        sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * ------------------------------------------------------------------------------

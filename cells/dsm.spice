@@ -23,7 +23,7 @@ Xqref    vrefp vrefn thp  thn  vcm  pd   vdda vss qref
 * ------------------------------------------------------------------ first integrator
 Xint1    inp   inn   vgp  vgn  xp   xn   rst  vdda vss int1_rc
 Xota     vgp   vgn   xp   xn   vcm  nbias pd  vdda vss ota
-Xdac1    qhi   qbhi  qlo   qblo  pd   vrefp vrefn vgn vgp vddd vss
+Xdac1    qhi   qlo   pd   vrefp vrefn vgn vgp vddd vss
 +        gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon dac1
 
 * ------------------------------------------------------------------ passive integrator
@@ -32,14 +32,10 @@ Xdac2    gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon
 +        vrefp vrefn pn  pp  vddd vss dac2
 
 * ------------------------------------------------------------------ quantizer
-Xquant   clkg  pd    pp   pn   thp  thn  nbias qhi  qbhi qlo  qblo vdda vddd vss quantizer
+Xquant   clkg  pd    pp   pn   thp  thn  nbias qhi  qlo  vdda vddd vss quantizer
 
 * ------------------------------------------------------------------ output drivers
 Xbufhi   d_hi  qhi   vddd vss sg13g2_buf_1
 Xbuflo   d_lo  qlo   vddd vss sg13g2_buf_1
-
-* Dummy buffers, so that qb sees the load of q and the DAC edges stay symmetric
-Xbufhib  nc_hib qbhi vddd vss sg13g2_buf_1
-Xbuflob  nc_lob qblo vddd vss sg13g2_buf_1
 
 .ends dsm

@@ -2,7 +2,7 @@
 * quantizer.spice  Preamplifiers, delayed clock and the two comparators
 * ==============================================================================
 
-.subckt quantizer clk pd pp pn thp thn nbias q_hi qb_hi q_lo qb_lo vdda vddd vss
+.subckt quantizer clk pd pp pn thp thn nbias q_hi q_lo vdda vddd vss
 
 * ------------------------------------------------------------------------------
 * Retiming clock

@@ -35,12 +35,6 @@ def part(d, name, parts=1):
     return device(d, name, " ".join(d[name][0][:3]), parts)
 
 
-def share(d, name):
-    """One of two parallel halves of a schematic MOS, split by width."""
-    nets, w, l, ng = part(d, name)
-    return (nets, w / 2, l, ng)
-
-
 class Ordered(Layout):
     """Layout whose lead nets take the tracks and spine columns nearest the
     devices, and whose other supplies take the farthest."""
@@ -118,23 +112,14 @@ class Stack:
     rises or drops on M3 to the nearer channel of its row, and a net in two
     channels is joined by an M3 riser across whatever lies between, so no net
     runs further than its own pins. A row may be flipped upside down, which
-    puts its source and drain bars next to the channel above.
+    puts its source and drain bars next to the channel above."""
 
-    Mirror partners (mirror) whose pins in a channel lie on opposite sides of
-    the centre line share one track there, so each is the other's image. A
-    pair that changes sides crosses once, in the channel where it has fewer
-    pins, and takes two tracks in that channel alone."""
-
-    def __init__(self, name, ports, lead, pairs=(), apart=(), mirror=(), centre=None, centred=()):
+    def __init__(self, name, ports, lead, pairs=(), apart=()):
         self.name = name
         self.ports = ports
         self.lead = list(lead)
         self.pairs = pairs
         self.apart = apart
-        self.first = [a for a, _ in mirror]
-        self.partner = {a: b for a, b in mirror} | {b: a for a, b in mirror}
-        self.centre = centre
-        self.centred = centred
         self.cell = gdstk.Cell(name)
         self.rows = []
         self.m3 = []
@@ -164,43 +149,13 @@ class Stack:
                 if c not in channels[net]:
                     channels[net].append(c)
 
-        # mirror partners: crossing channels, then shared tracks
-        def side(net, c):
-            xs = [x for n, x, *_ in pins[c] if n == net]
-            return "left" if max(xs) < self.centre else "right" if min(xs) > self.centre else "both"
-
-        def count_pins(net, c):
-            return sum(1 for p in pins[c] if p[0] == net)
-
-        crossings = {}
-        for net in self.partner:
-            held = sorted(channels.get(net, []))
-            for a, b in zip(held, held[1:]):
-                if {side(net, a), side(net, b)} == {"left", "right"}:
-                    crossings.setdefault(net, set()).add(a if count_pins(net, a) < count_pins(net, b) else b)
-
-        def selfimage(net, held):
-            if self.centre is None:
-                return False
-            places = {(c, round(x, 3)) for c in held for n, x, *_ in pins[c] if n == net}
-            return places == {(c, round(2 * self.centre - x, 3)) for c, x in places}
-
-        shared = {}
-        for a in self.first:
-            b = self.partner[a]
-            for c in set(channels.get(a, [])) & set(channels.get(b, [])):
-                if c in crossings.get(a, set()) | crossings.get(b, set()):
-                    continue
-                if {side(a, c), side(b, c)} == {"left", "right"}:
-                    shared[(c, b)] = a
-
         # Track order: lead nets nearest their row in lead order, then the nets
         # that stay, then those that leave, supplies farthest. The partners of a
         # pair take turns at the nearer track, channel by channel.
         orders = []
         turns = {pair: 0 for pair in self.pairs}
         for c in range(count):
-            nets = sorted({p[0] for p in pins.get(c, [])} - {b for k, b in shared if k == c})
+            nets = sorted({p[0] for p in pins.get(c, [])})
             swapped = []
             for pair in self.pairs:
                 if set(pair) <= set(nets):
@@ -236,21 +191,10 @@ class Stack:
                 tracks[(2 * index, net)] = base + reach_below - (len(below) - 1 - k) * TRACK
             for k, net in enumerate(above):
                 tracks[(2 * index + 1, net)] = base + reach_above + k * TRACK
-            for (c, b), a in shared.items():
-                if c // 2 == index:
-                    tracks[(c, b)] = tracks[(c, a)]
             bases.append(base)
             self.cell.add(gdstk.Reference(block.cell, (x0, base), x_reflection=flipped))
             last_track = base + reach_above + (len(above) - 1) * TRACK
             last_edge = base + top
-
-        # Where a pair crosses, every column of either net runs on to the farther
-        # of the two tracks, so both nets carry the same length of M3.
-        def reach(net, c, start, yt):
-            if c not in crossings.get(net, ()):
-                return yt
-            other = tracks[(c, self.partner[net])]
-            return other if abs(other - start) > abs(yt - start) else yt
 
         # pin columns
         ends = {}
@@ -259,57 +203,18 @@ class Stack:
                 block, flipped, x0 = self.rows[index]
                 ypin = bases[index] + (-yp if flipped else yp)
                 yt = tracks[(c, net)]
-                self.column(net, x, ypin, reach(net, c, ypin, yt))
+                self.column(net, x, ypin, yt)
                 self.via(VIA2, x, ypin, M2, M3)
                 self.via(VIA3, x, yt, M3, M4)
                 ends.setdefault((c, net), []).append(x)
 
-        # stubs for the centred ports, before any riser can take their place
-        for net in self.centred:
-            c = max(channels[net])
-            x = snap((min(ends[(c, net)]) + max(ends[(c, net)])) / 2)
-            self.column(net, x, tracks[(c, net)], tracks[(c, net)])
-            self.via(VIA3, x, tracks[(c, net)], M3, M4)
-
-        # Risers between the channels of one net. A partner's riser is the image
-        # of the first net's. A crossing riser stands on the column nearest the
-        # centre in the channel that does not cross, and a riser into a shared
-        # track stays on that track's side.
-        risers = {}
-        for net in sorted(channels, key=lambda n: (n in self.partner and n not in self.first, self.rank(n))):
-            held = sorted(channels[net])
+        # risers between the channels of one net
+        for net, held in channels.items():
+            held = sorted(held)
             for a, b in zip(held, held[1:]):
                 ya, yb = tracks[(a, net)], tracks[(b, net)]
-                xs = ends[(a, net)] + ends[(b, net)]
-                ordered = False
-                for c, other in ((a, b), (b, a)):
-                    if c in crossings.get(net, ()):
-                        xs = sorted(ends[(other, net)], key=lambda x: abs(x - self.centre))
-                        ordered = True
-                    elif (c, net) in shared or (c, self.partner.get(net)) in shared:
-                        left = side(net, c) == "left"
-                        xs = [x for x in xs if (x < self.centre) == left]
-                image = risers.get((self.partner.get(net), a, b))
-                if image is not None:
-                    xs = [snap(2 * self.centre - image)] + xs
-                    ordered = True
-                y0, y1 = reach(net, a, yb, ya), reach(net, b, ya, yb)
-                twin = selfimage(net, (a, b))
-                if twin:
-                    xs = [self.centre] + sorted(xs, key=lambda x: abs(x - self.centre))
-                    ordered = True
-                x = self.free(net, xs, y0, y1, ordered, twin)
-                risers[(net, a, b)] = x
-                self.column(net, x, y0, y1)
-
-                # A net that is its own image rises on the centre line, or else
-                # on a twin pair of risers, so both halves see the same column.
-                if twin and abs(2 * self.centre - 2 * x) > 0.01:
-                    image = snap(2 * self.centre - x)
-                    self.column(net, image, y0, y1)
-                    for c, yt in ((a, ya), (b, yb)):
-                        self.via(VIA3, image, yt, M3, M4)
-                        ends[(c, net)].append(image)
+                x = self.free(net, ends[(a, net)] + ends[(b, net)], ya, yb)
+                self.column(net, x, ya, yb)
                 for c, yt in ((a, ya), (b, yb)):
                     self.via(VIA3, x, yt, M3, M4)
                     ends[(c, net)].append(x)
@@ -321,22 +226,10 @@ class Stack:
             stretch = max(0.0, 0.3 - (max(xs) - min(xs)) / 2)
             self.rect(M4, min(xs) - 0.2 - stretch, yt - WIRE / 2, max(xs) + 0.2 + stretch, yt + WIRE / 2)
 
-        # partners on one track must keep apart
-        for (c, b), a in shared.items():
-            spans = sorted((min(ends[(c, n)]), max(ends[(c, n)])) for n in (a, b))
-            if spans[1][0] - spans[0][1] < 0.4 + 0.6 + SPACE:
-                raise ValueError(f"{self.name}: {a} and {b} meet on their shared track")
-
-        # Port labels on the highest column end of each port, the outer end for a
-        # net wholly left of the centre. A centred port gets its own stub at the
-        # middle of its track, so both ends see the same wire.
+        # port labels on the highest column end of each port
         for net in self.ports:
             c = max(channels[net])
             x, yt = max(ends[(c, net)]), tracks[(c, net)]
-            if self.centre is not None and x < self.centre:
-                x = min(ends[(c, net)])
-            if net in self.centred:
-                x = snap((min(ends[(c, net)]) + max(ends[(c, net)])) / 2)
             self.rect(PIN3, x - COLUMN / 2, yt - 0.15, x + COLUMN / 2, yt + 0.15)
             self.cell.add(gdstk.Label(net, (x, yt), layer=TEXT3[0], texttype=TEXT3[1]))
             self.cell.add(gdstk.Label(net, (x, yt), layer=PIN3[0], texttype=PIN3[1]))
@@ -365,22 +258,16 @@ class Stack:
         self.m3.append((net, x, low - 0.15, high + 0.15))
         self.rect(M3, x - HALF, low - 0.15, x + HALF, high + 0.15)
 
-    def free(self, net, xs, y0, y1, ordered=False, twin=False):
+    def free(self, net, xs, y0, y1):
         """Riser place: on one of the net's own columns if the way is clear,
-        else the clear place nearest them. Ordered places are tried as given.
-        A twin riser needs its image clear as well."""
-        def clear(x):
-            image = snap(2 * self.centre - x) if twin else x
-            return not self.clash(net, x, y0, y1) and not self.clash(net, image, y0, y1) \
-                and (abs(image - x) < 0.01 or abs(image - x) > 2 * HALF + SPACE)
-
-        for x in (xs if ordered else sorted(xs, key=lambda x: abs(x - sum(xs) / len(xs)))):
-            if clear(x):
+        else the clear place nearest them."""
+        for x in sorted(xs, key=lambda x: abs(x - sum(xs) / len(xs))):
+            if not self.clash(net, x, y0, y1):
                 return x
         for step in range(1, 400):
             for x in (min(xs) - 0.05 * step, max(xs) + 0.05 * step):
                 x = snap(x)
-                if clear(x):
+                if not self.clash(net, x, y0, y1):
                     return x
         raise ValueError(f"{self.name}: no riser place for {net}")
 
@@ -449,11 +336,11 @@ def preamp():
 # ==============================================================================
 def comparator():
     d = sizes("cells/comparator.spice")
-    ports = ["inp", "inn", "refp", "refn", "clk", "clkd", "pd", "q", "qb", "vddd", "vss"]
-    lead = ["da", "db", "x", "y", "sq", "sqb", "xi", "yi", "ld", "ldb", "lq", "lqb", "clkdb",
-            "taili", "tailr", "pdb"]
-    halves = [("xi", "yi"), ("s3", "s1"), ("sqb", "sq"), ("ldb", "ld"), ("lqb", "lq"), ("qb", "q"),
-              ("l1b", "l1"), ("l2b", "l2"), ("f1b", "f1"), ("f2b", "f2"), ("f3b", "f3")]
+    layout = Stack("comparator",
+                   ["inp", "inn", "refp", "refn", "clk", "clkd", "pd", "q", "qb", "vddd", "vss"],
+                   ["da", "db", "x", "y", "sq", "sqb", "xi", "yi", "ld", "lq", "clkdb",
+                    "taili", "tailr", "pdb"],
+                   [("da", "db"), ("x", "y"), ("xi", "yi")], [("ld", "lq")])
 
     # Input pair M1, M2 and reference pair M3, M4 in two-finger halves over two
     # rows that face each other across the da and db channel: Mti d M1 M3 | M4
@@ -468,9 +355,6 @@ def comparator():
                        [("nmos", [part(d, "Mtr", 2), end, part(d, "M2", 2), part(d, "M4", 2)])],
                        [("nmos", [part(d, "Mtr", 2), end, part(d, "M1", 2), part(d, "M3", 2)])])
     centre = pairs_a.width / 2
-    layout = Stack("comparator", ports, lead,
-                   [("da", "db"), ("x", "y"), ("xi", "yi"), ("sqb", "sq")],
-                   [("ld", "lq"), ("ldb", "lqb"), ("clkd", "clkdb")], halves, centre)
     layout.add_row(pairs_a, flipped=True)
     layout.add_row(pairs_b)
 
@@ -482,36 +366,25 @@ def comparator():
                       ("nmos", [part(d, n) for n in ("Myi2", "M6")])])
     layout.add_row(latch, x=centre - latch.width / 2)
 
-    # SR latch, the sqb NOR on the x side and the sq NOR as its image
-    sr = mirrored("comparator_sr",
-                  [("pmos", [part(d, n) for n in ("Ms7", "Ms8")]),
-                   ("nmos", [part(d, n) for n in ("Ms9", "Ms10")])],
-                  [("pmos", [part(d, n) for n in ("Ms1", "Ms2")]),
-                   ("nmos", [part(d, n) for n in ("Ms4", "Ms5")])])
+    # SR latch, its two NOR gates on either side of the centre line
+    sr = mixed_block("comparator_sr",
+                     [("pmos", [part(d, n) for n in ("Ms7", "Ms8")]),
+                      ("nmos", [part(d, n) for n in ("Ms9", "Ms10", "Ms6", "Ms5", "Ms4")]),
+                      ("pmos", [part(d, n) for n in ("Ms3", "Ms2", "Ms1")])])
     layout.add_row(sr, flipped=True, x=snap(centre - sr.width / 2))
 
-    # Retiming halves in an NMOS row and a PMOS row whose bars face each other,
-    # the drivers at the outer ends and the clocked devices at the inner ends,
-    # so that clkd and clkdb stay near the centre line. The clkdb inverter is
-    # split in two equal parts, one in each half. The PMOS halves stand 2 um
-    # apart, since their ntaps need 1.5 um of NBL space.
-    def retime(kind, suffix):
-        def name(base):
-            return base[:2] + suffix + base[2:]
-        if kind == "nmos":
-            return [("nmos", [part(d, name(n)) for n in ("Mq2", "Mf2", "Mf7", "Mf6", "Ml4", "Mf5", "Ml3")]
-                     + [share(d, "Mc2")])]
-        return [("pmos", [part(d, name(n)) for n in ("Mq1", "Mf1", "Mf3", "Mf8", "Ml1", "Mf4", "Ml2")]
-                 + [share(d, "Mc1")])]
-    for kind, flipped, gap in (("nmos", True, 1.0), ("pmos", False, 2.0)):
-        latches = mirrored(f"comparator_retime_{kind}", retime(kind, "b"), retime(kind, ""), gap)
-        layout.add_row(latches, flipped=flipped, x=snap(centre - latches.width / 2))
-
-    # The pd inverter is too narrow to split, so it has a row of its own above
-    # the halves, with the drain of Mni on the centre line.
-    inverter = mixed_block("comparator_pd", [("nmos", [part(d, "Mni")]), ("pmos", [part(d, "Mpi")])])
-    drain = next(x for net, x, y in inverter.pins if net == "pdb")
-    layout.add_row(inverter, x=snap(centre - drain))
+    # retiming latch, pd inverter and DAC drivers, sq gates over the SR outputs
+    retime = mixed_block("comparator_retime",
+                         [("nmos", [part(d, "Mc2")]),
+                          ("pmos", [part(d, n) for n in ("Mc1", "Ml2", "Ml1")]),
+                          ("nmos", [part(d, n) for n in ("Ml4", "Ml3", "Mf5", "Mf6", "Mf7", "Mni")]),
+                          ("pmos", [part(d, n) for n in ("Mpi", "Mf8", "Mf4", "Mf3", "Mf1")]),
+                          ("nmos", [part(d, n) for n in ("Mf2", "Mq2", "Mq4")]),
+                          ("pmos", [part(d, n) for n in ("Mq3", "Mq1")])])
+    sq_sr = [x for net, x, y in sr.pins if net == "sq" and y < 0]
+    sq_retime = [x for net, x, y in retime.pins if net == "sq"]
+    shift = snap(centre - sr.width / 2 + sum(sq_sr) / len(sq_sr) - sum(sq_retime) / len(sq_retime))
+    layout.add_row(retime, flipped=True, x=shift)
     return layout.finish()
 
 
@@ -523,30 +396,25 @@ def dac1():
     units = ("HIP", "HIN", "LOP", "LON")
     gates = [f"g{side}_{u.lower()}" for u in units for side in "pn"]
     # the gate pairs are ports too: they drive the switches of dac2
-    layout = Stack("dac1", ["hi", "hib", "lo", "lob", "pd", "vrefp", "vrefn", "outp", "outn", "vddd", "vss"]
-                   + gates, ["hi", "hib", "lo", "lob"] + gates, centred=["hi", "hib", "lo", "lob"])
+    layout = Stack("dac1", ["hi", "lo", "pd", "vrefp", "vrefn", "outp", "outn", "vddd", "vss"] + gates,
+                   ["hi", "hib", "lo", "lob"] + gates)
 
-    # Each unit is mirrored about its switches: the p-side driver on the left,
-    # the n-side driver as its image, so the input gates of both sides stand at
-    # the same distance from the input port at the middle of its track.
     def unit(u):
-        return mirrored(f"dac1_{u.lower()}",
-                        [("nmos", [part(d, f"MNG{u}P{k}") for k in "BA"]),
-                         ("pmos", [part(d, f"MPG{u}P{k}") for k in "AB"] + [part(d, f"MS{u}P")])],
-                        [("pmos", [part(d, f"MPG{u}N{k}") for k in "AB"]),
-                         ("nmos", [part(d, f"MNG{u}N{k}") for k in "AB"] + [part(d, f"MS{u}N")])],
-                        gap=2.0)
+        return mixed_block(f"dac1_{u.lower()}",
+                           [("nmos", [part(d, f"MNG{u}P{k}") for k in "AB"]),
+                            ("pmos", [part(d, f"MPG{u}P{k}") for k in "AB"] + [part(d, f"MS{u}P")]
+                             + [part(d, f"MPG{u}N{k}") for k in "AB"]),
+                            ("nmos", [part(d, f"MS{u}N")] + [part(d, f"MNG{u}N{k}") for k in "AB"])])
 
-    blocks = {u: unit(u) for u in units}
-    layout.centre = blocks["HIP"].width / 2
-    inverter = mixed_block("dac1_pd", [("nmos", [part(d, "MPDN")]), ("pmos", [part(d, "MPDP")])])
-
-    # pd inverter between the units that hib and lob drive
-    layout.add_row(blocks["HIP"], flipped=True)
-    layout.add_row(blocks["HIN"])
-    layout.add_row(inverter, flipped=True, x=snap(layout.centre - inverter.width / 2))
-    layout.add_row(blocks["LON"])
-    layout.add_row(blocks["LOP"], flipped=True)
+    # each unit's gate drivers beside its two switches, the input and pd
+    # inverters between the units that hib and lob drive
+    layout.add_row(unit("HIP"), flipped=True)
+    layout.add_row(unit("HIN"))
+    layout.add_row(mixed_block("dac1_inverters",
+                               [("nmos", [part(d, n) for n in ("MIHIN", "MILON", "MPDN")]),
+                                ("pmos", [part(d, n) for n in ("MPDP", "MILOP", "MIHIP")])]), flipped=True)
+    layout.add_row(unit("LON"))
+    layout.add_row(unit("LOP"), flipped=True)
 
     # unit resistors side by side, each one straight segment as in the schematic
     block = Block("dac1_units")

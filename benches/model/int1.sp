@@ -24,9 +24,7 @@ Rvcm    vcm_src  vcm   1k
 Vpd     pd       0  0
 Vrst    rst      0  0
 Vhi     hi       0  0
-Vhib    hib      0  {vddd}
 Vlo     lo       0  {vddd}
-Vlob    lob      0  0
 
 * ------------------------------------------------------------------ input, 1 kOhm source
 Vsp     sp       0  dc 0.6 ac 0.5
@@ -40,7 +38,7 @@ Xsrc    ibias    pd    vbsup 0 bench_bias
 Xbias   ibias    pd    nbias vdda 0 bias
 Xint1   inp inn vgp vgn xp xn rst vdda 0 int1_rc
 Xota    vgp vgn xp xn vcm nbias pd vdda 0 ota
-Xdac1   hi hib lo lob pd vrefp vrefn vgn vgp vddd 0
+Xdac1   hi lo pd vrefp vrefn vgn vgp vddd 0
 +       gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon dac1
 Xpass   xp xn pp pn rst vdda 0 passive
 

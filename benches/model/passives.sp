@@ -22,9 +22,7 @@ Vzero    zero      0  0
 * Outputs wired as in the modulator: dac1 outp and dac2 outp drive the n side.
 Vhi      hi        0  {hcode*vddd}
 Vlo      lo        0  {lcode*vddd}
-Vhib     hib       0  {(1-hcode)*vddd}
-Vlob     lob       0  {(1-lcode)*vddd}
-Xd1      hi  hib  lo  lob  zero vrefp vrefn d1p d1n vddd 0
+Xd1      hi  lo  zero vrefp vrefn d1p d1n vddd 0
 +        gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon dac1
 Xd2      gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon
 +        vrefp vrefn d2p d2n vddd 0 dac2
@@ -57,7 +55,7 @@ Xd2p     gp_hip gn_hip gp_hin gn_hin gp_lop gn_lop gp_lon gn_lon
 Xqref    vrefp vrefn thp thn vcm zero vdda 0 qref
 Iqb      vdda      qbias  10u
 Xqb      qbias zero qnbias vdda 0 bias
-Xq       zero zero pp pn thp thn qnbias qhi qbhi qlo qblo vdda vddd 0 quantizer
+Xq       zero zero pp pn thp thn qnbias qhi qlo vdda vddd 0 quantizer
 
 .control
 * DAC currents into vg and p, p side less n side, in each unit state. The

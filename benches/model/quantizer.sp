@@ -61,13 +61,7 @@ Cn       pn     0  300f
 
 * ------------------------------------------------------------------ quantizer
 Xqref    vrefp vrefn thp thn vcm zero vdda 0 qref
-Xq       clk  zero pp pn thp thn nbias qhi qbhi qlo qblo vdda vddd 0 quantizer
-
-* Output buffers, real and dummy, as in the modulator
-Xbufhi   d_hi   qhi  vddd 0 sg13g2_buf_1
-Xbuflo   d_lo   qlo  vddd 0 sg13g2_buf_1
-Xbufhib  nc_hib qbhi vddd 0 sg13g2_buf_1
-Xbuflob  nc_lob qblo vddd 0 sg13g2_buf_1
+Xq       clk  zero pp pn thp thn nbias qhi qlo vdda vddd 0 quantizer
 
 * ------------------------------------------------------------------ DACs into held nodes
 * One dac1, as in the modulator, both units driven. Its outputs are held, so
@@ -76,7 +70,7 @@ Xbuflob  nc_lob qblo vddd 0 sg13g2_buf_1
 * dac2 takes the gate pairs of one dac1 unit, so every gate sees the dac2
 * switches that it drives in the modulator, and holds the other unit open,
 * so that each held output carries one unit's current.
-Xd1      qhi  qbhi  qlo  qblo  zero vrefp vrefn d1p d1n vddd 0
+Xd1      qhi  qlo  zero vrefp vrefn d1p d1n vddd 0
 +        gp_hip  gn_hip gp_hin  gn_hin gp_lop  gn_lop gp_lon  gn_lon dac1
 Xd2h     gp_hip  gn_hip gp_hin  gn_hin off_p off_n off_p off_n vrefp vrefn d2hp d2hn vddd 0 dac2
 Xd2l     off_p off_n off_p off_n gp_lop gn_lop gp_lon gn_lon vrefp vrefn d2lp d2ln vddd 0 dac2
