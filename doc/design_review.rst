@@ -386,7 +386,7 @@ below. Findings G3 and W2 belong to the drawn quantizer path, which is still ope
 
 The sixth landing was reviewed on a fresh clone with runs of its own, and the plan that
 followed was read once more (findings H1 to H8 and X1 to X5). The table lists each finding
-with the change and the run that covers it. H1 and H7 stay open, and so does the CI time of
+with the change and the run that covers it. H1 and H2 stay open, and so does the CI time of
 H6 and X4 until a CI run ends within 55 minutes (signoff/pending).
 
 .. list-table::
@@ -410,14 +410,14 @@ H6 and X4 until a CI run ends within 55 minutes (signoff/pending).
      - The DAC edges were balanced by a weak q pull-up, -60 to +13 ps over the ss_cold
        samples.
      - high
-     - Two identical retiming halves on sq and sqb drive the p and n sides of every DAC1
-       unit and the dac2 switches on the same gates, with matched drivers, no local
-       inverter and no weak device; dummy output buffers load qb as d_hi and d_lo load q.
-       layout/quantizer.py follows the new devices and ports.
-     - Own row edge_skew at every corner from the model bench. signoff sim of the model
-       bench on commit 430fe8a, no mismatch: -1.5, -2.4, -4.4 and +0.3 ps at tt, ss_hot,
-       ss_cold and ff_hot, against -6.6, -11.0, -8.5 and -8.2 ps for the weak pull-up with
-       the same measurement.
+     - Open. Two identical retiming halves on sq and sqb driving the p and n sides of every
+       DAC1 unit were built with their layout (commits 430fe8a to 88090b6) and put the
+       edges within 6.5 ps at every corner, but the CI run of commit 88090b6 missed the
+       tone row (47.67 dB at tt) with an even-order error that the model lacks, so the weak
+       pull-up stays (doc/failures.rst, 2.20 to 2.23).
+     - Own row edge_skew at every corner from the model bench, pending: the weak pull-up
+       gives -6.6, -11.0, -8.5 and -8.2 ps at tt, ss_hot, ss_cold and ff_hot (signoff sim,
+       no mismatch, charge-equivalent edges).
    * - X2
      - A first crossing of the differential DAC current reads either half-step when the
        two sides switch apart.
@@ -429,8 +429,6 @@ H6 and X4 until a CI run ends within 55 minutes (signoff/pending).
      - The retiming margin read sq alone.
      - medium
      - The quantizer decks save sqb, and the margin is clkd less the later of sq and sqb.
-       The SR latch was made of two equal NOR2 gates, so the second output follows within
-       0.14 ns (doc/failures.rst, 2.20).
      - Own row retime_margin at every corner and sample; tests/test_blocks.py.
    * - H3
      - Each preamplifier load was 32 rppd units in series, on a false kit fact.
@@ -461,10 +459,11 @@ H6 and X4 until a CI run ends within 55 minutes (signoff/pending).
    * - H7
      - The low-level rows had little margin.
      - medium
-     - Open. With equal DAC edges the -40 and -60 dBFS rows miss at the slow corners,
-       because their margin came from the inter-symbol error of the weak pull-up
+     - The rows hold on the weak pull-up. With equal DAC edges they miss at the slow
+       corners, because part of their margin comes from the inter-symbol error of unequal
+       edges; thresholds that follow the passive integrator's RC hold them in the loop model
        (doc/failures.rst, 2.21).
-     - Model bench at every corner; sndr_level_m40 and sndr_level_m60 in signoff/pending.
+     - Model bench at every corner, sndr_level_m40 and sndr_level_m60.
    * - H8
      - scripts/ mixed the sign-off's benches with review probes.
      - low

@@ -966,3 +966,9 @@ keys and their LVS schematics. The two decks ran side by side.
 The extracted path costs 23% more in the dc deck, with 7,453 rejected points against
 6,923, so every whole-modulator run would grow by about that share once the drawn path
 is simulated in the modulator's sign-off.
+
+The symmetric drive was not kept (doc/failures.rst, 2.23), so the cells signed off are those
+of the weak-pull-up drive with the three-segment preamplifier loads, whose dc deck is the
+one of section 15. The CI run of commit 88090b6, on the symmetric drive, took 1801 s, and
+its sign-offs ended 1790 s after its start, with the longest runs started first.
+

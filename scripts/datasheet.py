@@ -300,14 +300,14 @@ def readme_text(folder, blocks, values, rows, drawn, body, run):
     closing = (
         f"The lowest peak SNDR over every corner and sample is {peak:.4g} dB ({peak_at}) against the limit of "
         f"{peak_limit:g} dB, and the tone at {tone_at} gives {tone:.4g} dB, with its in-band noise {abs(headroom):.4g} "
-        f"dB {side} the 90th percentile of {VARIANTS} seeded model variants on the same record. The p and n sides "
-        "of every DAC1 unit, and the DAC2 switches on the same gates, follow complementary outputs of two identical "
-        "retiming halves, so the rise and fall edges of both DACs lie within "
-        f"{max(abs(skew) for skew in skews):.3g} ps of each other at {spoken(corners)} on the schematic (design "
-        f"failures, 2.20). At low input the model gives {m40:.4g} dB at -40 dBFS ({m40_at}) and {m60:.4g} dB at "
-        f"-60 dBFS ({m60_at}) at worst, against {m40_limit:g} and {m60_limit:g} dB, "
-        f"{low_level_state(m40 >= m40_limit and m60 >= m60_limit)} (design failures, 2.21). The agreement bench "
-        "runs at every corner on a DC staircase of -0.45 and "
+        f"dB {side} the 90th percentile of {VARIANTS} seeded model variants on the same record. The DAC2 switches "
+        "take the gate drive of DAC1, and the retiming latch's q pull-up is sized so that the rise and fall edges "
+        f"of both DACs lie within {max(abs(skew) for skew in skews):.3g} ps of each other at {spoken(corners)} on "
+        "the schematic (design failures, 2.18); a symmetric drive was built and not kept (design failures, 2.23). "
+        f"At low input the model gives {m40:.4g} dB at -40 dBFS ({m40_at}) and {m60:.4g} dB at -60 dBFS "
+        f"({m60_at}) at worst, against {m40_limit:g} and {m60_limit:g} dB, "
+        f"{low_level_state(m40 >= m40_limit and m60 >= m60_limit)} (design failures, 5.8 and 2.21). The agreement "
+        "bench runs at every corner on a DC staircase of -0.45 and "
         f"+0.45 FS and differs from the model by {agreement:.4g} FS at most. The threshold spacing at p has a "
         f"sigma of {sigma:.3g} mV (20 samples of the model bench's quantizer deck at tt, data/threshold_sigma.csv), "
         f"and the row with the spacing 3 sigma narrow gives {inward:.4g} dB at {inward_at} against the limit of "
@@ -323,7 +323,7 @@ def readme_text(folder, blocks, values, rows, drawn, body, run):
 def low_level_state(met):
     if met:
         return "which both rows meet"
-    return "and the rows that miss stand open in signoff/pending, since their margin came from unequal DAC edges"
+    return "and the rows that miss stand open in signoff/pending"
 
 
 def readme_table(body):

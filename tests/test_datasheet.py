@@ -17,7 +17,7 @@ START = "<!-- results: written by scripts/datasheet.py from a sign-off run -->"
 END = "<!-- end of results -->"
 
 # Numbers of the README section that are design values, test levels, limits or citations
-DESIGN_NUMBERS = {"1e-3", "3e-4", "4", "9", "58", "30", "2.20", "2.21", "2.17", "18", "0", "-40", "-60", "-0.45", "+0.45", "20",
+DESIGN_NUMBERS = {"1e-3", "3e-4", "4", "9", "58", "30", "2.18", "2.23", "5.8", "2.21", "2.17", "18", "0", "-40", "-60", "-0.45", "+0.45", "20",
                   "3"}
 
 

@@ -4,7 +4,7 @@ prawakesigma is a second-order continuous-time delta-sigma modulator with a 3-le
 
 ## 1 Design
 
-The loop filter uses active-passive integration. An active-RC integrator on a two-stage Miller OTA with resistive common-mode feedback drives a passive RC integrator, whose node p feeds two StrongARM comparators with thresholds at plus and minus 11 mV. Each comparator output is retimed on a delayed clock, so the DAC edges come a fixed time after the sampling edge, and drives one unit of DAC1, whose switch gates also drive the switches of the same unit of DAC2. The retiming stage is two identical halves, one on each output of the comparator's SR latch, and the p and n sides of every DAC unit follow the two halves through matched drivers. A rising and a falling decision therefore move the differential DAC current at the same mean time, which keeps the NRZ DACs free of inter-symbol error without a sized weak device. DAC1 is an NRZ tri-level resistive DAC into the virtual ground, and DAC2 is a weak switched-resistor DAC into p that absorbs the excess loop delay. A wake-up sequencer holds the integrators in reset for 64 clocks after power-down is released and then raises valid.
+The loop filter uses active-passive integration. An active-RC integrator on a two-stage Miller OTA with resistive common-mode feedback drives a passive RC integrator, whose node p feeds two StrongARM comparators with thresholds at plus and minus 11 mV. Each comparator output is retimed on a delayed clock, so the DAC edges come a fixed time after the sampling edge, and drives one unit of DAC1, whose switch gates also drive the switches of the same unit of DAC2. The retiming latch's output driver is sized so that a rising and a falling decision switch both DACs within about 10 ps of each other at the four corners on the schematic, which keeps the NRZ DACs nearly free of inter-symbol error. DAC1 is an NRZ tri-level resistive DAC into the virtual ground, and DAC2 is a weak switched-resistor DAC into p that absorbs the excess loop delay. A wake-up sequencer holds the integrators in reset for 64 clocks after power-down is released and then raises valid.
 
 ```
             Rin               R3                          +-> comparator hi --> retime --+--> d_hi
@@ -24,7 +24,7 @@ The component values come from `scripts/loop_design.py --centre`. It fits C3, R4
 | int1_rc | input resistors, C1, integrator reset switches |
 | passive | R3, R4, floating C3, common-mode caps at p, reset switch |
 | preamp | resistor-loaded NMOS pair, gain about 5, one on p and a large-pair replica on the threshold taps |
-| comparator | StrongARM with reference pair, SR latch, two identical retiming halves with their DAC drivers (q and qb) |
+| comparator | StrongARM with reference pair, SR latch, retiming latch, DAC driver |
 | clkdly | delayed clock for the retiming latches |
 | qref | resistor ladder for the thresholds and vcm, off in power-down |
 | dac1, dac2 | tri-level resistive DACs, every switch open in power-down; dac2's switches take dac1's gate drive |
