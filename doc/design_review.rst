@@ -362,7 +362,8 @@ below. Findings G3 and W2 belong to the drawn quantizer path, which is still ope
        55 minutes planned, so G6 stays open (ci_time in signoff/pending). KLU in the
        whole-modulator decks since (section 11), and dac2 on the dac1 gate pairs with one
        dac1 in the model bench's quantizer deck (section 13): the fresh-clone CI run of
-       commit 1b40894 took 3695 s and 329.0 minutes of modulator runs.
+       commit 1b40894 took 3695 s and 329.0 minutes of modulator runs. The CI run of commit e542005,
+       with the longest runs started first, took 1893 s, so G6 is met (section 16).
    * - G8
      - The tone agreement row needed a second whole tone run outside the sign-off.
      - low
@@ -386,8 +387,7 @@ below. Findings G3 and W2 belong to the drawn quantizer path, which is still ope
 
 The sixth landing was reviewed on a fresh clone with runs of its own, and the plan that
 followed was read once more (findings H1 to H8 and X1 to X5). The table lists each finding
-with the change and the run that covers it. H1 and H2 stay open, and so does the CI time of
-H6 and X4 until a CI run ends within 55 minutes (signoff/pending).
+with the change and the run that covers it. H1 and H2 stay open (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -455,7 +455,8 @@ H6 and X4 until a CI run ends within 55 minutes (signoff/pending).
      - The locked rows are reordered so that the longest runs start first (the lock is
        copied). The DAC1 fault aims at the one-corner row dac1_middle_level, so its rerun
        costs one model bench.
-     - CI time printed by .ci/run; ci_time in signoff/pending until met.
+     - CI time printed by .ci/run: 1893 s in the CI run of commit e542005, with 226.2
+       minutes of modulator runs (doc/simulation_time.rst, section 16).
    * - H7
      - The low-level rows had little margin.
      - medium

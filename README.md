@@ -48,21 +48,21 @@ The macro pins are listed below.
 
 <!-- results: written by scripts/datasheet.py from a sign-off run -->
 
-The figures below come from the CI run (`bash .ci/run` in a fresh clone) of commit b1a955b, which ended SIGNOFF PASS for the modulator and the drawn core, and SIGNOFF OPEN for the drawn quantizer path. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc and tone decks run the sequencer as its event-driven model, dc at reltol 1e-3 and the tone at 3e-4, and the wake and idle decks simulate it on kit cells (whole-modulator run time, sections 4 and 9). The model figures come from the loop model with parameters from block runs at the same corner, and the model bench's quantizer run also gives clock to DAC and the retiming margin.
+The figures below come from the CI run of commit e542005, which ended SIGNOFF OPEN for the modulator and the drawn quantizer path, and SIGNOFF PASS for the drawn core. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc and tone decks run the sequencer as its event-driven model, dc at reltol 1e-3 and the tone at 3e-4, and the wake and idle decks simulate it on kit cells (whole-modulator run time, sections 4 and 9). The model figures come from the loop model with parameters from block runs at the same corner, and the model bench's quantizer run also gives clock to DAC and the retiming margin.
 
 | Row | Limit | Figure | Unit | Where | Source |
 |---|---|---|---|---|---|
 | SNDR over 1 MHz of 512 codes, 125 kHz tone at -6 dBFS | at least 50 | 61.2 | dB | tt | schematic, ota and int1_rc extracted |
 | Output tone level of 512 codes for a -6 dBFS, 125 kHz input | at least -6.5 and at most -5.5 | -6.071 | dBFS | tt | schematic, ota and int1_rc extracted |
 | Active power from VDDA, VDDD, the bias source and the references | at most 2.4 | 0.8276 | mW | tt | schematic, ota and int1_rc extracted |
-| Largest mean-code difference between model and transistors over the DC transfer | at most 0.01 | 0.00391 | FS | tt | model against the schematic, ota and int1_rc extracted |
-| Mean of 512 codes against a +0.25 FS DC input | at most 0.02 | 0.00195 | FS | ss_hot | schematic, ota and int1_rc extracted |
+| Largest mean-code difference between model and transistors over the DC transfer | at most 0.01 | 0.00391 | FS | ss_hot | model against the schematic, ota and int1_rc extracted |
+| Mean of 512 codes against a +0.25 FS DC input | at most 0.02 | 0.00195 | FS | ss_cold | schematic, ota and int1_rc extracted |
 | Mean of 512 codes against a +0.25 FS DC input, fixed-seed mismatch | at most 0.02 | 0.00781 | FS | tt sample 3 | schematic, ota and int1_rc extracted |
 | Power-down release to the first valid code | at most 2 | 1.04 | us | ss_hot | schematic, ota and int1_rc extracted |
 | Power-down current from VDDA, VDDD and the bench bias source, clock running | at most 2 | 0.618 | uA | ff_hot | schematic, ota and int1_rc extracted |
-| Peak SNDR over 1 MHz at -3 dBFS, loop model with parameters from block runs | at least 58 | 59.65 | dB | ss_cold sample 4 | model |
-| Stretch: peak SNDR over 1 MHz at -3 dBFS, loop model | at least 64 | 61.74 | dB | ss_cold | model |
-| Clock edge to DAC switch edge at 5 mV overdrive | at most 3 | 2.16 | ns | ss_hot | schematic, ota and int1_rc extracted |
+| Peak SNDR over 1 MHz at -3 dBFS, loop model with parameters from block runs | at least 58 | 59.57 | dB | ss_cold sample 4 | model |
+| Stretch: peak SNDR over 1 MHz at -3 dBFS, loop model | at least 64 | 61.42 | dB | ss_cold | model |
+| Clock edge to DAC switch edge at 5 mV overdrive | at most 3 | 2.161 | ns | ss_hot | schematic, ota and int1_rc extracted |
 | OTA unity-gain bandwidth, loaded as in the first integrator | at least 120 | 173.9 | MHz | ss_hot | schematic, ota and int1_rc extracted |
 | OTA differential loop phase margin, loaded as in the first integrator | at least 55 | 66.74 | deg | ff_hot | schematic, ota and int1_rc extracted |
 | Common-mode feedback loop phase margin | at least 55 | 66.31 | deg | ff_hot | schematic, ota and int1_rc extracted |
@@ -70,13 +70,15 @@ The figures below come from the CI run (`bash .ci/run` in a fresh clone) of comm
 | Worst sequencer slack at the slow corner with 5% derate | at least 0 | 0.247 | ns |   | routed sequencer |
 | Worst sequencer slack at the fast corner with 5% derate | at least 0 | 0.0747 | ns |   | routed sequencer |
 | Routing violations of the sequencer | at most 0 | 0 |   |   | routed sequencer |
-| VDDA current, OTA output common mode, thresholds and vcm settled within 2% before the integrator reset opens | at least 0 | 540 | ns | ss_hot | schematic, ota and int1_rc extracted |
-| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma narrow | at least 58 | 60.48 | dB | ff_hot | model |
-| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma wide | at least 58 | 59.88 | dB | ss_cold | model |
-| SNDR over 1 MHz at -40 dBFS, loop model with parameters from block runs | at least 18 | 18.41 | dB | ss_cold | model |
-| SNDR over 1 MHz at -60 dBFS, loop model; a record with no nonzero code fails | at least 0 | 2.725 | dB | ss_cold | model |
-| Retiming clock edge less the latest comparator decision at 0.5 mV overdrive at p, both comparators and directions | at least 0 | 0.1178 | ns | ss_cold sample 1 | schematic, ota and int1_rc extracted |
-| 90th percentile of the in-band noise of 30 seeded model variants on the tone record, less that of the transistors | at least -3 | 14.36 | dB | tt | model against the schematic, ota and int1_rc extracted |
+| VDDA current, OTA output common mode, thresholds and vcm settled within 2% before the integrator reset opens | at least 0 | 540.2 | ns | ss_hot | schematic, ota and int1_rc extracted |
+| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma narrow | at least 58 | 60.25 | dB | ff_hot | model |
+| Peak SNDR at -3 dBFS, loop model with the threshold spacing 3 sigma wide | at least 58 | 59.92 | dB | ss_cold | model |
+| SNDR over 1 MHz at -40 dBFS, loop model with parameters from block runs | at least 18 | 18.24 | dB | ss_cold | model |
+| SNDR over 1 MHz at -60 dBFS, loop model; a record with no nonzero code fails | at least 0 | 0.8932 | dB | ss_cold | model |
+| Retiming clock edge less the latest comparator decision at 0.5 mV overdrive at p, both comparators and directions | at least 0 | 0.03953 | ns | ss_cold sample 4 | schematic, ota and int1_rc extracted |
+| Falling less rising DAC edge at 50 mV overdrive, the largest of DAC1 and DAC2, charge-equivalent times, nominal devices | at least -10 and at most 10 | -10.99 to -6.561 | ps | every corner run | schematic, ota and int1_rc extracted |
+| DAC1 middle level against the mean of the outer levels, from the model's DAC currents | at least -0.1 and at most 0.1 | 0 | % FS | tt | schematic, ota and int1_rc extracted |
+| 90th percentile of the in-band noise of 30 seeded model variants on the tone record, less that of the transistors | at least -3 | 14.2 | dB | tt | model against the schematic, ota and int1_rc extracted |
 | int1_rc: DRC violations | none | no violation |   |   | extracted layout |
 | ota: DRC violations | none | no violation |   |   | extracted layout |
 | int1_rc: LVS against the schematic | match | 10 devices and 9 ports match |   |   | extracted layout |
@@ -88,9 +90,9 @@ The figures below come from the CI run (`bash .ci/run` in a fresh clone) of comm
 | clkdly: LVS against the schematic | match | 12 devices and 4 ports match |   |   | extracted layout |
 | comparator: LVS against the schematic | match | 48 devices and 11 ports match |   |   | extracted layout |
 | dac1: LVS against the schematic | match | 50 devices and 17 ports match |   |   | extracted layout |
-| Clock edge to DAC switch edge at 5 mV overdrive, with the drawn comparators, delayed clock and DAC1 | at most 3 | 3.073 | ns | ss_hot | extracted layout |
+| Clock edge to DAC switch edge at 5 mV overdrive, with the drawn comparators, delayed clock and DAC1 | at most 3 | 3.072 | ns | ss_hot | extracted layout |
 
-The lowest peak SNDR over every corner and sample is 59.65 dB (ss_cold sample 4) against the limit of 58 dB, and the tone at tt gives 61.2 dB, with its in-band noise 14.36 dB below the 90th percentile of 30 seeded model variants on the same record. The DAC2 switches take the gate drive of DAC1, and the retiming latch's q pull-up is sized so that the rise and fall edges of both DACs lie within 11.3 ps of each other at tt, ss_hot, ss_cold and ff_hot on the schematic (design failures, 2.18). The resonator was removed, so that small inputs are not held between the thresholds, and the model gives 18.41 dB at -40 dBFS and 2.725 dB at -60 dBFS at worst (design failures, 5.8). The agreement bench runs at every corner on a DC staircase of -0.45 and +0.45 FS and differs from the model by 0.00391 FS at most. The threshold spacing at p has a sigma of 2.18 mV (20 samples of the model bench's quantizer deck at tt, data/threshold_sigma.csv), and the row with the spacing 3 sigma narrow gives 60.48 dB at ff_hot against the limit of 58 dB. The drawn quantizer path gives 3.073 ns from clock to DAC at ss_hot in its own sign-off, signoff/quantizer.toml, and the modulator's sign-off still simulates it on its schematics, because the wake deck did not converge with the extracted cells (design failures, 2.17). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of its tone run.
+The lowest peak SNDR over every corner and sample is 59.57 dB (ss_cold sample 4) against the limit of 58 dB, and the tone at tt gives 61.2 dB, with its in-band noise 14.2 dB below the 90th percentile of 30 seeded model variants on the same record. The DAC2 switches take the gate drive of DAC1, and the retiming latch's q pull-up is sized so that the rise and fall edges of both DACs lie within 11 ps of each other at tt, ss_hot, ss_cold and ff_hot on the schematic (design failures, 2.18); a symmetric drive was built and not kept (design failures, 2.23). At low input the model gives 18.24 dB at -40 dBFS (ss_cold) and 0.8932 dB at -60 dBFS (ss_cold) at worst, against 18 and 0 dB, which both rows meet (design failures, 5.8 and 2.21). The agreement bench runs at every corner on a DC staircase of -0.45 and +0.45 FS and differs from the model by 0.00391 FS at most. The threshold spacing at p has a sigma of 2.36 mV (20 samples of the model bench's quantizer deck at tt, data/threshold_sigma.csv), and the row with the spacing 3 sigma narrow gives 60.25 dB at ff_hot against the limit of 58 dB. The drawn quantizer path gives 3.072 ns from clock to DAC at ss_hot in its own sign-off, signoff/quantizer.toml, and the modulator's sign-off still simulates it on its schematics, because the wake deck did not converge with the extracted cells (design failures, 2.17). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of its tone run.
 
 ![tone run at tt](doc/tone_tt.png)
 
