@@ -470,3 +470,22 @@ with the change and the run that covers it. H1 and H2 stay open (signoff/pending
      - low
      - The probes and their decks moved to review/, each with its make target.
      - The README's make table and the folder listing.
+
+7 Power-up with pd low
+======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - With pd low at power-up, flops that only pd clears can hold valid high with the
+       integrators in reset.
+     - medium
+     - Datasheet and README: pd must be high while the supplies come up.
+     - No project test; documents only.

@@ -61,7 +61,7 @@ PINS = [
     ("vrefp, vrefn", "in", "reference, 0.85 V and 0.35 V"),
     ("ibias", "in", "bias current, 10 uA into the macro, gated off in power-down"),
     ("clk", "in", "64 MHz clock, 100 ps edges"),
-    ("pd", "in", "power-down, active high, asynchronous"),
+    ("pd", "in", "power-down, active high, asynchronous; must be high while the supplies come up"),
     ("d_hi, d_lo", "out", "thermometer code, updated after each rising clock edge"),
     ("valid", "out", "asserted from the first valid code after power-down is released"),
     ("vdda, vddd", "supply", "analog and digital supply, 1.08 to 1.32 V"),
@@ -77,7 +77,11 @@ CONDITIONS = [
     ("Source resistance, each input", "", "1", "", "kOhm"),
     ("Bias current", "", "10", "", "uA"),
     ("Signal band", "", "1", "", "MHz"),
+    ("pd while vdda and vddd come up", "", "high, until both are within 1.08 to 1.32 V", "", ""),
 ]
+
+POWER_UP = ("The sequencer has no power-on reset, so a power-up with pd low can leave valid high with the "
+            "integrators held in reset until pd is pulsed.")
 
 PLOTS = [
     ("model_spectrum.png", "The output spectrum of the loop model over 65536 clocks at -3 dBFS, at the corner and "
@@ -379,6 +383,7 @@ def main():
     lines += ["3 Operating conditions", "======================", "",
               "The conditions under which every figure of this datasheet holds are listed below.", ""]
     table(lines, ["Parameter", "Minimum", "Typical", "Maximum", "Unit"], [list(row) for row in CONDITIONS])
+    lines += [POWER_UP, ""]
     lines += [
         "4 Electrical characteristics",
         "============================",

@@ -39,7 +39,7 @@ The macro pins are listed below.
 | vrefp, vrefn | in | bench reference, 0.85 V and 0.35 V |
 | ibias | in | bench bias current, 10 uA into the macro |
 | clk | in | 64 MHz clock |
-| pd | in | power-down, active high, asynchronous |
+| pd | in | power-down, active high, asynchronous; must be high while the supplies come up |
 | d_hi, d_lo | out | thermometer code, code = d_hi + d_lo - 1 |
 | valid | out | asserted from the first valid code |
 | vdda, vddd, vss | supply | 1.08 V to 1.32 V, 0 to 85 C |
