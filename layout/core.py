@@ -149,21 +149,33 @@ def mos(block, kind, x, nets, w, l, ng):
     return gate_x + 0.2
 
 
-def tap(block, kind, x0, x1, net):
-    """Substrate or well tap along a row, below the bars. It is 1 um tall,
-    which the kit's NBL.a asks of an ntap1."""
+def tap(block, kind, x0, x1, net, y=-2.8):
+    """Substrate or well tap along a row, below the bars unless y says
+    otherwise. It is 1 um tall, which the kit's NBL.a asks of an ntap1."""
     cell = pcell(kind, w=f"{snap(x1 - x0):.3f}u", l="1.000u")
-    block.place(cell, x0, -2.8)
-    block.via(VIA1, x0 + 0.6, -2.3, M1, M2, PAD)
-    block.pins.append((net, x0 + 0.6, -2.3))
+    block.place(cell, x0, y)
+    block.via(VIA1, x0 + 0.6, y + 0.5, M1, M2, PAD)
+    block.pins.append((net, x0 + 0.6, y + 0.5))
+
+
+LU_B = 20.0      # kit rule LU.b: every part of N+ diffusion in p-well within 20 um of a tie
+LU_MARGIN = 2.0  # a row reaching within this of the limit gets the second tap
 
 
 def mos_row(block, kind, devices, well_net):
-    """devices: list of (nets, w, l, ng). Returns the row width."""
+    """devices: list of (nets, w, l, ng). Returns the row width. An NMOS row
+    whose diffusion reaches beyond LU.b, less a margin, from the tap below it
+    gets a second tap above its gate bars. In the OTA's row of 36 um cascode
+    fingers no part of the diffusion is then more than 19.5 um from a tie."""
     x = 1.5
     for nets, w, l, ng in devices:
         x = mos(block, kind, x, nets, w, l, ng) + 1.0
     tap(block, "ptap1" if kind == "nmos" else "ntap1", 0.0, x, well_net)
+    diffusion_top = block.top - 0.6          # the tallest finger
+    # the tap below ends 1.8 um under the diffusion
+    if kind == "nmos" and diffusion_top + 1.8 > LU_B - LU_MARGIN:
+        tap(block, "ptap1", 0.0, x, well_net, block.top + 0.4)
+        block.top += 1.4
     if kind == "pmos":
         block.box(NWELL, -0.6, -3.4, x + 0.6, block.top + 0.6)
     return x
