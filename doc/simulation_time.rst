@@ -972,8 +972,8 @@ of the weak-pull-up drive with the three-segment preamplifier loads, whose dc de
 one of section 15. The CI run of commit 88090b6, on the symmetric drive, took 1801 s, and
 its sign-offs ended 1790 s after its start, with the longest runs started first.
 
-The table gives the modulator's runs in the CI run of commit e542005, the revision signed
-off (``bash .ci/run`` in a fresh clone, 1893 s). Each figure is the wall time of one run
+The table gives the modulator's runs in the CI run of commit 4192ad6, the revision signed
+off (``bash .ci/run`` in a fresh clone, 1943 s). Each figure is the wall time of one run
 with seven others beside it (scripts/run_times.py, which .ci/run prints), so a run's time
 alone is about 15% lower (section 9). The planned column is the budget of the plan, each
 run alone at its slowest corner.
@@ -989,48 +989,48 @@ run alone at its slowest corner.
      - Planned sum
    * - dc
      - 8
-     - 11.5 to 12.5
-     - 95.5
+     - 11.5 to 12.6
+     - 95.3
      - 136
    * - agreement, its block decks included
      - 4
-     - 14.2 to 15.2
-     - 58.6
+     - 14.3 to 15.2
+     - 59.1
      - 80
    * - tone, its block decks and variants included
      - 1
-     - 20.5
-     - 20.5
+     - 20.0
+     - 20.0
      - 31
    * - wake
      - 4
-     - 4.2 to 4.8
-     - 18.0
+     - 4.0 to 4.7
+     - 17.2
      - 24
    * - idle
      - 4
-     - 0.8
-     - 3.2
+     - 0.7 to 0.8
+     - 3.0
      - 12
    * - model
      - 20
-     - 1.3 to 1.6
-     - 29.4
+     - 1.5 to 1.8
+     - 32.6
      - 53
    * - ota_loop, seq_bench, seq_flow
      - 6
      - 0.0 to 0.7
-     - 0.9
+     - 1.0
      - 12
    * - Sum of the modulator's runs
      - 47
      -
-     - 226.2
+     - 228.2
      - 348
 
-The drawn-block sign-offs ended 85 s into the run, the modulator's runs started with the
-tone and the agreement runs, as the locked rows now order them, and its planted faults
-took the last 85 s. The sign-offs ended 1883 s after the start, and CI 1893 s, against the
+The drawn-block sign-offs ended 87 s into the run, the modulator's runs started with the
+tone and the agreement runs, as the locked rows order them, and its planted faults took
+the last 98 s. The sign-offs ended 1931 s after the start, and CI 1943 s, against the
 55 minutes planned. Once the drawn quantizer path is simulated in the modulator's
 sign-off, the 23% of the dc deck measured above would take the whole-modulator runs to
 about 280 minutes and CI to about 38 minutes on this machine, within the 65 minutes that

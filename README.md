@@ -48,7 +48,7 @@ The macro pins are listed below.
 
 <!-- results: written by scripts/datasheet.py from a sign-off run -->
 
-The figures below come from the CI run of commit e542005, which ended SIGNOFF OPEN for the modulator and the drawn quantizer path, and SIGNOFF PASS for the drawn core. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc and tone decks run the sequencer as its event-driven model, dc at reltol 1e-3 and the tone at 3e-4, and the wake and idle decks simulate it on kit cells (whole-modulator run time, sections 4 and 9). The model figures come from the loop model with parameters from block runs at the same corner, and the model bench's quantizer run also gives clock to DAC and the retiming margin.
+The figures below come from the CI run of commit 4192ad6, which ended SIGNOFF OPEN for the modulator and the drawn quantizer path, and SIGNOFF PASS for the drawn core. Transistor figures simulate ota and int1_rc from their extracted layout and every other cell on its schematic with estimated wire loads, and each is the worst over the corners and mismatch samples that its row names. The dc and tone decks run the sequencer as its event-driven model, dc at reltol 1e-3 and the tone at 3e-4, and the wake and idle decks simulate it on kit cells (whole-modulator run time, sections 4 and 9). The model figures come from the loop model with parameters from block runs at the same corner, and the model bench's quantizer run also gives clock to DAC and the retiming margin.
 
 | Row | Limit | Figure | Unit | Where | Source |
 |---|---|---|---|---|---|
@@ -57,11 +57,11 @@ The figures below come from the CI run of commit e542005, which ended SIGNOFF OP
 | Active power from VDDA, VDDD, the bias source and the references | at most 2.4 | 0.8276 | mW | tt | schematic, ota and int1_rc extracted |
 | Largest mean-code difference between model and transistors over the DC transfer | at most 0.01 | 0.00391 | FS | ss_hot | model against the schematic, ota and int1_rc extracted |
 | Mean of 512 codes against a +0.25 FS DC input | at most 0.02 | 0.00195 | FS | ss_cold | schematic, ota and int1_rc extracted |
-| Mean of 512 codes against a +0.25 FS DC input, fixed-seed mismatch | at most 0.02 | 0.00781 | FS | tt sample 3 | schematic, ota and int1_rc extracted |
+| Mean of 512 codes against a +0.25 FS DC input, fixed-seed mismatch | at most 0.02 | 0.00586 | FS | tt sample 2 | schematic, ota and int1_rc extracted |
 | Power-down release to the first valid code | at most 2 | 1.04 | us | ss_hot | schematic, ota and int1_rc extracted |
 | Power-down current from VDDA, VDDD and the bench bias source, clock running | at most 2 | 0.618 | uA | ff_hot | schematic, ota and int1_rc extracted |
-| Peak SNDR over 1 MHz at -3 dBFS, loop model with parameters from block runs | at least 58 | 59.57 | dB | ss_cold sample 4 | model |
-| Stretch: peak SNDR over 1 MHz at -3 dBFS, loop model | at least 64 | 61.42 | dB | ss_cold | model |
+| Peak SNDR over 1 MHz at -3 dBFS, loop model with parameters from block runs | at least 58 | 59.47 | dB | ss_cold sample 4 | model |
+| Stretch: peak SNDR over 1 MHz at -3 dBFS, loop model | at least 64 | 61.6 | dB | ss_cold | model |
 | Clock edge to DAC switch edge at 5 mV overdrive | at most 3 | 2.161 | ns | ss_hot | schematic, ota and int1_rc extracted |
 | OTA unity-gain bandwidth, loaded as in the first integrator | at least 120 | 173.9 | MHz | ss_hot | schematic, ota and int1_rc extracted |
 | OTA differential loop phase margin, loaded as in the first integrator | at least 55 | 66.74 | deg | ff_hot | schematic, ota and int1_rc extracted |
@@ -92,7 +92,7 @@ The figures below come from the CI run of commit e542005, which ended SIGNOFF OP
 | dac1: LVS against the schematic | match | 50 devices and 17 ports match |   |   | extracted layout |
 | Clock edge to DAC switch edge at 5 mV overdrive, with the drawn comparators, delayed clock and DAC1 | at most 3 | 3.072 | ns | ss_hot | extracted layout |
 
-The lowest peak SNDR over every corner and sample is 59.57 dB (ss_cold sample 4) against the limit of 58 dB, and the tone at tt gives 61.2 dB, with its in-band noise 14.2 dB below the 90th percentile of 30 seeded model variants on the same record. The DAC2 switches take the gate drive of DAC1, and the retiming latch's q pull-up is sized so that the rise and fall edges of both DACs lie within 11 ps of each other at tt, ss_hot, ss_cold and ff_hot on the schematic (design failures, 2.18); a symmetric drive was built and not kept (design failures, 2.23). At low input the model gives 18.24 dB at -40 dBFS (ss_cold) and 0.8932 dB at -60 dBFS (ss_cold) at worst, against 18 and 0 dB, which both rows meet (design failures, 5.8 and 2.21). The agreement bench runs at every corner on a DC staircase of -0.45 and +0.45 FS and differs from the model by 0.00391 FS at most. The threshold spacing at p has a sigma of 2.36 mV (20 samples of the model bench's quantizer deck at tt, data/threshold_sigma.csv), and the row with the spacing 3 sigma narrow gives 60.25 dB at ff_hot against the limit of 58 dB. The drawn quantizer path gives 3.072 ns from clock to DAC at ss_hot in its own sign-off, signoff/quantizer.toml, and the modulator's sign-off still simulates it on its schematics, because the wake deck did not converge with the extracted cells (design failures, 2.17). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of its tone run.
+The lowest peak SNDR over every corner and sample is 59.47 dB (ss_cold sample 4) against the limit of 58 dB, and the tone at tt gives 61.2 dB, with its in-band noise 14.2 dB below the 90th percentile of 30 seeded model variants on the same record. The DAC2 switches take the gate drive of DAC1, and the retiming latch's q pull-up is sized so that the rise and fall edges of both DACs lie within 11 ps of each other at tt, ss_hot, ss_cold and ff_hot on the schematic (design failures, 2.18); a symmetric drive was built and not kept (design failures, 2.23). At low input the model gives 18.24 dB at -40 dBFS (ss_cold) and 0.8932 dB at -60 dBFS (ss_cold) at worst, against 18 and 0 dB, which both rows meet (design failures, 5.8 and 2.21). The agreement bench runs at every corner on a DC staircase of -0.45 and +0.45 FS and differs from the model by 0.00391 FS at most. The threshold spacing at p has a sigma of 2.36 mV (20 samples of the model bench's quantizer deck at tt, data/threshold_sigma.csv), and the row with the spacing 3 sigma narrow gives 60.25 dB at ff_hot against the limit of 58 dB. The drawn quantizer path gives 3.072 ns from clock to DAC at ss_hot in its own sign-off, signoff/quantizer.toml, and the modulator's sign-off still simulates it on its schematics, because the wake deck did not converge with the extracted cells (design failures, 2.17). Every open item is listed with its reason in signoff/pending, which CI prints. The whole datasheet is doc/datasheet.rst, generated from the same run. The plot below shows the codes and the spectrum, with the fitted tone taken out, of its tone run.
 
 ![tone run at tt](doc/tone_tt.png)
 
