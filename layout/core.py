@@ -149,13 +149,16 @@ def mos(block, kind, x, nets, w, l, ng):
     return gate_x + 0.2
 
 
-def tap(block, kind, x0, x1, net, y=-2.8):
-    """Substrate or well tap along a row, below the bars unless y says
-    otherwise. It is 1 um tall, which the kit's NBL.a asks of an ntap1."""
-    cell = pcell(kind, w=f"{snap(x1 - x0):.3f}u", l="1.000u")
+TAP_Y = -2.8     # a row's tap, below its source and drain bars
+TAP_H = 1.0      # the kit's NBL.a asks this of an ntap1
+
+
+def tap(block, kind, x0, x1, net, y=TAP_Y):
+    """Substrate or well tap of height TAP_H along a row, from y up."""
+    cell = pcell(kind, w=f"{snap(x1 - x0):.3f}u", l=f"{TAP_H:.3f}u")
     block.place(cell, x0, y)
-    block.via(VIA1, x0 + 0.6, y + 0.5, M1, M2, PAD)
-    block.pins.append((net, x0 + 0.6, y + 0.5))
+    block.via(VIA1, x0 + 0.6, y + TAP_H / 2, M1, M2, PAD)
+    block.pins.append((net, x0 + 0.6, y + TAP_H / 2))
 
 
 LU_B = 20.0      # kit rule LU.b: every part of N+ diffusion in p-well within 20 um of a tie
@@ -171,11 +174,11 @@ def mos_row(block, kind, devices, well_net):
     for nets, w, l, ng in devices:
         x = mos(block, kind, x, nets, w, l, ng) + 1.0
     tap(block, "ptap1" if kind == "nmos" else "ntap1", 0.0, x, well_net)
-    diffusion_top = block.top - 0.6          # the tallest finger
-    # the tap below ends 1.8 um under the diffusion
-    if kind == "nmos" and diffusion_top + 1.8 > LU_B - LU_MARGIN:
-        tap(block, "ptap1", 0.0, x, well_net, block.top + 0.4)
-        block.top += 1.4
+    reach = block.top - 0.6 - (TAP_Y + TAP_H)   # tallest finger's top above the tap
+    if kind == "nmos" and reach > LU_B - LU_MARGIN:
+        y = block.top + 0.4
+        tap(block, "ptap1", 0.0, x, well_net, y)
+        block.top = y + TAP_H
     if kind == "pmos":
         block.box(NWELL, -0.6, -3.4, x + 0.6, block.top + 0.6)
     return x
